@@ -1,0 +1,48 @@
+# SPICE netlister for drawn cells
+
+from pathlib import Path
+
+from . import tech
+
+
+def _um(value):
+    return f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+def _cells(cell, order, seen):
+    for placement in cell.placements:
+        _cells(placement.cell, order, seen)
+    if cell.name not in seen:
+        seen.add(cell.name)
+        order.append(cell)
+
+
+def subckt(cell):
+    """The .subckt of one cell, from its device and placement records."""
+    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for device in cell.devices:
+        recipe = tech.recipe(device.model)
+        lines.append(f"X{device.name.removeprefix('X')} {device.d} {device.g} {device.s} {device.b} "
+                     f"{recipe.spice_name} w={_um(device.w)} l={_um(device.l)}")
+    for placement in cell.placements:
+        nets = " ".join(placement.nets[port] for port in placement.cell.ports)
+        lines.append(f"X{placement.name} {nets} {placement.cell.name}")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def spice(cell):
+    """Every cell under and including cell, the leaves first."""
+    cell.check()
+    order = []
+    _cells(cell, order, set())
+    head = f"* {cell.name}: written by the agotile netlister from the drawn device records\n"
+    return head + "\n\n".join(subckt(c) for c in order) + "\n"
+
+
+def write_spice(cell, path):
+    text = spice(cell)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
