@@ -221,11 +221,10 @@ class Cell:
                 half = -(-tech.rule(CLOSED[name]) // 2)
                 half += -half % tech.GRID
                 fill = region.sized(half).sized(-half) - region
-                if name in OTHER_IMPLANT and OTHER_IMPLANT[name] in self.shapes:
-                    other = db.Region()
-                    for rect in self.shapes[OTHER_IMPLANT[name]]:
-                        other.insert(db.Box(*rect))
-                    fill -= other
+                fill += self._edge_strips(region + fill, half)
+                fill = (region + fill).sized(half).sized(-half) - region
+                if OTHER_IMPLANT.get(name) in regions:
+                    fill -= regions[OTHER_IMPLANT[name]]
                 regions[name] = (region + fill).merged()
         for name, region in regions.items():
             top.shapes(layout.layer(*tech.layer(name))).insert(region)
@@ -241,6 +240,24 @@ class Cell:
                 trans = db.Trans(db.Trans.M90 if not placement.mirror_x else db.Trans.R180, placement.x, placement.y)
             top.insert(db.CellInstArray(child.cell_index(), trans))
         return top
+
+    def _edge_strips(self, region, reach):
+        """Strips that carry a marker shape out to the cell edge when it stops within reach of it.
+
+        A mirrored neighbour then meets the same shape at the edge instead of leaving a gap under
+        the spacing rule."""
+        strips = db.Region()
+        if self.width is None:
+            return strips
+        w, h = self.width, self.height
+        sweeps = {
+            (0, 0, reach, h): (-reach, 0), (w - reach, 0, w, h): (reach, 0),
+            (0, 0, w, reach): (0, -reach), (0, h - reach, w, h): (0, reach),
+        }
+        for box, (dx, dy) in sweeps.items():
+            band = db.Region(db.Box(*box))
+            strips += (region & band).minkowski_sum(db.Edge(0, 0, dx, dy)) & band
+        return strips - region
 
     def write_gds(self, path):
         self.check()

@@ -98,7 +98,6 @@ RULES = {
     "m3.1": 300,
     "m3.2": 300,
     "m3.4": 65,           # met3 enclosure of via2
-    "via2.5": 85,         # met3 enclosure of via2, one direction
     "m3.6": 240000,
 }
 
@@ -118,7 +117,7 @@ CUTS = {
     ("poly", "li"): ("licon", "licon.1", "licon.2", "licon.8", "licon.8a", None, "li.5"),
     ("li", "met1"): ("mcon", "ct.1", "ct.2", None, None, "m1.4", "m1.5"),
     ("met1", "met2"): ("via", "via.1a", "via.2", "via.4a", "via.5a", "m2.4", "m2.5"),
-    ("met2", "met3"): ("via2", "via2.1a", "via2.2", "via2.4", "via2.4a", "m3.4", "via2.5"),
+    ("met2", "met3"): ("via2", "via2.1a", "via2.2", "via2.4", "via2.4a", "m3.4", None),
 }
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 from pathlib import Path
 
 from agotile import netlist, tech
@@ -88,6 +89,9 @@ def draw(sizes):
     ptap_right = well_left - rule("difftap.11")
     tap_margin = rule("difftap.3") // 2 + tech.GRID
     ptap = tap_row(cell, "p", tap_margin, ptap_right, ptap_y)
+    # carry the tap implant under the pull-ups' psdm, so the two merge
+    grow = rule("nsd.5a")
+    cell.rect("psdm", ptap[2], ptap[1] - grow, xc + wc // 2 + grow, ptap[3] + grow)
     ntap_y = snap(c.diff[3] + rule("difftap.3") + TAP_HEIGHT // 2)
     ntap = tap_row(cell, "n", xc - wc // 2, xc + wc // 2, ntap_y)
     bottom = ptap[1] - tap_margin
@@ -101,7 +105,11 @@ def draw(sizes):
     rwl_y = snap(qb_pad_top + rule("poly.2") + pad_enc + lic // 2)
     ra = b.gates["XRA"]
     cell.rect("poly", ra[2], ra[1], gap_x, ra[3])
-    cell.cut("poly", "li", gap_x, rwl_y, long_below="x", long_above="x")
+    cell.cut("poly", "li", gap_x, rwl_y, long_below="x", long_above="y")
+
+    # the long read-assist gate reaches the QB contact over its whole length
+    rwa = b.gates["XRWA"]
+    cell.rect("poly", rwa[2], rwa[1], gap_x, rwa[3])
 
     # Q poly: the bar through B and C, out to a contact right of C
     q_gate = b.gates["XPD2"]
@@ -148,6 +156,9 @@ def draw(sizes):
 
     # met1: QB reaches metal at B's QB contact
     cell.cut("li", "met1", xb, qb_low)
+    pad = math.isqrt(rule("m1.6")) + 2 * tech.GRID
+    pad -= pad % (2 * tech.GRID)
+    cell.box("met1", xb, qb_low, pad, pad)
     cell.label("QB", "met1", xb, qb_low)
 
     # bit lines and supplies: vertical met2, each joined by a via stack
@@ -155,7 +166,6 @@ def draw(sizes):
     stack_y = max(stack_y, nodes[("a", "WBL")])
     link(cell, "li", xa, nodes[("a", "WBL")], xa, stack_y)
     link(cell, "li", xb, nodes[("b", "RBL")], xb, stack_y)
-    link(cell, "li", gap_x, rwl_y, gap_x, stack_y)
     cell.via_stack("li", "met2", xa, stack_y)
     cell.via_stack("li", "met2", xb, stack_y)
     cell.via_stack("li", "met2", vss_x, nodes[("b", "VSS")])
@@ -165,17 +175,13 @@ def draw(sizes):
     for net, x in (("WBL", xa), ("VSS", vss_x), ("RBL", xb), ("VDD", xc)):
         cell.pin(net, "met2", x - m2 // 2, bottom, x + m2 // 2, top)
 
-    # word lines: met3 tracks across the cell, fed by stacks at their contacts
-    m3 = rule("m3.1")
+    # word lines: met3 tracks across the cell, each fed by a stack from its poly contact
+    m3 = rule("via2.1a") + 2 * rule("m3.4")
     pitch = m3 + rule("m3.2")
-    rwl_track = snap(top - rule("m3.2") // 2 - m3 // 2)
-    rwl_track = min(rwl_track, stack_y)
+    rwl_track = snap(top - rule("m3.2") // 2 - m3 // 2 - tech.GRID)
     tracks = {"RWL": rwl_track, "WWL": rwl_track - pitch, "W0": rwl_track - 2 * pitch}
-    cell.via_stack("met2", "met3", gap_x, stack_y)
-    if rwl_track != stack_y:
-        cell.wire("met2", gap_x, stack_y, gap_x, rwl_track, m2)
-        cell.cut("met2", "met3", gap_x, rwl_track)
-    cell.via_stack("li", "met2", gap_x, stack_y)
+    cell.wire("li", gap_x, rwl_y, gap_x, rwl_track)
+    cell.via_stack("li", "met3", gap_x, rwl_track)
     for net, gate in (("WWL", "XAX"), ("W0", "XTWA")):
         g = a.gates[gate]
         gy = (g[1] + g[3]) // 2 // tech.GRID * tech.GRID
