@@ -130,7 +130,9 @@ class Cell:
 
     # records
 
-    def add_device(self, name, model, w, l, d, g, s, b):
+    def check_device(self, name, model, w, l, nets=()):
+        """Raise unless the device can be drawn: a known model, sizes on the grid and at least
+        the model's least width and length, and legal net names."""
         recipe = tech.recipe(model)
         w = tech.on_grid(w, f"{name} width")
         l = tech.on_grid(l, f"{name} length")
@@ -140,9 +142,13 @@ class Cell:
             raise ValueError(f"{name}: length {l} nm is under poly.1a ({recipe.min_l} nm)")
         if any(device.name == name for device in self.devices):
             raise ValueError(f"device {name} is drawn twice in {self.name}")
-        for net in (d, g, s, b):
+        for net in nets:
             if not NET_NAME.match(net):
                 raise ValueError(f"{name}: bad net name {net!r}")
+        return w, l
+
+    def add_device(self, name, model, w, l, d, g, s, b):
+        w, l = self.check_device(name, model, w, l, (d, g, s, b))
         device = Device(name, model, w, l, d, g, s, b)
         self.devices.append(device)
         return device

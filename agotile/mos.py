@@ -78,9 +78,11 @@ def stack(cell, x, y_top, items, bulk, li="x"):
         if length < least:
             raise ValueError(f"node {items[i].net}: length {length} nm is under {name} ({least} nm)")
         lengths.append(length)
-    for gate in gates:
-        tech.on_grid(gate.w, f"{gate.name} width")
-        tech.on_grid(gate.l, f"{gate.name} length")
+    names = [gate.name for gate in gates]
+    for k, gate in enumerate(gates):
+        if gate.name in names[:k]:
+            raise ValueError(f"device {gate.name} appears twice in the stack")
+        cell.check_device(gate.name, gate.model, gate.w, gate.l, (items[2 * k].net, gate.net, items[2 * k + 2].net, bulk))
         tech.at_least(gate.w, "difftap.1", f"{gate.name} width")
         if gate.w % (2 * tech.GRID):
             raise ValueError(f"{gate.name}: width {gate.w} nm can't be centred on the {tech.GRID} nm grid")

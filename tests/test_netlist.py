@@ -1,0 +1,44 @@
+# Netlister
+
+from agotile import netlist
+from agotile.cell import Cell
+
+
+def leaf():
+    cell = Cell("leaf", ["A", "B", "VSS"])
+    cell.add_device("XN", "nfet_01v8_lvt", 420, 300, "A", "B", "VSS", "VSS")
+    for k, net in enumerate(cell.ports):
+        cell.pin(net, "met1", k * 400, 0, k * 400 + 200, 200)
+    cell.set_size(1200, 400)
+    return cell
+
+
+def test_device_line_in_um_with_the_kit_name():
+    text = netlist.subckt(leaf())
+    assert "XN A B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3" in text.splitlines()
+
+
+def test_repeated_instances_never_use_m():
+    child = leaf()
+    top = Cell("pair", ["A", "B", "VSS"])
+    top.place(child, "L0", 0, 0)
+    top.place(child, "L1", 0, 400, mirror_x=True, nets={"A": "A", "B": "B", "VSS": "VSS"})
+    for k, net in enumerate(top.ports):
+        top.pin(net, "met2", k * 400, 0, k * 400 + 200, 800)
+    top.set_size(1200, 800)
+    text = netlist.spice(top)
+    assert "m=" not in text
+    lines = text.splitlines()
+    assert lines.index(".subckt leaf A B VSS") < lines.index(".subckt pair A B VSS")
+    assert "XL0 A B VSS leaf" in lines and "XL1 A B VSS leaf" in lines
+    assert text.count(".subckt leaf") == 1
+
+
+def test_placement_with_an_unconnected_port():
+    top = Cell("top", ["A"])
+    try:
+        top.place(leaf(), "L0", 0, 0, nets={"A": "A"})
+    except ValueError as error:
+        assert "ports B, VSS of leaf are not connected" in str(error)
+    else:
+        raise AssertionError("an unconnected port was accepted")
