@@ -256,13 +256,16 @@ class Cell:
         if self.width is None:
             return strips
         w, h = self.width, self.height
-        sweeps = {
-            (0, 0, reach, h): (-reach, 0), (w - reach, 0, w, h): (reach, 0),
-            (0, 0, w, reach): (0, -reach), (0, h - reach, w, h): (0, reach),
-        }
-        for box, (dx, dy) in sweeps.items():
-            band = db.Region(db.Box(*box))
-            strips += (region & band).minkowski_sum(db.Edge(0, 0, dx, dy)) & band
+        # sideways first, then up and down from the widened shape, so corners are filled too
+        passes = [
+            {(0, 0, reach, h): (-reach, 0), (w - reach, 0, w, h): (reach, 0)},
+            {(0, 0, w, reach): (0, -reach), (0, h - reach, w, h): (0, reach)},
+        ]
+        for sweeps in passes:
+            grown = region + strips
+            for box, (dx, dy) in sweeps.items():
+                band = db.Region(db.Box(*box))
+                strips += (grown & band).minkowski_sum(db.Edge(0, 0, dx, dy)) & band
         return strips - region
 
     def write_gds(self, path):

@@ -114,8 +114,8 @@ simulation was run for them. Each rule below belongs to the part's description a
      - high
      - col_keeper gets a weak leg gated only by SENSE_N, on at every code and sized above the
        worst column leakage. KT adds legs to it.
-     - A long-hold read of 1 with the bench's longest leakage at ss and ff (step 3, pending as
-       rf8x8:calibration:long_hold).
+     - A long-hold read of 1 at ss and ff with the worst column leakage (steps 3 and 4, pending as
+       rf8x8:spec:long_hold).
    * - S2
      - The calibration mux leaves D with the user, so D held at FF fills the data columns with
        ones and the replica is tested without coupling. At ``cal_done`` the mux also hands KT
@@ -124,7 +124,7 @@ simulation was run for them. Each rule below belongs to the part's description a
      - The FSM drives D to 0 until ``cal_done`` and keeps driving KT with the chosen code after
        it. Only PRE_N, the word lines and D are handed back.
      - Calibration bench with D held at FF and the user's KT at 0 (step 5, pending as
-       rf8x8:calibration:d_and_kt).
+       rf8x8:spec:cal_handover).
    * - S3
      - The Liberty constrains only D against the falling WWL, so a WWL pulse shorter than the
        write time, a PRE_N pulse too short to restore RBL, and RWL overlapping PRE_N low all pass

@@ -131,3 +131,20 @@ def test_implant_gap_under_the_spacing_rule_is_closed(tmp_path):
     region = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(93, 44))).merged()
     assert region.count() == 1
     assert region.space_check(380).count() == 0
+
+
+def nsdm_after_build(tmp_path, gap):
+    cell = inverter()
+    cell.rect("nsdm", gap, 400, 800, 800)
+    path = cell.write_gds(tmp_path / "inv.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(93, 44))).merged()
+
+
+def test_implant_just_inside_half_its_spacing_reaches_the_edge(tmp_path):
+    assert nsdm_after_build(tmp_path, 185).bbox().left == 0
+
+
+def test_implant_just_past_half_its_spacing_stays(tmp_path):
+    assert nsdm_after_build(tmp_path, 195).bbox().left == 195

@@ -55,7 +55,7 @@ def draw(sizes):
     xc = gap_licon + lic + rule("licon.9") + rule("nsd.5a") + wc // 2
     q_licon = xc + wc // 2 + rule("licon.9") + rule("nsd.5a")
     q_x = q_licon + lic // 2
-    width = snap(q_x + lic // 2 + pad_enc + rule("poly.2") // 2 + tech.GRID)
+    width = snap(q_x + lic // 2 + pad_enc + rule("poly.2") // 2)
     well_left = xb + wb // 2 + rule("difftap.9")
 
     # rows, from the top edge of the QB gates at y = 0 (shifted up at the end)
@@ -186,11 +186,17 @@ def draw(sizes):
         g = a.gates[gate]
         gy = (g[1] + g[3]) // 2 // tech.GRID * tech.GRID
         ty = tracks[net]
+        # the stack stands half a via2 spacing from the edge, clear of the mirrored neighbour's
+        stack_x = max(margin_x, snap(rule("via2.2") // 2 + rule("via2.1a") // 2))
         cell.wire("li", margin_x, gy, margin_x, ty)
-        cell.via_stack("li", "met3", margin_x, ty)
-        # reach the left edge, where the mirrored neighbour's stack joins this one
-        cell.rect("met1", 0, ty - 160, margin_x, ty + 160)
-        cell.rect("met2", 0, ty - 185, margin_x, ty + 185)
+        link(cell, "li", margin_x, ty, stack_x, ty)
+        cell.via_stack("li", "met3", stack_x, ty)
+        # carry the met1 and met2 pads to the left edge, where they merge with the mirrored
+        # neighbour's, which would otherwise stand under m1.2 and m2.2 from them
+        half1 = (rule("via.1a") + 2 * rule("via.5a")) // 2
+        half2 = (rule("via2.1a") + 2 * rule("via2.4a")) // 2
+        cell.rect("met1", 0, ty - half1, stack_x, ty + half1)
+        cell.rect("met2", 0, ty - half2, stack_x, ty + half2)
     for net, y in tracks.items():
         cell.pin(net, "met3", 0, y - m3 // 2, width, y + m3 // 2)
 
