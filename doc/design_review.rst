@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before the first layout, and a second review of the plan and the
-specification followed. Each finding below is a concrete case that the plan would have got wrong,
-with the fix that the plan now carries and the test or run that covers it. Where the part is not
-built yet, the last column names the step of the order of work that adds the cover, and the
-finding stands as a row of ``signoff/pending`` until then.
+The findings below come from the design review of the first-release plan and from a second set
+of cases read from the plan and the specification. Each is a concrete case that the plan would
+have got wrong, with the fix that the plan now carries and the test or run that covers it. Where
+the part is not built yet, the last column names the step of the order of work that adds the
+cover, and the finding stands as a row of ``signoff/pending`` until then.
 
 First review
 ------------
