@@ -86,7 +86,7 @@ and the file says so. The sizing script comes with the bitcell benches.
 The tile is drawn as three vertical diffusions: the write port with the Q pull-down and its write
 assist, the read port with the QB pull-down, and the two hvt pull-ups in the nwell on the right.
 It carries a substrate tap along its bottom edge and a well tap above the pull-ups. A run of
-`signoff run signoff/sram8t.toml` on this tree reports sram8t.area_um2 = 9.045 (3.350 um by 2.700
+`signoff run signoff/sram8t.toml` on this tree reports sram8t.area_um2 = 9.0315 (3.345 um by 2.700
 um), against the limit of 20 um2 and the stretch goal of 8 um2.
 
 ## Status
