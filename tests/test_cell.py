@@ -5,14 +5,14 @@ import pytest
 
 from agotile import netlist
 from agotile.cell import Cell
+from conftest import pin_ports
 
 
 def inverter():
     cell = Cell("inv", ["A", "Y", "VDD", "VSS"])
     cell.add_device("XN", "nfet_01v8", 420, 150, "Y", "A", "VSS", "VSS")
     cell.add_device("XP", "pfet_01v8_hvt", 420, 150, "Y", "A", "VDD", "VDD")
-    for k, net in enumerate(cell.ports):
-        cell.pin(net, "met1", k * 400, 0, k * 400 + 200, 200)
+    pin_ports(cell)
     cell.set_size(2000, 1000)
     return cell
 

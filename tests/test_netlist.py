@@ -1,14 +1,16 @@
 # Netlister
 
+import pytest
+
 from agotile import netlist
 from agotile.cell import Cell
+from conftest import pin_ports
 
 
 def leaf():
     cell = Cell("leaf", ["A", "B", "VSS"])
     cell.add_device("XN", "nfet_01v8_lvt", 420, 300, "A", "B", "VSS", "VSS")
-    for k, net in enumerate(cell.ports):
-        cell.pin(net, "met1", k * 400, 0, k * 400 + 200, 200)
+    pin_ports(cell)
     cell.set_size(1200, 400)
     return cell
 
@@ -23,8 +25,7 @@ def test_repeated_instances_never_use_m():
     top = Cell("pair", ["A", "B", "VSS"])
     top.place(child, "L0", 0, 0)
     top.place(child, "L1", 0, 400, mirror_x=True, nets={"A": "A", "B": "B", "VSS": "VSS"})
-    for k, net in enumerate(top.ports):
-        top.pin(net, "met2", k * 400, 0, k * 400 + 200, 800)
+    pin_ports(top, "met2", 800)
     top.set_size(1200, 800)
     text = netlist.spice(top)
     assert "m=" not in text
@@ -36,9 +37,5 @@ def test_repeated_instances_never_use_m():
 
 def test_placement_with_an_unconnected_port():
     top = Cell("top", ["A"])
-    try:
+    with pytest.raises(ValueError, match="ports B, VSS of leaf are not connected"):
         top.place(leaf(), "L0", 0, 0, nets={"A": "A"})
-    except ValueError as error:
-        assert "ports B, VSS of leaf are not connected" in str(error)
-    else:
-        raise AssertionError("an unconnected port was accepted")

@@ -178,23 +178,23 @@ def draw(sizes):
     # word lines: met3 tracks across the cell, each fed by a stack from its poly contact
     m3 = rule("via2.1a") + 2 * rule("m3.4")
     pitch = m3 + rule("m3.2")
-    rwl_track = snap(top - rule("m3.2") // 2 - m3 // 2 - tech.GRID)
+    rwl_track = snap(top - rule("m3.2") // 2 - m3 // 2)
     tracks = {"RWL": rwl_track, "WWL": rwl_track - pitch, "W0": rwl_track - 2 * pitch}
     cell.wire("li", gap_x, rwl_y, gap_x, rwl_track)
     cell.via_stack("li", "met3", gap_x, rwl_track)
+    # keep each via2 half the via2 spacing from the edge, clear of the mirrored neighbour's
+    stack_x = max(margin_x, snap(rule("via2.2") // 2 + rule("via2.1a") // 2))
+    half1 = (rule("via.1a") + 2 * rule("via.5a")) // 2
+    half2 = (rule("via2.1a") + 2 * rule("via2.4a")) // 2
     for net, gate in (("WWL", "XAX"), ("W0", "XTWA")):
         g = a.gates[gate]
         gy = (g[1] + g[3]) // 2 // tech.GRID * tech.GRID
         ty = tracks[net]
-        # the stack stands half a via2 spacing from the edge, clear of the mirrored neighbour's
-        stack_x = max(margin_x, snap(rule("via2.2") // 2 + rule("via2.1a") // 2))
         cell.wire("li", margin_x, gy, margin_x, ty)
         link(cell, "li", margin_x, ty, stack_x, ty)
         cell.via_stack("li", "met3", stack_x, ty)
         # carry the met1 and met2 pads to the left edge, where they merge with the mirrored
         # neighbour's, which would otherwise stand under m1.2 and m2.2 from them
-        half1 = (rule("via.1a") + 2 * rule("via.5a")) // 2
-        half2 = (rule("via2.1a") + 2 * rule("via2.4a")) // 2
         cell.rect("met1", 0, ty - half1, stack_x, ty + half1)
         cell.rect("met2", 0, ty - half2, stack_x, ty + half2)
     for net, y in tracks.items():
