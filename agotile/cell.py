@@ -140,6 +140,7 @@ class Cell:
             raise ValueError(f"{name}: width {w} nm is under the least width of {model} ({recipe.min_w} nm)")
         if l < recipe.min_l:
             raise ValueError(f"{name}: length {l} nm is under poly.1a ({recipe.min_l} nm)")
+        tech.check_model_window(model, w, l, name)
         if any(device.name == name for device in self.devices):
             raise ValueError(f"device {name} is drawn twice in {self.name}")
         for net in nets:

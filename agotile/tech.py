@@ -3,7 +3,10 @@
 # Coordinates are integers in a 1 nm database unit. Rule values are in nm (areas in nm2) and carry
 # their names from the SKY130 periphery rules.
 
+import functools
+import math
 from dataclasses import dataclass
+from pathlib import Path
 
 DBU_UM = 0.001
 GRID = 5
@@ -181,3 +184,103 @@ def at_least(value, rule_name, what):
     if value < rule(rule_name):
         raise ValueError(f"{what} = {value} nm is under {rule_name} ({rule(rule_name)} nm)")
     return value
+
+
+# Sizes of each model that some corner fails, written by design/model_scan.py
+WINDOW_TABLE = Path(__file__).with_name("model_windows.tsv")
+WINDOW_COLUMNS = ("kind", "model", "w_from", "w_to", "l_from", "l_to", "corners", "reason")
+
+
+@dataclass(frozen=True)
+class Window:
+    """Sizes of one model in nm, from <= size < to: the scanned sizes, or a window of failed corners."""
+    kind: str
+    model: str
+    w_from: int
+    w_to: int
+    l_from: int
+    l_to: int
+    corners: tuple
+    reason: str
+
+    def holds(self, w, l):
+        return self.w_from <= w < self.w_to and self.l_from <= l < self.l_to
+
+    def span(self):
+        return (f"W {self.w_from / 1000:.3f} to {self.w_to / 1000:.3f} um, "
+                f"L {self.l_from / 1000:.3f} to {self.l_to / 1000:.3f} um")
+
+
+def model_windows(path=WINDOW_TABLE):
+    """Rows of the model window table; raise when it is missing or garbled."""
+    path = Path(path)
+    try:
+        stamp = path.stat().st_mtime_ns
+    except OSError:
+        raise ValueError(f"model window table {path} is missing; run design/model_scan.py") from None
+    return _read_windows(str(path), stamp)
+
+
+@functools.lru_cache(maxsize=8)
+def _read_windows(path, _stamp):
+    name = Path(path).name
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"model window table {path} can't be read: {error}") from None
+    rows = [(n, line) for n, line in enumerate(text.splitlines(), 1) if line.strip() and not line.startswith("#")]
+    if not rows or tuple(rows[0][1].split("\t")) != WINDOW_COLUMNS:
+        raise ValueError(f"{name}: the first row must name the columns {' '.join(WINDOW_COLUMNS)}")
+    windows = []
+    for n, line in rows[1:]:
+        try:
+            windows.append(_window(line.split("\t")))
+        except ValueError as error:
+            raise ValueError(f"{name} line {n}: {error}: {line!r}") from None
+    scanned = {row.model for row in windows if row.kind == "scanned"}
+    if not scanned:
+        raise ValueError(f"{name}: no scanned rows")
+    for row in windows:
+        if row.model not in scanned:
+            raise ValueError(f"{name}: {row.model} has windows but no scanned row")
+    return tuple(windows)
+
+
+def _window(fields):
+    if len(fields) != len(WINDOW_COLUMNS):
+        raise ValueError(f"{len(fields)} fields, not {len(WINDOW_COLUMNS)}")
+    kind, model, *sizes, corners, reason = fields
+    if kind not in ("scanned", "window"):
+        raise ValueError(f"unknown kind {kind!r}")
+    if not model.strip() or not corners.strip() or not reason.strip():
+        raise ValueError("an empty field")
+    nm = []
+    for size in sizes:
+        try:
+            value = float(size) * 1000
+        except ValueError:
+            raise ValueError(f"size {size!r} is not a number") from None
+        if not math.isfinite(value) or abs(value - round(value)) > 1e-6 or round(value) % GRID:
+            raise ValueError(f"size {size!r} um is off the {GRID} nm grid")
+        nm.append(round(value))
+    w_from, w_to, l_from, l_to = nm
+    if not (0 < w_from < w_to and 0 < l_from < l_to):
+        raise ValueError("a size range that is empty or reversed")
+    return Window(kind, model, w_from, w_to, l_from, l_to, tuple(corners.split(",")), reason)
+
+
+def check_model_window(model, w, l, name=None, path=WINDOW_TABLE):
+    """Raise unless the size (nm) lies in the scanned sizes of the model and outside its windows."""
+    windows = model_windows(path)
+    device = f"{name}: " if name else ""
+    size = f"{model} W {w / 1000:.3f} um L {l / 1000:.3f} um"
+    scanned = [row for row in windows if row.kind == "scanned" and row.model == model]
+    if not scanned:
+        raise ValueError(f"{device}{model} was not scanned for model windows; run design/model_scan.py")
+    if not any(row.holds(w, l) for row in scanned):
+        raise ValueError(f"{device}{size} is outside the scanned sizes ({scanned[0].span()}); "
+                         "extend and run design/model_scan.py")
+    for row in windows:
+        if row.kind == "window" and row.model == model and row.holds(w, l):
+            raise ValueError(f"{device}{size} is in a model window ({row.span()}) that fails at "
+                             f"{', '.join(row.corners)}: {row.reason}")
