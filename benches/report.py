@@ -1,0 +1,75 @@
+# Reading ngspice tables and printing figures
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches.curves import MeasureError
+from benches.session import SimulationError
+
+
+def run_dir(argv):
+    """The run folder: the first argument, or the one signoff names."""
+    if len(argv) > 1:
+        return Path(argv[1])
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder: give one or set SIGNOFF_DIR")
+    return Path(folder)
+
+
+def read_table(path, columns):
+    """Columns of a table written by wrdata with wr_vecnames and wr_singlescale set."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing; the simulation did not write it")
+    lines = [line for line in path.read_text(errors="replace").splitlines()
+             if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise MeasureError(f"{path.name} is empty")
+    header = lines[0].split()
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path.name} has no column {', '.join(missing)} (header: {' '.join(header)})")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path.name} line {number} has {len(fields)} fields, not {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} is not numeric: {line.strip()[:60]}") from None
+    if not rows:
+        raise MeasureError(f"{path.name} has a header but no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name} holds values that are not finite")
+    return {name: data[:, header.index(name)] for name in columns}
+
+
+def main(measure, argv=None):
+    """Run measure(folder) -> [(name, value)], print the figures, or fail printing none."""
+    argv = sys.argv if argv is None else argv
+    try:
+        figures = measure(run_dir(argv))
+    except (MeasureError, SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def format_table(columns):
+    """Columns in the layout that read_table reads: a header of names, then one row a point."""
+    names = list(columns)
+    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in data]
+    return "\n".join(lines) + "\n"
+
+
+def write_table(path, columns):
+    Path(path).write_text(format_table(columns))
