@@ -4,19 +4,31 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CELLS := sram8t
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := butterfly write_trip drv leakage
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds netlists test pytest signoff clean
+.PHONY: all gds netlists figures test pytest signoff record clean
 
-all: gds
+all: figures
 
-gds: $(CELLS:%=build/gds/%.gds)
+# Python packages, installed once per checkout
+build/python.stamp: pyproject.toml
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	@mkdir -p build && touch $@
+
+gds: build/python.stamp $(CELLS:%=build/gds/%.gds)
 
 netlists: gds
 
-build/gds/%.gds build/netlist/%.spice: cells/%/layout.py design/sizes.json $(wildcard agotile/*.py)
+build/gds/%.gds build/netlist/%.spice: cells/%/layout.py design/sizes.json $(wildcard agotile/*.py) agotile/model_windows.tsv
 	$(PYTHON) cells/$*/layout.py
+
+# the bitcell's figures at tt, on the extracted cell
+figures: gds
+	@for bench in $(BENCHES); do \
+		$(SIGNOFF) sim signoff/sram8t.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
 
 test: pytest signoff
 
@@ -34,6 +46,14 @@ signoff: gds
 			'BEGIN { printf "time %s: wall %.0f s, %.2f core-minutes\n", c, w, (u + s) / 60 }'; \
 		[ $$status -eq 0 ] || exit $$status; \
 	done
+
+# keep the figures of the last sign-off run for the documents: make record RUN=sram8t-YYYY-MM-DD
+record:
+	@test -n "$(RUN)" || { echo "name the run: make record RUN=sram8t-YYYY-MM-DD" >&2; exit 1; }
+	@test -s build/signoff/sram8t/spec/values.csv || { echo "no sign-off run of sram8t to record" >&2; exit 1; }
+	@mkdir -p doc/runs
+	{ echo "# $(RUN): spec/values.csv of signoff run signoff/sram8t.toml, copied by make record"; \
+	  cat build/signoff/sram8t/spec/values.csv; } > doc/runs/$(RUN).csv
 
 clean:
 	rm -rf build

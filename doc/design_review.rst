@@ -39,15 +39,18 @@ First review
      - A short transient hold lets a cell survive far below its true retention voltage, because
        pA on about 1 fF moves Q only millivolts per microsecond.
      - high
-     - The retention voltage is a DC continuation sweep from each held state, which fails when
-       it starts in the wrong state. The vanishing butterfly lobe at sf is the second method.
-     - DRV bench at five corners and 40 samples, with its cross-check at sf (step 2, pending).
+     - The retention voltage is found in DC: the lowest supply at which the smaller lobe of the
+       hold butterfly is above zero, by bisection. A continuation sweep of the supply is the second
+       method at sf (see R12).
+     - The drv bench at five corners and over 40 mismatch samples, rows drv and drv_mc of
+       ``signoff/sram8t.toml``, and the row drv_methods at sf.
    * - R4
      - Summing source currents cancels the write-access leak into a WBL source at 0 V.
      - medium
      - Leakage is the static power delivered by every source divided by VDD, and the current
        delivered at VDD must equal the current sunk at 0 V within 1 %.
-     - Leakage bench and its resistor test, V/R (step 2, pending).
+     - The leakage bench, rows leak_q0 and leak_q1, and the tests in which a resistor from a
+       VDD source into a 0 V bit-line source reads V/R and a balance 1 % apart fails.
    * - R5
      - The first plan needed about 180 core-minutes against the 60-minute limit on 2 cores.
      - high
@@ -61,7 +64,7 @@ First review
      - high
      - Every transient sets its maximum step and saves only the nets it measures. The retention
        voltage is found in DC, and the gain cell's retention uses a 1 us maximum step.
-     - Each bench's run time in its test (steps 2 to 8, pending).
+     - The bitcell benches run in DC only. The transient benches come with steps 3 to 8.
    * - R7
      - "Sense output" named two nodes, so the keeper could be wired to Q and fight a read of 0.
      - medium
@@ -79,7 +82,8 @@ First review
      - medium
      - That fault is dropped. The narrowed read assist is planted in the layout, where LVS
        catches it, and a goal bounds the read current at ss.
-     - The layout fault caught by lvs and the read-current goal (step 2, pending).
+     - The fault narrow_read_assist, caught by lvs. The read-current goal comes with the sizing
+       script and stands in ``signoff/pending``.
    * - R10
      - Bench nets named after bus pins make ngspice's ``.control`` fail to find the vector.
      - low
@@ -141,3 +145,73 @@ simulation was run for them. Each rule below belongs to the part's description a
        high on a stored 0, and Q follows it.
      - A logic vector with two reads and no precharge between them (step 6, pending as
        rf8x8_views:verilog).
+
+Review of the changed plan
+--------------------------
+
+These findings come from the review of the plan after the first layout, in which the retention
+method changed. R12 was found on the extracted cell. D1 to D4 belong to later steps and stand in
+``signoff/pending`` until their part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A DC continuation sweep of VDD from a held value at sf jumps on its first step to the
+       metastable point (Q = 0.664 V, QB = 0.669 V at 1.795 V) and reports a retention voltage of
+       1.795 V while the butterfly is wide open.
+     - high
+     - The retention voltage is the butterfly bisection. The continuation is the second method
+       at sf, and a point with Q and QB within VDD/4 while the butterfly is open is reported as a
+       convergence failure. The jump was reproduced: it follows a release from a nodeset, and a
+       cell held for three sweep points before its release follows its branch.
+     - The drv bench at sf prints both methods (0.422 V and 0.425 V, row drv_methods at most
+       10 mV). ``tests/cases/drv_metastable_jump.txt`` is a sweep recorded on the extracted cell
+       that reproduces the jump, and its test expects a convergence failure.
+   * - D1
+     - The "none" drain case makes a correct calibration bench fail, and a drain source with its
+       nodes swapped passes, because the sides are compared only with each other.
+     - high
+     - The FSM's answer counts as 4 when ``cal_fail`` is raised, and each drain case must equal
+       the code it was designed for.
+     - Calibration bench at five corners (step 5, pending as rf8x8:spec:cal_match and the drain
+       case rows).
+   * - D2
+     - ``cal_handover`` cannot fail when the replica chooses code 0, and a lost D mux during the
+       fill passes because the pattern test writes before it reads.
+     - medium
+     - ``cal_handover`` runs on the drain case designed for code 2 with the user's KT held at 1,
+       and every data row is read back after ``cal_done``, before any user write.
+     - Calibration bench rows cal_handover and fill_readback (step 5, pending).
+   * - D3
+     - A read of 1 held at code 0 while D falls could couple RBL below the sense trip, and no row
+       moves D during a read.
+     - low
+     - A transistor-level row at every corner in which a column holds a read of 1 while its D
+       falls, alone and with a write to another row.
+     - rf8x8 row read_disturb (step 6, pending).
+   * - D4
+     - The Verilog's RBL state is never compared with the transistors in the case it models, a
+       second read without a precharge.
+     - medium
+     - The pattern vectors read row 0 at 00 and then row 1 at FF without a precharge, and the
+       mirror of that, in Icarus and at transistor level.
+     - Pattern bench and the Icarus run (step 6, pending).
+   * - D5
+     - pfet_01v8_hvt at W = 0.42 um stops every ss run for L of 0.45 to 0.6 um and gives several
+       times the tt current at ss for L = 0.40 um.
+     - medium
+     - ``agotile/tech.py`` refuses each model and size window in which a corner fails to load or
+       the on-current does not order ss < tt < ff, from a committed scan.
+     - ``design/model_scan.py`` (2,382 ngspice runs with the BSIM4 parameter checks on) wrote
+       ``agotile/model_windows.tsv``: 19 windows of pfet_01v8_hvt at ss or ff, and nfet_01v8
+       under 0.42 um, which has no model bin. ``tests/test_model_windows.py`` refuses a size inside
+       a window and accepts one just outside. Every size of sram8t and the write-access fault's
+       0.42/0.60 um are accepted. Note that the sign-off's simulations set ``ng_nomodcheck``, so
+       a size in a window would run there with wrong currents and no error.
