@@ -71,7 +71,8 @@ class Session:
             raise SimulationError(f"ngSpice_Init returned {status}")
         Session._library = self.lib
         # HSPICE compatibility solves every point of a DC sweep from scratch, so a sweep would
-        # not follow the branch it starts on; the models read the same without it.
+        # not follow the branch it starts on. Without it, a forced butterfly sweep of the
+        # extracted cell at ss gave the same curve within 0.5 mV, the solver's tolerance.
         for line in ("set num_threads=1", "set ng_nomodcheck", "unset ngbehavior"):
             self.command(line)
 
@@ -119,10 +120,6 @@ class Session:
         if status != 0:
             self.errors.append(f"ngSpice_Circ returned {status}")
         self._check("loading the circuit")
-
-    def load_files(self, *paths, extra=""):
-        text = "\n".join(Path(path).read_text() for path in paths)
-        self.load(text + "\n" + extra)
 
     def vector(self, name):
         """The real values of a vector of the current plot."""
