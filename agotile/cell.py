@@ -276,5 +276,8 @@ class Cell:
         self.build(layout)
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        layout.write(str(path))
+        # no time stamps, so the same drawing always gives the same file
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        layout.write(str(path), options)
         return path
