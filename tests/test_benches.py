@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import butterfly, drv, leakage, write_trip
+from benches import butterfly, drv, leakage, read_current, write_trip
 from benches.curves import ConvergenceFailure, MeasureError, bisect, last_held, lobes
 from benches.report import main, read_table, write_table
 from benches.session import ConvergenceError, Session
@@ -386,3 +386,26 @@ def test_write_methods_gap_is_the_larger_difference_in_both_orders(forced, gap):
     result = dict(write_trip.compare(figures, *forced))
     assert result["write_gap_mv"] == pytest.approx(gap)
     assert (result["v0_forced_v"], result["v1_forced_v"]) == forced
+
+
+# read current
+
+def write_read_point(folder, q, qb, current):
+    write_table(folder / "read_current.txt", {"v(xdut.q)": [q], "v(xdut.qb)": [qb], "v(rbl)": [VDD], "i(vrbl)": [current]})
+
+
+def test_read_current_is_what_the_rbl_source_delivers(tmp_path):
+    write_read_point(tmp_path, 0.0, VDD, -69e-6)
+    assert dict(read_current.measure(tmp_path))["iread_ua"] == pytest.approx(69.0)
+
+
+@pytest.mark.parametrize("q, qb, message", [(VDD, 0.0, "should hold 0"), (0.8, 0.9, "should hold 0")])
+def test_read_current_of_a_cell_not_holding_0_fails(tmp_path, q, qb, message):
+    write_read_point(tmp_path, q, qb, -69e-6)
+    with pytest.raises(MeasureError, match=message):
+        read_current.measure(tmp_path)
+
+
+def test_missing_read_current_output_fails(tmp_path, capsys):
+    assert main(read_current.measure, ["read_current", str(tmp_path)]) == 1
+    assert "read_current.txt is missing" in capsys.readouterr().err

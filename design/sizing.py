@@ -1,0 +1,283 @@
+# sram8t sizing from hand equations
+
+import argparse
+import json
+import math
+import subprocess
+import tomllib
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from agotile import tech  # noqa: E402
+from design.model_scan import Corner, header  # noqa: E402
+
+SIZES = ROOT / "design" / "sizes.json"
+VDD = 1.8
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_hvt")
+PROBE = (420, 150)              # nm, the device each model is characterised on
+GATE_LOW = 0.9                  # V, the lower of the two saturation points
+DRAIN_LOW = 0.1                 # V, the drain of the triode point
+LIMITS = ROOT / "signoff" / "sram8t.limits.toml"
+DESIGN_MARGIN = 1.5             # hand V0 over the write-margin limit, for the hand equations' error
+WIDTH_STEP = 10                 # nm
+WIDEST = 2000                   # nm, of the access and the pull-up in the searches
+READ_ASSIST_LENGTH = 300        # nm, to cut the read port's leakage into RBL
+GOAL_SHARE = 0.9                # of the hand read current, for the goal at ss
+
+
+class SizingError(RuntimeError):
+    """The characterisation or the equations can't give the sizes."""
+
+
+# characterisation
+
+def characterisation_deck(process):
+    """One device of each model, in saturation at two gate levels and in triode at full gate."""
+    w, l = (f"{value / 1000:.3f}" for value in PROBE)
+    lines = [f"* sizing: device characterisation at {process}", *header(Corner(process, process, 1, False))]
+    signs = [-1 if tech.recipe(model).polarity == "p" else 1 for model in MODELS]
+    for k, model in enumerate(MODELS):
+        lines += [f"x{k} d{k} g{k} 0 0 {tech.recipe(model).spice_name} w={w} l={l}",
+                  f"vd{k} d{k} 0 {signs[k] * VDD}", f"vg{k} g{k} 0 {signs[k] * VDD}"]
+    currents = " ".join(f"i(vd{k})" for k in range(len(MODELS)))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", f"wrdata high.txt {currents}"]
+    lines += [f"alter vg{k} dc = {sign * GATE_LOW}" for k, sign in enumerate(signs)]
+    lines += ["op", f"wrdata low.txt {currents}"]
+    lines += [f"alter vg{k} dc = {sign * VDD}" for k, sign in enumerate(signs)]
+    lines += [f"alter vd{k} dc = {sign * DRAIN_LOW}" for k, sign in enumerate(signs)]
+    lines += ["op", f"wrdata triode.txt {currents}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_currents(path):
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise SizingError(f"{path} holds {len(lines)} lines, not a header and one point")
+    names, values = lines
+    currents = {}
+    for k in range(len(MODELS)):
+        name = f"i(vd{k})"
+        if name not in names:
+            raise SizingError(f"{path} has no {name}")
+        currents[MODELS[k]] = abs(float(values[names.index(name)]))
+    return currents
+
+
+def square_law(low, high, triode_current):
+    """Threshold, and saturation and triode transconductances (A/V2 for the probe's W/L).
+
+    The threshold and the saturation value come from two saturated points; the triode value,
+    from a point at a low drain voltage, is larger, because velocity saturation lowers the
+    saturated currents of these short devices."""
+    a, b = math.sqrt(low), math.sqrt(high)
+    if not b > a > 0:
+        raise SizingError(f"currents {low:.3g} A at {GATE_LOW} V and {high:.3g} A at {VDD} V don't rise")
+    threshold = (GATE_LOW * b - VDD * a) / (b - a)
+    k_sat = 2 * ((b - a) / (VDD - GATE_LOW)) ** 2
+    k_triode = triode_current / ((VDD - threshold) * DRAIN_LOW - DRAIN_LOW ** 2 / 2)
+    return threshold, k_sat, k_triode
+
+
+def characterise(process, folder):
+    """Threshold and transconductances per unit W/L of each model at one corner and 27 degC."""
+    folder = Path(folder) / process
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(characterisation_deck(process))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "deck.log").write_text(log)
+    if run.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in log.splitlines()):
+        raise SizingError(f"the characterisation at {process} failed:\n{log[-2000:]}")
+    points = [read_currents(folder / f"{name}.txt") for name in ("low", "high", "triode")]
+    ratio = PROBE[0] / PROBE[1]
+    params = {}
+    for model in MODELS:
+        threshold, k_sat, k_triode = square_law(*(point[model] for point in points))
+        params[model] = {"vt": threshold, "kp": k_sat / ratio, "kl": k_triode / ratio}
+    return params
+
+
+# hand equations
+
+def saturated(device, ratio, overdrive):
+    return device["kp"] * ratio / 2 * max(overdrive, 0) ** 2
+
+
+def current(device, ratio, overdrive, vds):
+    """Square law, with the triode transconductance below saturation and the saturated current
+    above it."""
+    if overdrive <= 0:
+        return 0.0
+    if vds >= overdrive:
+        return saturated(device, ratio, overdrive)
+    return device["kl"] * ratio * (overdrive * vds - vds ** 2 / 2)
+
+
+def trip_point(n, p, ratio_n, ratio_p):
+    """Input level at which an inverter's two devices, both saturated, carry equal currents."""
+    rn, rp = math.sqrt(n["kp"] * ratio_n), math.sqrt(p["kp"] * ratio_p)
+    return (rn * n["vt"] + rp * (VDD - p["vt"])) / (rn + rp)
+
+
+def solve(falling, rising, low, high):
+    """Level in [low, high] where falling(x) meets rising(x), by 60 halvings."""
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if falling(middle) > rising(middle) else (low, middle)
+    return (low + high) / 2
+
+
+def write_zero_trip(params, ratios):
+    """V0: the WBL level at which the access pulls Q down to the QB inverter's trip point.
+
+    At that moment QB is still low, so the pull-up conducts with its full gate drive against
+    the access, whose source is WBL. The pull-down under Q is cut off by the write assist."""
+    n, lvt, p = (params[model] for model in MODELS)
+    trip = trip_point(n, p, ratios["XPD2"], ratios["XPU2"])
+    pull_up = current(p, ratios["XPU1"], VDD - p["vt"], VDD - trip)
+
+    def access(wbl):
+        return current(lvt, ratios["XAX"], VDD - wbl - lvt["vt"], trip - wbl)
+
+    if access(0.0) <= pull_up:
+        return 0.0
+    return solve(access, lambda wbl: pull_up, 0.0, trip)
+
+
+def write_one_trip(params, ratios):
+    """V1: with the write assist off nothing holds Q down, so Q follows WBL up to the trip point."""
+    n, _, p = (params[model] for model in MODELS)
+    return trip_point(n, p, ratios["XPD2"], ratios["XPU2"])
+
+
+def read_current(params, ratios):
+    """Read stack with RBL, RWL and QB at VDD: the read access saturated above the read assist in
+    triode, meeting at the node between them."""
+    n = params["nfet_01v8"]
+
+    def upper(node):
+        return current(n, ratios["XRA"], VDD - node - n["vt"], VDD - node)
+
+    def lower(node):
+        return current(n, ratios["XRWA"], VDD - n["vt"], node)
+
+    node = solve(upper, lower, 0.0, VDD - n["vt"])
+    return lower(node)
+
+
+def ratios_of(sizes):
+    return {name: w / l for name, (w, l) in sizes.items()}
+
+
+# sizes
+
+def least_sizes():
+    least = {model: (max(tech.recipe(model).min_w, PROBE[0]), tech.recipe(model).min_l) for model in MODELS}
+    return {
+        "XPU1": least["pfet_01v8_hvt"], "XPU2": least["pfet_01v8_hvt"],
+        "XPD1": least["nfet_01v8"], "XPD2": least["nfet_01v8"], "XTWA": least["nfet_01v8"],
+        "XAX": least["nfet_01v8_lvt"], "XRA": least["nfet_01v8"],
+        "XRWA": (least["nfet_01v8"][0], READ_ASSIST_LENGTH),
+    }
+
+
+def write_target(path=LIMITS):
+    """The hand V0 to aim at: the specification's write-margin limit times the design margin."""
+    rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", []) if row.get("name") == "wmargin"]
+    if len(rows) != 1 or "min" not in rows[0]:
+        raise SizingError(f"{path} has no single wmargin row with a min")
+    return rows[0]["min"] * DESIGN_MARGIN
+
+
+def worst_v0(corners, sizes):
+    return min(write_zero_trip(params, ratios_of(sizes)) for params in corners.values())
+
+
+def size(corners, target):
+    """Every device at its least size, the write access widened only while the hand V0 stays
+    under the target at some corner.
+
+    The read is decoupled, so no cell ratio protects a read and the pull-downs stay at their
+    least size, sized for hold and retention. The pull-up is the weakest hvt device, which bounds
+    the pull-up ratio from below."""
+    sizes = least_sizes()
+    while worst_v0(corners, sizes) < target:
+        width = sizes["XAX"][0] + WIDTH_STEP
+        if width > WIDEST:
+            raise SizingError(f"the write access would need more than {WIDEST} nm for a hand V0 of {target} V")
+        sizes["XAX"] = (width, sizes["XAX"][1])
+    return sizes
+
+
+def pull_up_bound(corners, sizes, target):
+    """Greatest pull-up ratio, (W/L) of the pull-up over that of the access, that keeps the hand V0
+    at the target at every corner, found by widening the pull-up."""
+    trial = dict(sizes)
+    while worst_v0(corners, trial) >= target and trial["XPU1"][0] <= WIDEST:
+        width = trial["XPU1"][0] + WIDTH_STEP
+        trial["XPU1"] = trial["XPU2"] = (width, trial["XPU1"][1])
+    last = (trial["XPU1"][0] - WIDTH_STEP) / trial["XPU1"][1]
+    return last / (sizes["XAX"][0] / sizes["XAX"][1])
+
+
+def hand_values(corners, sizes, target):
+    ratios = ratios_of(sizes)
+    return {
+        "v0_v": {process: round(write_zero_trip(params, ratios), 4) for process, params in corners.items()},
+        "v1_v": {process: round(write_one_trip(params, ratios), 4) for process, params in corners.items()},
+        "read_current_ua": {process: round(read_current(params, ratios) * 1e6, 2) for process, params in corners.items()},
+        "pull_up_ratio": round(ratios["XPU1"] / ratios["XAX"], 3),
+        "pull_up_ratio_bound": round(pull_up_bound(corners, sizes, target), 3),
+        "cell_ratio": round(ratios["XPD1"] / ratios["XAX"], 3),
+        "v0_target_v": round(target, 4),
+    }
+
+
+def um(nm):
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+def write_sizes(path, sizes, hand, corners):
+    devices = ",\n".join(f'    "{name}": {{"w": {um(w)}, "l": {um(l)}}}' for name, (w, l) in sizes.items())
+    parameters = {process: {model: {"vt_v": round(p["vt"], 4), "kp_ua_per_v2": round(p["kp"] * 1e6, 2),
+                                     "kl_ua_per_v2": round(p["kl"] * 1e6, 2)}
+                            for model, p in params.items()} for process, params in corners.items()}
+    text = ('{"note": "Generated by design/sizing.py from hand equations and a characterisation of one '
+            'device per model at 27 degC; do not edit. Widths and lengths in um.",\n'
+            f' "sram8t": {{\n{devices}\n  }},\n'
+            f' "hand": {json.dumps(hand, sort_keys=True)},\n'
+            f' "read_current_goal_ua": {round(hand["read_current_ua"]["ss"] * GOAL_SHARE, 2)},\n'
+            f' "parameters": {json.dumps(parameters, sort_keys=True)}\n}}\n')
+    json.loads(text)
+    Path(path).write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size sram8t from hand equations and write design/sizes.json.")
+    parser.add_argument("--sizes", default=SIZES)
+    args = parser.parse_args(argv)
+    with tempfile.TemporaryDirectory(prefix="sizing-") as folder:
+        corners = {}
+        for process in PROCESSES:
+            print(f"sizing: characterising the models at {process}")
+            corners[process] = characterise(process, folder)
+    target = write_target()
+    sizes = size(corners, target)
+    hand = hand_values(corners, sizes, target)
+    for name, (w, l) in sizes.items():
+        print(f"sizing: {name} W {w / 1000:.3f} um L {l / 1000:.3f} um")
+    for figure, values in hand.items():
+        if isinstance(values, dict):
+            values = ", ".join(f"{process} {value}" for process, value in values.items())
+        print(f"sizing: hand {figure}: {values}")
+    write_sizes(args.sizes, sizes, hand, corners)
+    print(f"sizing: wrote {args.sizes}")
+
+
+if __name__ == "__main__":
+    main()
