@@ -17,8 +17,9 @@ def simulate(folder):
     """Sweep WBL from the rail that holds the opposite value, once for each write."""
     session = Session(log=folder / "ngspice.log")
     session.load(signoff_circuit(DECK))
-    # the step past the fold, where the cell trips, can take Newton more than 50 iterations
-    session.command("option itl2=500")
+    # The step past the fold, where the cell trips, took Newton more than 500 iterations at ss
+    # and -40 degC; with fewer, ngspice restarts the point from scratch.
+    session.command("option itl2=5000")
     session.command("op")
     supply = float(session.vector("v(vdd)")[0])
     for writing, (start, stop) in ((0, (supply, 0.0)), (1, (0.0, supply))):
