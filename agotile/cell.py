@@ -233,6 +233,9 @@ class Cell:
                 if OTHER_IMPLANT.get(name) in regions:
                     fill -= regions[OTHER_IMPLANT[name]]
                 regions[name] = (region + fill).merged()
+                # clip at the edge, where a mirrored neighbour carries the same marker on
+                if self.width is not None:
+                    regions[name] &= db.Region(db.Box(0, 0, self.width, self.height))
         for name, region in regions.items():
             top.shapes(layout.layer(*tech.layer(name))).insert(region)
         for net, layer, x, y in self.labels:

@@ -45,6 +45,9 @@ def _least_length(items, index):
         lvt = rule("lvtn.4b") + rule("lvtn.3b")
         if lvt > least:
             least, name = lvt, "lvtn.3b"
+    # a change of width needs poly.7 past the wider gate and poly.4 before the narrower one
+    if above.w != below.w and rule("poly.7") + rule("poly.4") > least:
+        least, name = rule("poly.7") + rule("poly.4"), "poly.7"
     return least, name
 
 
@@ -104,13 +107,21 @@ def stack(cell, x, y_top, items, bulk, li="x"):
             top -= gates[k].l
     bottom = top
 
-    # diffusion: each gate's width runs to the middle of the nodes beside it
+    # diffusion: each gate's width runs to the middle of the nodes beside it, or poly.7 past
+    # the wider gate where the width changes
+    def boundary(k):
+        n_top, n_bottom = edges[k]
+        above, below = gates[k - 1], gates[k]
+        if above.w > below.w:
+            return n_top - rule("poly.7")
+        if below.w > above.w:
+            return n_bottom + rule("poly.7")
+        return (n_top + n_bottom) // 2 // tech.GRID * tech.GRID
+
     widest = max(g.w for g in gates)
     for k, gate in enumerate(gates):
-        upper = edges[k]
-        lower = edges[k + 1]
-        y1 = upper[0] if k == 0 else (upper[0] + upper[1]) // 2 // tech.GRID * tech.GRID
-        y2 = lower[1] if k == len(gates) - 1 else (lower[0] + lower[1]) // 2 // tech.GRID * tech.GRID
+        y1 = edges[k][0] if k == 0 else boundary(k)
+        y2 = edges[k + 1][1] if k == len(gates) - 1 else boundary(k + 1)
         cell.rect("diff", x - gate.w // 2, y1, x + gate.w // 2, y2)
     result.diff = (x - widest // 2, bottom, x + widest // 2, y)
 

@@ -148,3 +148,15 @@ def test_implant_just_inside_half_its_spacing_reaches_the_edge(tmp_path):
 
 def test_implant_just_past_half_its_spacing_stays(tmp_path):
     assert nsdm_after_build(tmp_path, 195).bbox().left == 195
+
+
+def test_marker_past_the_edge_is_clipped(tmp_path):
+    cell = inverter()
+    cell.rect("psdm", -125, -125, 600, 400)
+    cell.rect("li", 0, 0, 170, 500)
+    path = cell.write_gds(tmp_path / "inv.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    assert db.Region(top.begin_shapes_rec(layout.layer(94, 20))).merged().bbox() == db.Box(0, 0, 600, 400)
+    assert top.bbox() == db.Box(0, 0, 2000, 1000)

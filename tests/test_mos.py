@@ -98,3 +98,21 @@ def test_tap_row_too_short_names_the_rule():
 def test_tap_row_of_unknown_kind():
     with pytest.raises(ValueError, match="neither"):
         tap_row(Cell("c"), "x", 0, 1000, 500)
+
+
+def test_change_of_width_needs_poly_7_and_poly_4():
+    items = [Node("D"), Gate("XA", "G1", 500, 150, "nfet_01v8"), Node("M", contact=False, length=320),
+             Gate("XB", "G2", 420, 150, "nfet_01v8"), Node("S")]
+    with pytest.raises(ValueError, match=r"node M: length 320 nm is under poly.7 \(325 nm\)"):
+        stack(Cell("c"), 1000, 2000, items, bulk="VSS")
+
+
+def test_wider_gate_keeps_its_width_poly_7_past_its_edge():
+    cell = Cell("c")
+    items = [Node("D"), Gate("XA", "G1", 420, 150, "nfet_01v8"), Node("M", contact=False),
+             Gate("XB", "G2", 500, 150, "nfet_01v8"), Node("S")]
+    result = stack(cell, 1000, 2000, items, bulk="VSS")
+    upper, lower = result.gates["XA"], result.gates["XB"]
+    assert upper[1] - lower[3] == 325
+    wide = [r for r in cell.shapes["diff"] if r[2] - r[0] == 500]
+    assert len(wide) == 1 and wide[0][3] == lower[3] + 250
