@@ -61,18 +61,24 @@ def measure(folder):
     return [("v0_v", v0), ("v1_v", v1), ("write_margin_v", min(v0, supply - v1))]
 
 
-def compare(figures, v0_forced, v1_forced):
-    """The second method's trips and their largest difference from the sweeps'."""
-    values = dict(figures)
-    gap = max(abs(values["v0_v"] - v0_forced), abs(values["v1_v"] - v1_forced))
-    return [("v0_forced_v", v0_forced), ("v1_forced_v", v1_forced), ("write_gap_mv", gap * 1000)]
+def compare(figures, supply, v0_forced, v1_forced):
+    """The second method's trips, and how far its write margin lies from the sweeps'.
+
+    The margins are compared rather than each trip. Near V1 at sf the two butterfly curves run
+    almost together along the steep part of the QB inverter, so the second method loses the thin
+    stored-0 lobe some tens of mV before the sweep's trip, while V0 sets the margin at every
+    corner."""
+    margin = min(v0_forced, supply - v1_forced)
+    gap = abs(dict(figures)["write_margin_v"] - margin)
+    return [("v0_forced_v", v0_forced), ("v1_forced_v", v1_forced), ("write_margin_forced_v", margin),
+            ("write_gap_mv", gap * 1000)]
 
 
 def bench(folder):
     folder.mkdir(parents=True, exist_ok=True)
     session, supply = simulate(folder)
     figures = measure(folder)
-    return figures + compare(figures, *forced_trips(session, supply))
+    return figures + compare(figures, supply, *forced_trips(session, supply))
 
 
 if __name__ == "__main__":

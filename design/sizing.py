@@ -20,10 +20,10 @@ VDD = 1.8
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_hvt")
 PROBE = (420, 150)              # nm, the device each model is characterised on
-GATE_LOW = 0.9                  # V, the lower of the two saturation points
+GATES = (0.8, 1.2)              # V, the saturated points at half the supply, where an inverter trips
 DRAIN_LOW = 0.1                 # V, the drain of the triode point
 LIMITS = ROOT / "signoff" / "sram8t.limits.toml"
-DESIGN_MARGIN = 1.5             # hand V0 over the write-margin limit, for the hand equations' error
+DESIGN_MARGIN = 1.5             # hand V0 over the write-margin limit at every corner
 WIDTH_STEP = 10                 # nm
 WIDEST = 2000                   # nm, of the access and the pull-up in the searches
 READ_ASSIST_LENGTH = 300        # nm, to cut the read port's leakage into RBL
@@ -37,20 +37,22 @@ class SizingError(RuntimeError):
 # characterisation
 
 def characterisation_deck(process):
-    """One device of each model, in saturation at two gate levels and in triode at full gate."""
+    """One device of each model at four operating points: saturated at half the supply with two
+    gate levels and with a full gate, and in triode with a full gate."""
     w, l = (f"{value / 1000:.3f}" for value in PROBE)
     lines = [f"* sizing: device characterisation at {process}", *header(Corner(process, process, 1, False))]
     signs = [-1 if tech.recipe(model).polarity == "p" else 1 for model in MODELS]
     for k, model in enumerate(MODELS):
         lines += [f"x{k} d{k} g{k} 0 0 {tech.recipe(model).spice_name} w={w} l={l}",
-                  f"vd{k} d{k} 0 {signs[k] * VDD}", f"vg{k} g{k} 0 {signs[k] * VDD}"]
+                  f"vd{k} d{k} 0 0", f"vg{k} g{k} 0 0"]
     currents = " ".join(f"i(vd{k})" for k in range(len(MODELS)))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", f"wrdata high.txt {currents}"]
-    lines += [f"alter vg{k} dc = {sign * GATE_LOW}" for k, sign in enumerate(signs)]
-    lines += ["op", f"wrdata low.txt {currents}"]
-    lines += [f"alter vg{k} dc = {sign * VDD}" for k, sign in enumerate(signs)]
-    lines += [f"alter vd{k} dc = {sign * DRAIN_LOW}" for k, sign in enumerate(signs)]
-    lines += ["op", f"wrdata triode.txt {currents}", ".endc", ".end"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for name, gate, drain in (("low", GATES[0], VDD / 2), ("high", GATES[1], VDD / 2), ("on", VDD, VDD / 2),
+                              ("triode", VDD, DRAIN_LOW)):
+        lines += [f"alter vg{k} dc = {sign * gate}" for k, sign in enumerate(signs)]
+        lines += [f"alter vd{k} dc = {sign * drain}" for k, sign in enumerate(signs)]
+        lines += ["op", f"wrdata {name}.txt {currents}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -68,19 +70,23 @@ def read_currents(path):
     return currents
 
 
-def square_law(low, high, triode_current):
-    """Threshold, and saturation and triode transconductances (A/V2 for the probe's W/L).
+def square_law(low, high, on, triode):
+    """Square-law parameters (A/V2, for the probe's W/L) from the four currents.
 
-    The threshold and the saturation value come from two saturated points; the triode value,
-    from a point at a low drain voltage, is larger, because velocity saturation lowers the
-    saturated currents of these short devices."""
+    The threshold and transconductance come from the two saturated points at half the supply,
+    where an inverter trips. The full-gate saturated and triode points each give a transconductance
+    of their own, because velocity saturation lowers the saturated current of these short devices
+    at a full gate and leaves the triode current at a low drain voltage nearly untouched."""
     a, b = math.sqrt(low), math.sqrt(high)
     if not b > a > 0:
-        raise SizingError(f"currents {low:.3g} A at {GATE_LOW} V and {high:.3g} A at {VDD} V don't rise")
-    threshold = (GATE_LOW * b - VDD * a) / (b - a)
-    k_sat = 2 * ((b - a) / (VDD - GATE_LOW)) ** 2
-    k_triode = triode_current / ((VDD - threshold) * DRAIN_LOW - DRAIN_LOW ** 2 / 2)
-    return threshold, k_sat, k_triode
+        raise SizingError(f"currents {low:.3g} A at {GATES[0]} V and {high:.3g} A at {GATES[1]} V don't rise")
+    threshold = (GATES[0] * b - GATES[1] * a) / (b - a)
+    if not 0 < threshold < GATES[0]:
+        raise SizingError(f"threshold {threshold:.3f} V lies outside 0 to {GATES[0]} V")
+    k_trip = 2 * ((b - a) / (GATES[1] - GATES[0])) ** 2
+    k_on = 2 * on / (VDD - threshold) ** 2
+    k_triode = triode / ((VDD - threshold) * DRAIN_LOW - DRAIN_LOW ** 2 / 2)
+    return threshold, k_trip, k_on, k_triode
 
 
 def characterise(process, folder):
@@ -93,24 +99,24 @@ def characterise(process, folder):
     (folder / "deck.log").write_text(log)
     if run.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in log.splitlines()):
         raise SizingError(f"the characterisation at {process} failed:\n{log[-2000:]}")
-    points = [read_currents(folder / f"{name}.txt") for name in ("low", "high", "triode")]
+    points = [read_currents(folder / f"{name}.txt") for name in ("low", "high", "on", "triode")]
     ratio = PROBE[0] / PROBE[1]
     params = {}
     for model in MODELS:
-        threshold, k_sat, k_triode = square_law(*(point[model] for point in points))
-        params[model] = {"vt": threshold, "kp": k_sat / ratio, "kl": k_triode / ratio}
+        threshold, k_trip, k_on, k_triode = square_law(*(point[model] for point in points))
+        params[model] = {"vt": threshold, "kp": k_trip / ratio, "kon": k_on / ratio, "kl": k_triode / ratio}
     return params
 
 
 # hand equations
 
 def saturated(device, ratio, overdrive):
-    return device["kp"] * ratio / 2 * max(overdrive, 0) ** 2
+    return device["kon"] * ratio / 2 * max(overdrive, 0) ** 2
 
 
 def current(device, ratio, overdrive, vds):
-    """Square law, with the triode transconductance below saturation and the saturated current
-    above it."""
+    """A device near a full gate: the triode transconductance below saturation, the full-gate
+    saturated one above it."""
     if overdrive <= 0:
         return 0.0
     if vds >= overdrive:
@@ -186,55 +192,62 @@ def least_sizes():
     }
 
 
-def write_target(path=LIMITS):
-    """The hand V0 to aim at: the specification's write-margin limit times the design margin."""
-    rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", []) if row.get("name") == "wmargin"]
-    if len(rows) != 1 or "min" not in rows[0]:
-        raise SizingError(f"{path} has no single wmargin row with a min")
-    return rows[0]["min"] * DESIGN_MARGIN
+def write_targets(path=LIMITS):
+    """The hand V0 to aim at: the write-margin limit times the design margin at every corner, and
+    the stretch goal at tt, where a test holds the hand V0 to the write-trip bench."""
+    rows = {row.get("name"): row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    for name in ("wmargin", "wmargin_goal"):
+        if "min" not in rows.get(name, {}):
+            raise SizingError(f"{path} has no {name} row with a min")
+    return rows["wmargin"]["min"] * DESIGN_MARGIN, rows["wmargin_goal"]["min"]
 
 
 def worst_v0(corners, sizes):
     return min(write_zero_trip(params, ratios_of(sizes)) for params in corners.values())
 
 
-def size(corners, target):
-    """Every device at its least size, the write access widened only while the hand V0 stays
-    under the target at some corner.
+def short_of(corners, sizes, targets):
+    limit, goal = targets
+    return worst_v0(corners, sizes) < limit or write_zero_trip(corners["tt"], ratios_of(sizes)) < goal
+
+
+def size(corners, targets):
+    """Every device at its least size but the write access, which is widened until the hand V0
+    meets both targets.
 
     The read is decoupled, so no cell ratio protects a read and the pull-downs stay at their
-    least size, sized for hold and retention. The pull-up is the weakest hvt device, which bounds
-    the pull-up ratio from below."""
+    least size, sized for hold and retention. The pull-up is the weakest hvt device, which keeps
+    the pull-up ratio low for the write of 0."""
     sizes = least_sizes()
-    while worst_v0(corners, sizes) < target:
+    while short_of(corners, sizes, targets):
         width = sizes["XAX"][0] + WIDTH_STEP
         if width > WIDEST:
-            raise SizingError(f"the write access would need more than {WIDEST} nm for a hand V0 of {target} V")
+            raise SizingError(f"the write access would need more than {WIDEST} nm for a hand V0 of {targets}")
         sizes["XAX"] = (width, sizes["XAX"][1])
     return sizes
 
 
-def pull_up_bound(corners, sizes, target):
+def pull_up_bound(corners, sizes, targets):
     """Greatest pull-up ratio, (W/L) of the pull-up over that of the access, that keeps the hand V0
-    at the target at every corner, found by widening the pull-up."""
+    on both targets, found by widening the pull-up."""
     trial = dict(sizes)
-    while worst_v0(corners, trial) >= target and trial["XPU1"][0] <= WIDEST:
+    while not short_of(corners, trial, targets) and trial["XPU1"][0] <= WIDEST:
         width = trial["XPU1"][0] + WIDTH_STEP
         trial["XPU1"] = trial["XPU2"] = (width, trial["XPU1"][1])
     last = (trial["XPU1"][0] - WIDTH_STEP) / trial["XPU1"][1]
     return last / (sizes["XAX"][0] / sizes["XAX"][1])
 
 
-def hand_values(corners, sizes, target):
+def hand_values(corners, sizes, targets):
     ratios = ratios_of(sizes)
     return {
         "v0_v": {process: round(write_zero_trip(params, ratios), 4) for process, params in corners.items()},
         "v1_v": {process: round(write_one_trip(params, ratios), 4) for process, params in corners.items()},
         "read_current_ua": {process: round(read_current(params, ratios) * 1e6, 2) for process, params in corners.items()},
         "pull_up_ratio": round(ratios["XPU1"] / ratios["XAX"], 3),
-        "pull_up_ratio_bound": round(pull_up_bound(corners, sizes, target), 3),
+        "pull_up_ratio_bound": round(pull_up_bound(corners, sizes, targets), 3),
         "cell_ratio": round(ratios["XPD1"] / ratios["XAX"], 3),
-        "v0_target_v": round(target, 4),
+        "v0_targets_v": {"every_corner": round(targets[0], 4), "tt": round(targets[1], 4)},
     }
 
 
@@ -245,7 +258,7 @@ def um(nm):
 def write_sizes(path, sizes, hand, corners):
     devices = ",\n".join(f'    "{name}": {{"w": {um(w)}, "l": {um(l)}}}' for name, (w, l) in sizes.items())
     parameters = {process: {model: {"vt_v": round(p["vt"], 4), "kp_ua_per_v2": round(p["kp"] * 1e6, 2),
-                                     "kl_ua_per_v2": round(p["kl"] * 1e6, 2)}
+                                     "kon_ua_per_v2": round(p["kon"] * 1e6, 2), "kl_ua_per_v2": round(p["kl"] * 1e6, 2)}
                             for model, p in params.items()} for process, params in corners.items()}
     text = ('{"note": "Generated by design/sizing.py from hand equations and a characterisation of one '
             'device per model at 27 degC; do not edit. Widths and lengths in um.",\n'
@@ -266,9 +279,9 @@ def main(argv=None):
         for process in PROCESSES:
             print(f"sizing: characterising the models at {process}")
             corners[process] = characterise(process, folder)
-    target = write_target()
-    sizes = size(corners, target)
-    hand = hand_values(corners, sizes, target)
+    targets = write_targets()
+    sizes = size(corners, targets)
+    hand = hand_values(corners, sizes, targets)
     for name, (w, l) in sizes.items():
         print(f"sizing: {name} W {w / 1000:.3f} um L {l / 1000:.3f} um")
     for figure, values in hand.items():

@@ -380,10 +380,13 @@ def test_a_command_outside_signoff_fails(monkeypatch):
     assert " = " not in run.stdout
 
 
-@pytest.mark.parametrize("forced, gap", [((0.603, 0.801), 3.0), ((0.601, 0.804), 4.0)])
-def test_write_methods_gap_is_the_larger_difference_in_both_orders(forced, gap):
-    figures = [("v0_v", 0.6), ("v1_v", 0.8), ("write_margin_v", 0.6)]
-    result = dict(write_trip.compare(figures, *forced))
+@pytest.mark.parametrize("figures, forced, gap", [
+    ([("v0_v", 0.6), ("v1_v", 0.8), ("write_margin_v", 0.6)], (0.603, 0.95), 3.0),
+    ([("v0_v", 1.2), ("v1_v", 1.5), ("write_margin_v", 0.3)], (1.1, 1.504), 4.0),
+])
+def test_write_methods_compare_the_margins_in_both_orders(figures, forced, gap):
+    # the first case has V0 set the margin, the second VDD - V1
+    result = dict(write_trip.compare(figures, VDD, *forced))
     assert result["write_gap_mv"] == pytest.approx(gap)
     assert (result["v0_forced_v"], result["v1_forced_v"]) == forced
 

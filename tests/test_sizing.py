@@ -18,7 +18,7 @@ VDD = sizing.VDD
 
 
 def device(vt, kp, kl=None):
-    return {"vt": vt, "kp": kp, "kl": kp if kl is None else kl}
+    return {"vt": vt, "kp": kp, "kon": kp, "kl": kp if kl is None else kl}
 
 
 def simulated(bench, corner):
@@ -32,19 +32,23 @@ def simulated(bench, corner):
 
 # hand equations
 
-def test_square_law_recovers_threshold_and_transconductance():
+def test_square_law_recovers_threshold_and_transconductances():
     vt, k = 0.45, 200e-6
-    low, high = (k / 2 * (gate - vt) ** 2 for gate in (sizing.GATE_LOW, VDD))
+    low, high = (k / 2 * (gate - vt) ** 2 for gate in sizing.GATES)
+    on = 150e-6 / 2 * (VDD - vt) ** 2
     triode = 300e-6 * ((VDD - vt) * sizing.DRAIN_LOW - sizing.DRAIN_LOW ** 2 / 2)
-    threshold, k_sat, k_triode = sizing.square_law(low, high, triode)
-    assert threshold == pytest.approx(vt)
-    assert k_sat == pytest.approx(k)
-    assert k_triode == pytest.approx(300e-6)
+    assert sizing.square_law(low, high, on, triode) == pytest.approx((vt, k, 150e-6, 300e-6))
 
 
 def test_square_law_refuses_currents_that_do_not_rise():
     with pytest.raises(sizing.SizingError, match="don't rise"):
-        sizing.square_law(2e-5, 1e-5, 1e-5)
+        sizing.square_law(2e-5, 1e-5, 1e-5, 1e-5)
+
+
+def test_square_law_refuses_a_threshold_under_zero():
+    # currents that rise this little between the two gate levels put the threshold below 0 V
+    with pytest.raises(sizing.SizingError, match="threshold"):
+        sizing.square_law(1e-5, 1.5e-5, 1e-5, 1e-5)
 
 
 def test_matched_inverter_trips_at_half_the_supply():
@@ -72,11 +76,13 @@ def test_an_access_that_never_wins_gives_no_write():
     assert sizing.write_zero_trip(params, sizing.ratios_of(sizing.least_sizes())) == 0
 
 
-def test_missing_write_margin_limit_is_refused(tmp_path):
+@pytest.mark.parametrize("rows, missing", [('name = "hnm"\nmin = 0.25', "wmargin"),
+                                           ('name = "wmargin"\nmin = 0.25', "wmargin_goal")])
+def test_missing_write_margin_rows_are_refused(tmp_path, rows, missing):
     path = tmp_path / "limits.toml"
-    path.write_text('[[spec]]\nname = "hnm"\nmin = 0.25\n')
-    with pytest.raises(sizing.SizingError, match="no single wmargin row"):
-        sizing.write_target(path)
+    path.write_text(f"[[spec]]\n{rows}\n")
+    with pytest.raises(sizing.SizingError, match=f"no {missing} row"):
+        sizing.write_targets(path)
 
 
 def test_garbled_characterisation_output_is_refused(tmp_path):

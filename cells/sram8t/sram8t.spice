@@ -9,7 +9,7 @@ XTWA N1 W0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPU2 QB Q VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPD2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * write port
-XAX WBL WWL Q VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XAX WBL WWL Q VSS sky130_fd_pr__nfet_01v8_lvt w=0.54 l=0.15
 * read port
 XRA RBL RWL N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XRWA N2 QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
