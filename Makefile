@@ -4,11 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CELLS := sram8t
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := butterfly write_trip drv leakage
+BENCHES := butterfly write_trip drv leakage read_current
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds netlists figures test pytest signoff record clean
+.PHONY: all gds netlists figures test pytest signoff record datasheet crossings clean
 
 all: figures
 
@@ -21,8 +21,26 @@ gds: build/python.stamp $(CELLS:%=build/gds/%.gds)
 
 netlists: gds
 
+design/sizes.json: design/sizing.py design/model_scan.py signoff/sram8t.limits.toml
+	$(PYTHON) design/sizing.py
+
 build/gds/%.gds build/netlist/%.spice: cells/%/layout.py design/sizes.json $(wildcard agotile/*.py) agotile/model_windows.tsv
 	$(PYTHON) cells/$*/layout.py
+
+# matplotlib for the datasheet's plots, installed once per checkout
+build/docs.stamp: pyproject.toml
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[docs]"
+	@mkdir -p build && touch $@
+
+# the datasheet of a recorded run: make datasheet RUN=sram8t-YYYY-MM-DD
+datasheet: build/python.stamp build/docs.stamp
+	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN=sram8t-YYYY-MM-DD" >&2; exit 1; }
+	$(PYTHON) doc/datasheet.py $(RUN)
+
+# the bitcell benches at ss -40 degC and ff 125 degC 1.62 V, outside CI: make crossings RUN=crossings-YYYY-MM-DD
+crossings: gds
+	@test -n "$(RUN)" || { echo "name the run: make crossings RUN=crossings-YYYY-MM-DD" >&2; exit 1; }
+	$(PYTHON) design/crossings.py $(RUN)
 
 # the bitcell's figures at tt, on the extracted cell
 figures: gds
