@@ -82,8 +82,9 @@ First review
      - medium
      - That fault is dropped. The narrowed read assist is planted in the layout, where LVS
        catches it, and a goal bounds the read current at ss.
-     - The fault narrow_read_assist, caught by lvs. The read-current goal comes with the sizing
-       script and stands in ``signoff/pending``.
+     - The fault narrow_read_assist, caught by lvs. The read_current bench at every corner and a
+       goal that bounds it at ss from below at the hand value less 10 % (54.35 uA by hand, so
+       48.91 uA).
    * - R10
      - Bench nets named after bus pins make ngspice's ``.control`` fail to find the vector.
      - low

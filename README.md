@@ -13,9 +13,14 @@ Run the two commands from the project's root. Each first installs the Python pac
 project imports (`pip install -e ".[test]"`), once per checkout:
 
 ```
-make          # draw every cell, then print the bitcell's figures at tt on the extracted cell
+make          # size and draw every cell, then print the bitcell's figures at tt on the extracted cell
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
+
+Three more targets make the documents from a finished sign-off run: `make record RUN=NAME` keeps
+the run's figures in `doc/runs/NAME.csv`, `make datasheet RUN=NAME` writes `doc/datasheet.rst` and
+its pictures from that run, and `make crossings RUN=NAME` runs the bitcell benches at the
+temperature and supply crossings and writes `doc/crossings.rst`.
 
 `bash .ci/run` does the same on a fresh machine, installing the Debian packages first, and prints
 each configuration's wall time and core-minutes and the open items.
@@ -44,12 +49,14 @@ substitute is used.
 | `agotile/` | technology table, cell, MOS stack and pair, tap rows, netlister, netgen comparison |
 | `cells/NAME/` | the hand-written schematic `NAME.spice` and the generator `layout.py` |
 | `design/sizes.json` | device sizes that the generators read |
+| `design/sizing.py` | the hand equations that write `design/sizes.json` |
 | `design/model_scan.py` | the scan of the device models that writes `agotile/model_windows.tsv` |
+| `design/crossings.py` | the bitcell benches at -40 degC and at 125 degC with 1.62 V, and their report |
 | `benches/` | the bitcell benches: ngspice decks and their Python post scripts or commands |
 | `doc/runs/` | the figures of named sign-off runs, which the documents quote |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written for the tests and the fault patches |
-| `doc/` | the design review table |
+| `doc/` | the datasheet and its generator, the crossings report and the design review table |
 | `build/` | everything generated, never committed |
 
 ## The library
@@ -71,9 +78,12 @@ currents. Run the scan again (about 12 core-minutes) when a model or a size rang
 A `Cell` keeps the drawn rectangles, the device records (model, W, L, drain, gate, source, bulk),
 the pins and the labels. `stack()` draws a vertical diffusion with horizontal gates and contacted
 or plain nodes, and `cross_pair()` draws the two devices of one side of a latch on one diffusion.
-`tap_row()` draws a contacted substrate or well tap. On output, gaps in the implant, threshold,
-npc and well layers that are narrower than their spacing rule are filled, and a marker that stops
-within half its spacing rule of the cell edge is carried to the edge, so mirrored neighbours meet.
+`tap_row()` draws a contacted substrate or well tap. Where two gates of a stack differ in width,
+the node between them is at least poly.7 plus poly.4 long, and the wider diffusion runs poly.7
+past its gate. On output, gaps in the implant, threshold, npc and well layers that are narrower
+than their spacing rule are filled, a marker that stops within half its spacing rule of the cell
+edge is carried to the edge, and a marker that passes the edge is clipped there, so mirrored
+neighbours meet.
 
 `agotile.netlist` writes a `.subckt` per cell from the records, and `agotile.netcompare` compares
 two netlists in netgen with the PDK's setup file. A missing tool or file, a time-out or a report
@@ -91,17 +101,39 @@ without a final result raises instead of passing.
 | VDD, VSS | supplies (met2) |
 
 Q and QB are labelled on met1, so a bench can reach them after extraction. The devices follow the
-architecture's device table. The sizes in `design/sizes.json` are set by hand for the first layout,
-and the file says so. Every device is at its least width, 0.42 um.
+architecture's device table.
+
+`design/sizing.py` writes `design/sizes.json`, and `make` runs it again when it changes. It
+characterises one device of each model at every corner at 27 degC, at four operating points: two
+saturated points at half the supply give a threshold and a transconductance for the inverters'
+trip points, and a full-gate saturated point and a triode point give the transconductances of a
+device with a full gate. The read is decoupled, so no cell ratio protects a read, and the
+pull-downs stay at their least size, sized for hold and retention. The write of 0 pits the lvt
+access against the hvt pull-up, which stays at its least size and so keeps the pull-up ratio low.
+The access is widened until the hand V0 is at least 1.5 times the write-margin limit at every
+corner and reaches the stretch goal of 0.60 V at tt, where a test holds the hand V0 to the bench.
+This gives an access 0.54 um wide and a pull-up ratio of 0.78. A write of 1 runs with the write
+assist off, so Q follows WBL up to the QB inverter's trip point, which is V1. The script also gives
+the read current at every corner, and the configuration bounds the simulated read current at ss
+from below by a goal at the hand value less 10 %. Two tests compare the hand values with the
+benches:
+
+| figure | hand | bench |
+|---|---|---|
+| V0 at tt | 0.556 V | 0.613 V (write_trip) |
+| read current at ss | 54.4 uA | 69.2 uA (read_current) |
 
 The tile is drawn as three vertical diffusions: the write port with the Q pull-down and its write
 assist, the read port with the QB pull-down, and the two hvt pull-ups in the nwell on the right.
-It carries a substrate tap along its bottom edge and a well tap above the pull-ups. The tile is
-3.345 um by 2.700 um.
+The QB gate contact stands between the first two diffusions, and the Q and RWL gate contacts
+between the second and the pull-ups. The WWL and W0 contacts stand at the left edge, where the
+mirrored neighbour's contacts on the same word lines meet them. The substrate tap runs along the
+bottom edge under the write port and merges with the tap of the mirrored row below, and a well
+tap stands above the pull-ups. The tile is 3.220 um by 2.365 um (7.62 um2).
 
 ### Figures
 
-The table gives the figures of the run sram8t-2026-12-24 (`doc/runs/sram8t-2026-12-24.csv`),
+The table gives the figures of the run sram8t-2026-12-24b (`doc/runs/sram8t-2026-12-24b.csv`),
 made by `signoff run signoff/sram8t.toml` on the extracted cell at 1.8 V and 27 degC. The leakage
 rows are judged at tt only, and the retention voltage over 40 mismatch samples at tt.
 
@@ -109,14 +141,16 @@ rows are judged at tt only, and the retention voltage over 40 mismatch samples a
 |---|---|---|---|---|---|---|---|
 | hold noise margin (V) | at least 0.25 | at least 0.65 | 0.721 | 0.745 | 0.683 | 0.624 | 0.756 |
 | read noise margin (V) | at least 0.25 |  | 0.721 | 0.745 | 0.683 | 0.624 | 0.756 |
-| write margin (V) | at least 0.25 | at least 0.60 | 0.613 | 0.588 | 0.638 | 0.593 | 0.538 |
-| retention voltage (V) | at most 0.6 |  | 0.243 | 0.342 | 0.166 | 0.422 | 0.243 |
-| retention voltage, 40 samples at tt (V) | at most 0.6 | at most 0.35 | 0.309 (least 0.200) | | | | |
-| hold leakage, stored 0 (nA) | at most 1 | at most 0.01 | 0.0033 | | | | |
-| hold leakage, stored 1 (nA) | at most 1 | at most 0.01 | 0.0033 | | | | |
-| area (um2) | at most 20 | at most 8 | 9.03 | | | | |
-| write trips, sweep against butterfly (mV) | at most 10 (own row) |  | 2.2 | 1.2 | 1.9 | 2.2 | 0.1 |
-| retention voltage, sweep against bisection (mV) | at most 10 (own row) | | | | | 2.9 | |
+| write margin (V) | at least 0.25 | at least 0.60 | 0.663 | 0.643 | 0.683 | 0.618 | 0.618 |
+| retention voltage (V) | at most 0.6 |  | 0.246 | 0.342 | 0.166 | 0.419 | 0.243 |
+| retention voltage, 40 samples at tt (V) | at most 0.6 | at most 0.35 | 0.326 (least 0.216) | | | | |
+| hold leakage, stored 0 (nA) | at most 1 | at most 0.01 | 0.0037 | | | | |
+| hold leakage, stored 1 (nA) | at most 1 | at most 0.01 | 0.0037 | | | | |
+| area (um2) | at most 20 | at most 8 | 7.62 | | | | |
+| read current (uA) | none |  | 88.0 | 69.2 | 109.5 | 102.7 | 74.0 |
+| write margin at -40 degC (V) | at least 0.25 (own row) | | | 0.653 | | | |
+| write margin, sweep against butterfly (mV) | at most 10 (own row) |  | 1.5 | 3.9 | 2.7 | 2.9 | 1.0 |
+| retention voltage, sweep against bisection (mV) | at most 10 (own row) | | | | | 2.4 | |
 
 Each bench is in `benches/`:
 
@@ -126,6 +160,7 @@ Each bench is in `benches/`:
 | write_trip | WWL high, W0 low. WBL is swept in 5 mV steps from the rail that holds the opposite value. V0 is the level at which a held 1 is written to 0 and V1 the level at which a held 0 is written to 1, and the margin is min(V0, VDD - V1). The trips are found again from the butterfly in the write condition, by bisection. |
 | drv | The hold butterfly at a reduced VDD, with WBL at 0 and at VDD. The retention voltage is the lowest VDD at which the smaller lobe is above zero, by bisection to 5 mV. At sf a DC sweep of VDD downward from each stored value is the second method, and a point at the metastable point while the butterfly is open is reported as a convergence failure. |
 | leakage | Hold, RBL at VDD, WBL at 0 and at VDD. The static power delivered by every source over VDD, the worse WBL level for each stored value. The current delivered at VDD must equal the current sunk at 0 within 1 %. |
+| read_current | Stored 0, RWL high, RBL at VDD. The current that the RBL source delivers into the read stack. |
 
 The write trip and the retention voltage follow one branch of a bistable circuit through a DC
 sweep. Deck runs of `signoff` use ngspice's HSPICE compatibility, in which every sweep point is
@@ -136,7 +171,9 @@ library. Each prints its second method beside it, and the rows write_methods and
 ## Status
 
 The sign-off of sram8t ends SIGNOFF PASS: drc, lvs, pex, every row of the specification at every
-corner, the project's own rows and the four planted faults. The stretch goals for the hold noise
-margin (0.65 V), the write margin (0.60 V) and the area (8 um2) are missed and listed in
+corner, the project's own rows, the read-current goal and the four planted faults. Of the stretch
+goals only the hold noise margin's (0.65 V, 0.624 V at sf) is missed, and it stands in
 `signoff/pending`, which holds every row, cell, view and fault that is not built or not met yet.
+`doc/datasheet.rst` is the user's datasheet of run sram8t-2026-12-24b, and `doc/crossings.rst`
+gives the bitcell's figures at -40 degC and at 125 degC with 1.62 V.
 `doc/design_review.rst` lists the review findings with the test or run that covers each.
