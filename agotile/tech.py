@@ -48,6 +48,7 @@ RULES = {
     "poly.1a": 150,       # poly width, the least gate length
     "poly.2": 210,        # poly spacing
     "poly.4": 75,         # poly on field spacing to diff
+    "poly.5": 55,         # poly on field spacing to tap
     "poly.7": 250,        # diff extension past a gate
     "poly.8": 130,        # poly extension past diff
     "licon.1": 170,       # licon size
@@ -85,6 +86,7 @@ RULES = {
     "m1.4": 30,           # met1 enclosure of mcon
     "m1.5": 60,           # met1 enclosure of mcon, one direction
     "m1.6": 83000,
+    "m1.7": 140000,       # met1 hole area, nm2
     "via.1a": 150,
     "via.2": 170,
     "via.4a": 55,         # met1 enclosure of via
@@ -145,6 +147,7 @@ RECIPES = {
     # ngspice has no lvt model under 0.42 um
     "nfet_01v8_lvt": Recipe("nfet_01v8_lvt", "n", "nsdm", "lvtn", None, 420, 150),
     "pfet_01v8_hvt": Recipe("pfet_01v8_hvt", "p", "psdm", "hvtp", "nwell", 420, 150),
+    "pfet_01v8": Recipe("pfet_01v8", "p", "psdm", None, "nwell", 420, 150),
 }
 
 

@@ -24,7 +24,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 MODEL_FILE = "continuous/models_fet.spice"
 TABLE = ROOT / "agotile" / "model_windows.tsv"
-SIZES = ROOT / "design" / "sizes.json"
+SIZES = (ROOT / "design" / "sizes.json", ROOT / "design" / "periphery.json")
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 MISMATCH_SEEDS = (1, 2, 3)
@@ -155,16 +155,21 @@ def bin_of(bins, w, l):
     return None
 
 
-def design_sizes(path=SIZES):
-    """(w, l) in nm of every device in the sizes file."""
-    try:
-        cells = json.loads(Path(path).read_text())
-        sizes = {(round(size["w"] * 1000), round(size["l"] * 1000))
-                 for name, devices in cells.items() if name != "note" for size in devices.values()}
-    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-        raise ScanError(f"can't read the device sizes in {path}: {error}") from None
+def design_sizes(paths=SIZES):
+    """(w, l) in nm of every device in the sizes files (one path or several)."""
+    paths = [paths] if isinstance(paths, (str, Path)) else list(paths)
+    sizes = set()
+    for path in paths:
+        try:
+            cells = json.loads(Path(path).read_text())
+            # a cell is a section of devices, each entry with a width and a length
+            for devices in cells.values():
+                if isinstance(devices, dict) and any(isinstance(size, dict) and "w" in size for size in devices.values()):
+                    sizes |= {(round(size["w"] * 1000), round(size["l"] * 1000)) for size in devices.values()}
+        except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+            raise ScanError(f"can't read the device sizes in {path}: {error}") from None
     if not sizes:
-        raise ScanError(f"{path} holds no device sizes")
+        raise ScanError(f"{', '.join(str(path) for path in paths)} hold no device sizes")
     return sorted(sizes)
 
 

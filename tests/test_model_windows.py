@@ -30,15 +30,22 @@ def table(tmp_path, *rows, header=HEADER):
 
 
 def design_devices():
-    """(name, model, w, l) in nm of the bitcell devices, models from the schematic."""
-    models = {}
-    for line in (ROOT / "cells" / "sram8t" / "sram8t.spice").read_text().splitlines():
-        match = re.match(r"^(X\w+)\s.*\ssky130_fd_pr__(\w+)\s", line)
-        if match:
-            models[match[1]] = match[2]
-    devices = json.loads((ROOT / "design" / "sizes.json").read_text())["sram8t"]
-    assert set(devices) == set(models)
-    return [(name, models[name], round(size["w"] * 1000), round(size["l"] * 1000)) for name, size in devices.items()]
+    """(name, model, w, l) in nm of every device of the bitcell and the periphery, the models read
+    from the schematics."""
+    sections = [("sram8t", "sizes.json")] + [(cell, "periphery.json") for cell in
+                                             ("col_pre", "col_keeper", "col_sense", "col_wdrv", "row_w0")]
+    devices = []
+    for cell, sizes_file in sections:
+        models = {}
+        for line in (ROOT / "cells" / cell / f"{cell}.spice").read_text().splitlines():
+            match = re.match(r"^(X\w+)\s.*\ssky130_fd_pr__(\w+)\s", line)
+            if match:
+                models[match[1]] = match[2]
+        sizes = json.loads((ROOT / "design" / sizes_file).read_text())[cell]
+        assert set(sizes) == set(models), cell
+        devices += [(f"{cell}.{name}", models[name], round(size["w"] * 1000), round(size["l"] * 1000))
+                    for name, size in sizes.items()]
+    return devices
 
 
 # the committed table
