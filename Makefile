@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CELLS := sram8t
+CELLS := sram8t col_pre col_keeper col_sense col_wdrv row_w0
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := butterfly write_trip drv leakage read_current
 
@@ -24,7 +24,9 @@ netlists: gds
 design/sizes.json: design/sizing.py design/model_scan.py signoff/sram8t.limits.toml
 	$(PYTHON) design/sizing.py
 
-build/gds/%.gds build/netlist/%.spice: cells/%/layout.py design/sizes.json $(wildcard agotile/*.py) agotile/model_windows.tsv
+# the periphery reads the bitcell's generator for its pitch
+build/gds/%.gds build/netlist/%.spice: cells/%/layout.py cells/sram8t/layout.py cells/periphery.py design/sizes.json \
+		design/periphery.json $(wildcard agotile/*.py) agotile/model_windows.tsv
 	$(PYTHON) cells/$*/layout.py
 
 # matplotlib for the datasheet's plots, installed once per checkout

@@ -1,0 +1,199 @@
+# rf8x8 periphery drawing helpers
+
+import argparse
+import importlib.util
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from agotile import netlist, tech
+from agotile.taps import TAP_HEIGHT, tap_row
+from agotile.tech import rule
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "design" / "periphery.json"
+BITCELL_SIZES = ROOT / "design" / "sizes.json"
+
+# size wires like the via pads, and met2 strips like the bitcell's
+M1 = rule("via.1a") + 2 * rule("via.4a")
+M2 = rule("via.1a") + 2 * rule("m2.4")
+M3 = rule("via2.1a") + 2 * rule("m3.4")
+LICON = rule("licon.1")
+LI = rule("li.1")
+# size a via2's met2 pad
+VIA2_PAD = rule("via2.1a") + 2 * rule("via2.4")
+
+
+@dataclass(frozen=True)
+class Frame:
+    """The bitcell's size, the x spans of its met2 strips and the y spans of its met3 lines, and
+    the x spans of the substrate tap and its implant along its bottom edge."""
+    width: int
+    height: int
+    tracks: dict
+    lines: dict
+    tap: tuple
+    tap_implant: tuple
+
+    @property
+    def well_edge(self):
+        """Least x at which a column cell's nwell may meet its top or bottom edge: difftap.11
+        from the bitcell's tap, which meets it there."""
+        return self.tap[1] + rule("difftap.11")
+
+    @property
+    def implant_edge(self):
+        """Least x of a column cell's psdm near its top or bottom edge, nsd.1 from the
+        bitcell's tap implant."""
+        return self.tap_implant[1] + rule("nsd.1")
+
+    def x(self, net):
+        x1, x2 = self.tracks[net]
+        return (x1 + x2) // 2
+
+    def y(self, net):
+        y1, y2 = self.lines[net]
+        return (y1 + y2) // 2
+
+
+def bitcell_frame(sizes=BITCELL_SIZES):
+    """Draw sram8t with its generator and read the tile's size and its pin positions."""
+    spec = importlib.util.spec_from_file_location("sram8t_layout", ROOT / "cells" / "sram8t" / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    cell = module.draw(module.load_sizes(sizes))
+    tracks = {pin.net: (pin.box[0], pin.box[2]) for pin in cell.pins if pin.layer == "met2"}
+    lines = {pin.net: (pin.box[1], pin.box[3]) for pin in cell.pins if pin.layer == "met3"}
+    taps = [box for box in cell.shapes["tap"] if box[1] <= 0 < box[3]]
+    implants = [box for box in cell.shapes["psdm"] if box[1] <= 0 < box[3]]
+    if not taps or not implants:
+        raise ValueError("the bitcell has no substrate tap along its bottom edge")
+    tap = (min(box[0] for box in taps), max(box[2] for box in taps))
+    implant = (max(0, min(box[0] for box in implants)), max(box[2] for box in implants))
+    return Frame(cell.width, cell.height, tracks, lines, tap, implant)
+
+
+def load_sizes(name, path=SIZES):
+    """Sizes of one cell's devices in nm: {device: (w, l)}."""
+    try:
+        sizes = json.loads(Path(path).read_text())[name]
+    except KeyError:
+        raise ValueError(f"{path} has no sizes for {name}") from None
+    out = {}
+    for device, size in sizes.items():
+        w, l = round(size["w"] * 1000, 3), round(size["l"] * 1000, 3)
+        out[device] = (tech.on_grid(w, f"{device} width"), tech.on_grid(l, f"{device} length"))
+    return out
+
+
+def snap(value):
+    """Round up to the grid."""
+    return -(-value // tech.GRID) * tech.GRID
+
+
+def down(value):
+    """Round down to the grid."""
+    return value // tech.GRID * tech.GRID
+
+
+def node_contacts(cell, x, cy, width):
+    """More licons along a contacted node of a stack centred on x, and the li that joins them.
+
+    stack() contacts a node once, at its centre; a wide device gets a row at the least pitch."""
+    pitch = LICON + rule("licon.2")
+    reach = width // 2 - rule("licon.5c") - LICON // 2
+    count = reach // pitch
+    if count == 0:
+        return
+    for k in range(1, count + 1):
+        for side in (-1, 1):
+            cell.box("licon", x + side * k * pitch, cy, LICON, LICON)
+    half = count * pitch + LICON // 2 + rule("li.5")
+    cell.rect("li", x - half, cy - LICON // 2, x + half, cy + LICON // 2)
+
+
+def path(cell, layer, points, width=None):
+    """A wire through the points, each straight run carried half its width past its ends so that
+    the corners are filled."""
+    width = width or rule(tech.ROUTING[layer]["width"])
+    half = width // 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if x1 != x2 and y1 != y2:
+            raise ValueError(f"{layer} run ({x1}, {y1}) to ({x2}, {y2}) is not straight")
+        cell.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) - half + width, max(y1, y2) - half + width)
+
+
+def poly_contact(cell, x, y, poly="y", li="y"):
+    """A poly licon with its npc, and poly and li pads each long in the given direction."""
+    cell.cut("poly", "li", x, y, long_below=poly, long_above=li)
+
+
+def edge_tap(cell, x1, x2, edge):
+    """A substrate tap along the bottom edge (edge 0) or the top edge (edge = the cell's height).
+
+    The tap runs into the edge, where a mirrored neighbour's tap meets it, and its licons keep half
+    the licon spacing from the edge, as in the bitcell. Returns the y of its contacts."""
+    centre = TAP_HEIGHT // 2 + rule("licon.2") // 2 - rule("licon.5c")
+    if edge == 0:
+        tap_row(cell, "p", x1, x2, centre)
+        cell.rect("tap", x1, 0, x2, centre)
+        return centre
+    tap_row(cell, "p", x1, x2, edge - centre)
+    cell.rect("tap", x1, edge - centre, x2, edge)
+    return edge - centre
+
+
+def edge_tap_span(frame, limit):
+    """x span of an edge tap that ends at or left of limit and whose licons fall on the bitcell's.
+
+    A shorter copy of the bitcell's tap, less whole contact pitches at its right end, so that where
+    the two meet across an edge their contacts line up, as Magic's contact rules want."""
+    pitch = LICON + rule("licon.2")
+    x1, x2 = frame.tap
+    while x2 > limit:
+        x2 -= pitch
+    if x2 - x1 < LICON + 2 * rule("licon.7"):
+        raise ValueError(f"no edge tap fits left of x = {limit} nm")
+    return x1, x2
+
+
+def edge_tap_stack(cell, x, edge, top="met2"):
+    """A via stack from an edge tap's li up to top, lifted off the edge like the bitcell's, so
+    that it keeps ct.2 and m1.2 from the mirrored neighbour's; each pad is long along the edge."""
+    centre = TAP_HEIGHT // 2 + rule("licon.2") // 2 - rule("licon.5c")
+    lift = max(rule("ct.2") // 2 + rule("ct.1") // 2, rule("m1.2") // 2 + rule("via.1a") // 2 + rule("via.4a"))
+    tap_y, stack_y = (centre, lift) if edge == 0 else (edge - centre, edge - lift)
+    cell.rect("li", x - LI // 2, min(tap_y, stack_y) - LI // 2, x + LI // 2, max(tap_y, stack_y) + LI // 2)
+    cell.via_stack("li", top, x, stack_y, long="x")
+
+
+def strap(cell, x, y, track_x):
+    """From an li pad at (x, y) up to a met2 strip at track_x: mcon, a met1 run and a via."""
+    cell.cut("li", "met1", x, y, long_above="x")
+    if x != track_x:
+        cell.wire("met1", x, y, track_x, y, M1)
+    cell.cut("met1", "met2", track_x, y, long_below="y", long_above="y")
+
+
+def to_line(cell, x, y, bottom="li"):
+    """A via stack from bottom up to met3 at (x, y), each pad long in y."""
+    cell.via_stack(bottom, "met3", x, y, long="y")
+
+
+def write(cell, gds, spice):
+    cell.write_gds(gds)
+    netlist.write_spice(cell, spice)
+    print(f"{cell.name}: {cell.width / 1000:.3f} x {cell.height / 1000:.3f} um, {len(cell.devices)} devices; "
+          f"wrote {Path(gds).relative_to(ROOT) if Path(gds).is_relative_to(ROOT) else gds} and the netlist")
+
+
+def main(name, draw):
+    parser = argparse.ArgumentParser(description=f"Draw {name} and write its GDS and SPICE.")
+    parser.add_argument("--sizes", default=SIZES)
+    parser.add_argument("--gds", default=ROOT / "build" / "gds" / f"{name}.gds")
+    parser.add_argument("--spice", default=ROOT / "build" / "netlist" / f"{name}.spice")
+    args = parser.parse_args()
+    print(f"{name}: reading the bitcell frame from cells/sram8t/layout.py")
+    frame = bitcell_frame()
+    cell = draw(load_sizes(name, args.sizes), frame)
+    write(cell, args.gds, args.spice)
