@@ -69,14 +69,17 @@ First review
      - "Sense output" named two nodes, so the keeper could be wired to Q and fight a read of 0.
      - medium
      - SENSE_N is a named port of both col_sense and col_keeper.
-     - LVS of rf8x8 against its schematic (step 4, pending).
+     - LVS of col_sense and col_keeper in ``signoff/rf8x8.toml``; the keeper bench closes the loop
+       through SENSE_N. LVS of the whole rf8x8 comes with the tiling (step 4, pending).
    * - R8
      - The logic check on the views could drive two RWLs at once, a read and a write of one row,
        and code 3 at fs, none of which the plan defined.
      - medium
      - The models configuration declares the legal inputs and the precharge, the Verilog gives x
        on a same-row read and write, and the code-3 keeper is bounded against the read stack.
-     - Read bench delay at code 3 (step 4) and the views configuration (step 7), both pending.
+     - The keeper bench bounds the code-3 keeper current at half the supply to 0.3 of the read
+       stack's at every corner (row keeper_code3). The read delay at code 3 (step 4) and the views
+       configuration (step 7) are pending.
    * - R9
      - A read assist narrowed in the sizes fails no row: the read meets 1.5 ns with a wide margin.
      - medium
@@ -119,8 +122,9 @@ simulation was run for them. Each rule below belongs to the part's description a
      - high
      - col_keeper gets a weak leg gated only by SENSE_N, on at every code and sized above the
        worst column leakage. KT adds legs to it.
-     - A long-hold read of 1 at ss and ff with the worst column leakage (steps 3 and 4, pending as
-       rf8x8:spec:long_hold).
+     - The keeper bench holds a read of 1 in DC on a column whose eight cells all store 0, with
+       the weak leg alone, at every corner (rows keeper_hold and keeper_hold_q). The array's own
+       row, long_hold, comes with the tiling (step 4, pending).
    * - S2
      - The calibration mux leaves D with the user, so D held at FF fills the data columns with
        ones and the replica is tested without coupling. At ``cal_done`` the mux also hands KT
@@ -215,4 +219,6 @@ method changed. R12 was found on the extracted cell. D1 to D4 belong to later st
        under 0.42 um, which has no model bin. ``tests/test_model_windows.py`` refuses a size inside
        a window and accepts one just outside. Every size of sram8t and the write-access fault's
        0.42/0.60 um are accepted. Note that the sign-off's simulations set ``ng_nomodcheck``, so
-       a size in a window would run there with wrong currents and no error.
+       a size in a window would run there with wrong currents and no error. The periphery added
+       pfet_01v8 and its own sizes, and the scan ran again over them (2,718 runs): pfet_01v8 has
+       no window, and every periphery size is accepted.

@@ -63,7 +63,7 @@ substitute is used.
 
 All coordinates are integers in nm on the 5 nm grid. `agotile/tech.py` gives the layer numbers,
 the design rules under their SKY130 names and the layer recipe of each device model (nfet_01v8,
-nfet_01v8_lvt with lvtn, pfet_01v8_hvt with hvtp and nwell). A size off the grid or under a rule,
+nfet_01v8_lvt with lvtn, pfet_01v8 with nwell, pfet_01v8_hvt with hvtp and nwell). A size off the grid or under a rule,
 an unknown model or layer, and a label or port on a net that no device terminal has each raise
 ValueError naming the rule or the name, before anything is written.
 
@@ -84,6 +84,12 @@ past its gate. On output, gaps in the implant, threshold, npc and well layers th
 than their spacing rule are filled, a marker that stops within half its spacing rule of the cell
 edge is carried to the edge, and a marker that passes the edge is clipped there, so mirrored
 neighbours meet.
+
+`guard_ring()` in `agotile/guard.py` draws a closed p+ substrate ring around a box, contacted to
+li and met1 along its length and labelled or pinned on VSS, and `clearance()` and `around()` give
+the space that the devices inside need. `tools/guard_ring_check.py GDS CELL` is the project's check
+of a drawn ring: it fails unless a closed p+ ring, connected to a VSS label, surrounds every gate
+of the cell.
 
 `agotile.netlist` writes a `.subckt` per cell from the records, and `agotile.netcompare` compares
 two netlists in netgen with the PDK's setup file. A missing tool or file, a time-out or a report
