@@ -205,6 +205,14 @@ class Cell:
                 raise ValueError(f"{self.name}: port {port} has no pin on metal")
         if self.width is None:
             raise ValueError(f"{self.name}: the cell has no size")
+        # markers may pass the edge, where output clips them; anything else must lie inside
+        for layer, rects in self.shapes.items():
+            if layer in CLOSED:
+                continue
+            for x1, y1, x2, y2 in rects:
+                if x1 < 0 or y1 < 0 or x2 > self.width or y2 > self.height:
+                    raise ValueError(f"{self.name}: {layer} ({x1}, {y1}, {x2}, {y2}) lies outside the cell's "
+                                     f"{self.width} by {self.height} nm")
         for placement in self.placements:
             placement.cell.check()
 

@@ -160,3 +160,21 @@ def test_marker_past_the_edge_is_clipped(tmp_path):
     top = layout.top_cell()
     assert db.Region(top.begin_shapes_rec(layout.layer(94, 20))).merged().bbox() == db.Box(0, 0, 600, 400)
     assert top.bbox() == db.Box(0, 0, 2000, 1000)
+
+
+@pytest.mark.parametrize("layer, box, refused", [
+    ("tap", (-5, 0, 300, 290), True),
+    ("met1", (0, 0, 1005, 200), True),
+    ("tap", (0, 0, 300, 290), False),
+    ("psdm", (-125, -125, 425, 415), False),
+])
+def test_shapes_outside_the_cell_are_refused_but_markers_pass(tmp_path, layer, box, refused):
+    cell = pin_ports(Cell("edge", ["VSS"]))
+    cell.add_device("XN", "nfet_01v8", 420, 150, "VSS", "VSS", "VSS", "VSS")
+    cell.rect(layer, *box)
+    cell.set_size(1000, 1000)
+    if refused:
+        with pytest.raises(ValueError, match=f"{layer} .* lies outside the cell's 1000 by 1000 nm"):
+            cell.write_gds(tmp_path / "edge.gds")
+    else:
+        cell.write_gds(tmp_path / "edge.gds")
