@@ -67,13 +67,15 @@ signoff: gds
 		[ $$status -eq 0 ] || exit $$status; \
 	done
 
-# keep the figures of the last sign-off run for the documents: make record RUN=sram8t-YYYY-MM-DD
+# keep the figures of the last sign-off run of a configuration for the documents:
+# make record RUN=sram8t-YYYY-MM-DD (CONFIG=sram8t by default)
+CONFIG ?= sram8t
 record:
-	@test -n "$(RUN)" || { echo "name the run: make record RUN=sram8t-YYYY-MM-DD" >&2; exit 1; }
-	@test -s build/signoff/sram8t/spec/values.csv || { echo "no sign-off run of sram8t to record" >&2; exit 1; }
+	@test -n "$(RUN)" || { echo "name the run: make record RUN=$(CONFIG)-YYYY-MM-DD" >&2; exit 1; }
+	@test -s build/signoff/$(CONFIG)/spec/values.csv || { echo "no sign-off run of $(CONFIG) to record" >&2; exit 1; }
 	@mkdir -p doc/runs
-	{ echo "# $(RUN): spec/values.csv of signoff run signoff/sram8t.toml, copied by make record"; \
-	  cat build/signoff/sram8t/spec/values.csv; } > doc/runs/$(RUN).csv
+	{ echo "# $(RUN): spec/values.csv of signoff run signoff/$(CONFIG).toml, copied by make record"; \
+	  cat build/signoff/$(CONFIG)/spec/values.csv; } > doc/runs/$(RUN).csv
 
 clean:
 	rm -rf build

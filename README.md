@@ -47,8 +47,10 @@ substitute is used.
 | path | contents |
 |---|---|
 | `agotile/` | technology table, cell, MOS stack and pair, tap rows, netlister, netgen comparison |
-| `cells/NAME/` | the hand-written schematic `NAME.spice` and the generator `layout.py` |
-| `design/sizes.json` | device sizes that the generators read |
+| `cells/NAME/` | the hand-written schematic `NAME.spice` and the generator `layout.py`; `cells/periphery.py` holds what the periphery generators share |
+| `tools/` | the project's guard-ring check |
+| `design/sizes.json` | the bitcell's device sizes, which the generators read |
+| `design/periphery.json` | the periphery's device sizes, set by hand |
 | `design/sizing.py` | the hand equations that write `design/sizes.json` |
 | `design/model_scan.py` | the scan of the device models that writes `agotile/model_windows.tsv` |
 | `design/crossings.py` | the bitcell benches at -40 degC and at 125 degC with 1.62 V, and their report |
@@ -174,6 +176,48 @@ solved from scratch, so these two benches run as commands that drive ngspice thr
 library. Each prints its second method beside it, and the rows write_methods and drv_methods of
 `signoff/sram8t.toml` require the two to agree within 10 mV.
 
+## rf8x8 periphery
+
+The column and row cells of the register file are drawn with agotile and signed off in
+`signoff/rf8x8.toml` (drc, lvs and pex of each). Each generator draws the bitcell first and takes
+its width, its met2 tracks and its met3 word lines from it, so a change of the bitcell carries into
+the periphery. The sizes are set by hand in `design/periphery.json` and checked by the benches.
+
+| cell | function | width x height (um) | ports |
+|---|---|---|---|
+| col_pre | pfet from VDD to RBL, on while PRE_N is low | 3.220 x 1.600 | PRE_N (met3), RBL, VDD |
+| col_keeper | pfet legs from VDD to RBL gated by SENSE_N: a weak leg on at every code, and legs of weight 1 and 2 enabled by KT0 and KT1 | 3.220 x 8.165 | KT0, KT1 (met3), SENSE_N, RBL, VDD, VSS |
+| col_sense | sense inverter from RBL to SENSE_N with a high trip point, and an output inverter to Q | 3.220 x 4.630 | RBL, SENSE_N, Q, VDD, VSS |
+| col_wdrv | two inverters from D to WBL | 3.220 x 3.080 | D, WBL, VDD, VSS |
+| row_w0 | W0 = not WWL for its row | 2.465 x 2.365 | WWL, W0 (met3), VDD, VSS |
+
+The column cells are exactly one bitcell wide, and row_w0 exactly one bitcell high. Bit lines,
+supplies, SENSE_N, Q and D run on met2 at the bitcell's track positions, and the shared controls
+on met3 from edge to edge. A column is meant to stack, from the bottom, col_sense, col_keeper,
+col_pre, the array and col_wdrv, with the array's bottom and top rows both showing their tap edge.
+Each cell is clean in drc alone, mirrored beside a copy of itself, and against the array.
+
+The benches run on the extracted cells at every corner. The figures are from run
+rf8x8-2026-12-24 (`doc/runs/rf8x8-2026-12-24.csv`), and the keeper currents from that run's
+keeper bench.
+
+| row | bound | worst | where |
+|---|---|---|---|
+| sense trip point (V) | at least 0.9 | 0.954 | sf |
+| keeper current at code 3 over the read-stack current, RBL at half the supply | at most 0.3 | 0.173 | fs |
+| least rise of the keeper current from one code to the next (uA) | at least 0.5 | 1.75 | sf |
+| RBL held by the weak leg alone against eight cells storing 0, in DC (V) | at least 1.62 | 1.80 | every corner |
+| Q of an sram8t after col_wdrv writes 0, then 1 (V) | at most 0.18, at least 1.62 | 1e-7, 1.80 | every corner |
+| W0 with WWL low, and high (V) | at least 1.62, at most 0.18 | 1.80, 4e-6 | every corner |
+| precharge of RBL loaded by eight cells to 90 % (ns) | at most 1.0 | 0.19 | ss |
+
+| code | 0 | 1 | 2 | 3 | read stack |
+|---|---|---|---|---|---|
+| keeper current at fs, RBL at 0.9 V (uA) | 3.28 | 6.36 | 8.53 | 11.61 | 67.2 |
+
+The weak leg alone, at about 3 uA, holds RBL at the supply against eight leaking cells at every
+corner (row keeper_hold). The tiling step joins these cells into the array with its guard ring.
+
 ## Status
 
 The sign-off of sram8t ends SIGNOFF PASS: drc, lvs, pex, every row of the specification at every
@@ -181,5 +225,7 @@ corner, the project's own rows, the read-current goal and the four planted fault
 goals only the hold noise margin's (0.65 V, 0.624 V at sf) is missed, and it stands in
 `signoff/pending`, which holds every row, cell, view and fault that is not built or not met yet.
 `doc/datasheet.rst` is the user's datasheet of run sram8t-2026-12-24b, and `doc/crossings.rst`
-gives the bitcell's figures at -40 degC and at 125 degC with 1.62 V.
+gives the bitcell's figures at -40 degC and at 125 degC with 1.62 V. The sign-off of rf8x8 passes
+drc, lvs, pex and every periphery row and ends SIGNOFF OPEN, because the array's rows wait for
+the tiling, calibration and pattern steps.
 `doc/design_review.rst` lists the review findings with the test or run that covers each.
