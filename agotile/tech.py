@@ -4,6 +4,7 @@
 # their names from the SKY130 periphery rules.
 
 import functools
+import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -181,6 +182,24 @@ def on_grid(value, what):
     if value % GRID:
         raise ValueError(f"{what} = {value} nm is off the {GRID} nm grid")
     return value
+
+
+def snap(value):
+    """Round up to the grid."""
+    return -(-value // GRID) * GRID
+
+
+def read_sizes(path, cell):
+    """Width and length in nm of each device of one cell in a sizes file, which gives them in um."""
+    try:
+        sizes = json.loads(Path(path).read_text())[cell]
+    except KeyError:
+        raise ValueError(f"{path} has no sizes for {cell}") from None
+    out = {}
+    for device, size in sizes.items():
+        w, l = round(size["w"] * 1000, 3), round(size["l"] * 1000, 3)
+        out[device] = (on_grid(w, f"{device} width"), on_grid(l, f"{device} length"))
+    return out
 
 
 def at_least(value, rule_name, what):

@@ -2,7 +2,6 @@
 
 import argparse
 import importlib.util
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -74,21 +73,11 @@ def bitcell_frame(sizes=BITCELL_SIZES):
 
 
 def load_sizes(name, path=SIZES):
-    """Sizes of one cell's devices in nm: {device: (w, l)}."""
-    try:
-        sizes = json.loads(Path(path).read_text())[name]
-    except KeyError:
-        raise ValueError(f"{path} has no sizes for {name}") from None
-    out = {}
-    for device, size in sizes.items():
-        w, l = round(size["w"] * 1000, 3), round(size["l"] * 1000, 3)
-        out[device] = (tech.on_grid(w, f"{device} width"), tech.on_grid(l, f"{device} length"))
-    return out
+    return tech.read_sizes(path, name)
 
 
 def snap(value):
-    """Round up to the grid."""
-    return -(-value // tech.GRID) * tech.GRID
+    return tech.snap(value)
 
 
 def down(value):

@@ -1,7 +1,6 @@
 # sram8t layout generator
 
 import argparse
-import json
 import math
 from pathlib import Path
 
@@ -16,16 +15,7 @@ PORTS = ["WBL", "RBL", "WWL", "RWL", "W0", "VDD", "VSS"]
 
 
 def load_sizes(path=ROOT / "design" / "sizes.json"):
-    sizes = json.loads(Path(path).read_text())["sram8t"]
-    out = {}
-    for name, size in sizes.items():
-        w, l = round(size["w"] * 1000, 3), round(size["l"] * 1000, 3)
-        out[name] = (tech.on_grid(w, f"{name} width"), tech.on_grid(l, f"{name} length"))
-    return out
-
-
-def snap(value):
-    return -(-value // tech.GRID) * tech.GRID
+    return tech.read_sizes(path, "sram8t")
 
 
 def draw(sizes):
@@ -53,16 +43,16 @@ def draw(sizes):
     wa = max(w["XAX"], w["XPD1"], w["XTWA"])
     wb = max(w["XRA"], w["XRWA"], w["XPD2"])
     wc = max(w["XPU1"], w["XPU2"])
-    xa = snap(margin_licon[1] + rule("licon.14") + wa // 2)
+    xa = tech.snap(margin_licon[1] + rule("licon.14") + wa // 2)
     a_right = xa + wa // 2
     gap_ab = max(2 * rule("licon.14") + lic, 2 * cap + rule("poly.2"))
     qb_x = a_right + gap_ab // 2 // tech.GRID * tech.GRID  # QB contact between A and B
-    xb = snap(a_right + gap_ab + wb // 2)
+    xb = tech.snap(a_right + gap_ab + wb // 2)
     b_right = xb + wb // 2
     gap_licon = b_right + rule("licon.14")                # left edge of the licons between B and C
     gap_x = gap_licon + lic // 2
     xc = gap_licon + lic + rule("licon.9") + rule("nsd.5a") + wc // 2
-    width = snap(xc + wc // 2 + cap + rule("poly.2") // 2)
+    width = tech.snap(xc + wc // 2 + cap + rule("poly.2") // 2)
     well_left = b_right + rule("difftap.9")
     if xc - wc // 2 - rule("difftap.8") < well_left:
         raise ValueError("the pull-ups stand under difftap.8 from the nwell edge")
@@ -74,7 +64,7 @@ def draw(sizes):
     q_row_top = max(l["XPD1"] + (rule("lvtn.4b") + rule("lvtn.3b")) // 2,
                     l["XPU1"] + end - rule("licon.5a") - lic // 2) + (rule("ct.1") + 2 * rule("m1.4")) // 2
     rbl_stack = rule("licon.5a") + lic // 2 + rule("via.1a") // 2 + rule("via.5a")
-    n2 = snap(max(step(w, "XRA", "XRWA", rule("poly.2")), qb_pad_top + rule("poly.2") - l["XRWA"],
+    n2 = tech.snap(max(step(w, "XRA", "XRWA", rule("poly.2")), qb_pad_top + rule("poly.2") - l["XRWA"],
                   q_row_top + rule("m1.2") + rbl_stack - end - l["XRA"] - l["XRWA"]))
     b_top = l["XRWA"] + n2 + l["XRA"] + end
     c_top = l["XPU1"] + end
@@ -108,7 +98,7 @@ def draw(sizes):
     tap_margin = rule("difftap.3") // 2 + tech.GRID
     tap_row(cell, "p", tap_margin, ptap_right, ptap_y)
     cell.rect("tap", tap_margin, bottom, ptap_right, ptap_y)
-    ntap_y = snap(c.diff[3] + rule("difftap.3") + TAP_HEIGHT // 2)
+    ntap_y = tech.snap(c.diff[3] + rule("difftap.3") + TAP_HEIGHT // 2)
     ntap = tap_row(cell, "n", xc - wc // 2, xc + wc // 2, ntap_y)
     top = max(ntap[3] + rule("difftap.10"), a.diff[3] + tap_margin, b.diff[3] + tap_margin)
     bottom = min(bottom, b.diff[1] - tap_margin, c.diff[1] - tap_margin)
@@ -136,7 +126,7 @@ def draw(sizes):
     # RWL poly: from B to a contact between B and C, above the read assist and clear of Q's li
     ra = b.gates["XRA"]
     q_high = nodes[("c", "Q")]
-    rwl_y = snap(max(l["XRWA"] + rule("poly.2") + pad_enc + lic // 2,
+    rwl_y = tech.snap(max(l["XRWA"] + rule("poly.2") + pad_enc + lic // 2,
                      q_high + lic // 2 + rule("li.3") + rule("li.5") + lic // 2))
     cell.rect("poly", ra[2], ra[1], gap_x, ra[3])
     cell.cut("poly", "li", gap_x, rwl_y, long_below="x", long_above="y")
@@ -211,14 +201,14 @@ def draw(sizes):
     # word lines: met3 tracks across the cell, each fed by a stack from its poly contact
     m3 = rule("via2.1a") + 2 * rule("m3.4")
     pitch = m3 + rule("m3.2")
-    rwl_track = snap(top - rule("m3.2") // 2 - m3 // 2)
+    rwl_track = tech.snap(top - rule("m3.2") // 2 - m3 // 2)
     tracks = {"RWL": rwl_track, "WWL": rwl_track - pitch, "W0": rwl_track - 2 * pitch}
     if tracks["W0"] - m3 // 2 < bottom + rule("m3.2") // 2:
         raise ValueError("the word-line tracks do not fit the tile height")
     link(cell, "li", gap_x, rwl_y, gap_x, rwl_track)
     cell.via_stack("li", "met3", gap_x, rwl_track)
     # keep each via2 half the via2 spacing from the edge, clear of the mirrored neighbour's
-    stack_x = max(margin_x, snap(rule("via2.2") // 2 + rule("via2.1a") // 2))
+    stack_x = max(margin_x, tech.snap(rule("via2.2") // 2 + rule("via2.1a") // 2))
     half1 = (rule("via.1a") + 2 * rule("via.5a")) // 2
     half2 = (rule("via2.1a") + 2 * rule("via2.4a")) // 2
     spans = {net: sorted((word_y[net], tracks[net])) for net in ("WWL", "W0")}
