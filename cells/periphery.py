@@ -7,7 +7,7 @@ from pathlib import Path
 
 from agotile import netlist, tech
 from agotile.taps import TAP_HEIGHT, tap_row
-from agotile.tech import rule
+from agotile.tech import rule, snap  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "periphery.json"
@@ -74,10 +74,6 @@ def bitcell_frame(sizes=BITCELL_SIZES):
 
 def load_sizes(name, path=SIZES):
     return tech.read_sizes(path, name)
-
-
-def snap(value):
-    return tech.snap(value)
 
 
 def down(value):
@@ -162,6 +158,22 @@ def strap(cell, x, y, track_x):
     if x != track_x:
         cell.wire("met1", x, y, track_x, y, M1)
     cell.cut("met1", "met2", track_x, y, long_below="y", long_above="y")
+
+
+def tie_to_vdd(cell, sources, vdd_x, ntap_y):
+    """Join pfet sources, each an li pad at (x, y), and the well tap at ntap_y to the VDD strip."""
+    for x, y in sources:
+        cell.rect("li", x, y - LICON // 2, vdd_x + LICON // 2 + rule("li.5"), y + LICON // 2)
+        cell.via_stack("li", "met2", vdd_x, y, long="x")
+    cell.via_stack("li", "met2", vdd_x, ntap_y)
+
+
+def pin_strips(cell, strips, width, height):
+    """Pin each (net, x) met2 strip from the bottom edge to the top, and give the cell its size."""
+    for net, x in strips:
+        cell.pin(net, "met2", x - M2 // 2, 0, x + M2 // 2, height)
+    cell.set_size(width, height)
+    return cell
 
 
 def to_line(cell, x, y, bottom="li"):

@@ -12,7 +12,7 @@ from agotile.tech import rule
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "cells"))
 import periphery  # noqa: E402
-from periphery import LICON, M1, M2, M3, down, edge_tap, edge_tap_stack, path, poly_contact, snap  # noqa: E402
+from periphery import LICON, M1, M2, M3, down, edge_tap, edge_tap_stack, path, pin_strips, poly_contact, snap  # noqa: E402
 
 PORTS = ["KT0", "KT1", "SENSE_N", "RBL", "VDD", "VSS"]
 
@@ -191,10 +191,7 @@ def draw(sizes, frame):
     cell.rect("nwell", frame.well_edge, well_top, width, height)
 
     # pin the strips from edge to edge
-    for net, x in (("RBL", rbl_x), ("VSS", vss_x), ("VDD", vdd_x)):
-        cell.pin(net, "met2", x - M2 // 2, 0, x + M2 // 2, height)
-    cell.set_size(width, height)
-    return cell
+    return pin_strips(cell, (("RBL", rbl_x), ("VSS", vss_x), ("VDD", vdd_x)), width, height)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from agotile.tech import rule
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "cells"))
 import periphery  # noqa: E402
-from periphery import LI, LICON, M1, M2, down, edge_tap, edge_tap_stack, node_contacts, poly_contact, snap  # noqa: E402
+from periphery import LI, LICON, M1, M2, down, edge_tap, edge_tap_stack, node_contacts, pin_strips, poly_contact, snap, tie_to_vdd  # noqa: E402
 
 PORTS = ["RBL", "SENSE_N", "Q", "VDD", "VSS"]
 
@@ -102,10 +102,7 @@ def draw(sizes, frame):
     cell.wire("li", xsn, sn.nodes[-1][1], xsn, tap_y)
     cell.wire("li", vss_x, on.nodes[-1][1], vss_x, tap_y)
     cell.wire("li", xsn, tap_y, vss_x, tap_y)
-    for x, y in ((xop, op.nodes[-1][1]), (xsp, sp.nodes[0][1])):
-        cell.rect("li", x, y - LICON // 2, vdd_x + LICON // 2 + rule("li.5"), y + LICON // 2)
-        cell.via_stack("li", "met2", vdd_x, y, long="x")
-    cell.via_stack("li", "met2", vdd_x, ntap_y)
+    tie_to_vdd(cell, ((xop, op.nodes[-1][1]), (xsp, sp.nodes[0][1])), vdd_x, ntap_y)
 
     # join the output drains on met1 and take Q out at the bottom edge
     q_y = on.nodes[0][1]
@@ -154,10 +151,7 @@ def draw(sizes, frame):
     cell.cut("met1", "met2", rbl_x, rbl_y, long_below="y", long_above="y")
 
     # pin the strips from edge to edge
-    for net, x in (("RBL", rbl_x), ("VSS", vss_x), ("VDD", vdd_x)):
-        cell.pin(net, "met2", x - M2 // 2, 0, x + M2 // 2, height)
-    cell.set_size(width, height)
-    return cell
+    return pin_strips(cell, (("RBL", rbl_x), ("VSS", vss_x), ("VDD", vdd_x)), width, height)
 
 
 if __name__ == "__main__":

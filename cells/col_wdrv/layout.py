@@ -11,7 +11,7 @@ from agotile.tech import rule
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "cells"))
 import periphery  # noqa: E402
-from periphery import LI, LICON, M1, M2, down, edge_tap, edge_tap_stack, poly_contact, snap  # noqa: E402
+from periphery import LI, LICON, M1, M2, down, edge_tap, edge_tap_stack, pin_strips, poly_contact, snap, tie_to_vdd  # noqa: E402
 
 PORTS = ["D", "WBL", "VDD", "VSS"]
 
@@ -95,10 +95,7 @@ def draw(sizes, frame):
         cell.wire("li", xn, y, vss_x, y)
 
     # join both pfet sources and the well tap to the VDD strip
-    for y in (p2.nodes[-1][1], p1.nodes[0][1]):
-        cell.rect("li", xp, y - LICON // 2, vdd_x + LICON // 2 + rule("li.5"), y + LICON // 2)
-        cell.via_stack("li", "met2", vdd_x, y, long="x")
-    cell.via_stack("li", "met2", vdd_x, ntap_y)
+    tie_to_vdd(cell, ((xp, p2.nodes[-1][1]), (xp, p1.nodes[0][1])), vdd_x, ntap_y)
 
     # join both WBL drains on met1 to the WBL strip
     wbl_y = n2.nodes[0][1]
@@ -118,10 +115,7 @@ def draw(sizes, frame):
     cell.pin("D", "met2", d_x - M2 // 2, gate_y["D"], d_x + M2 // 2, height)
 
     # pin the strips from edge to edge
-    for net, x in (("WBL", wbl_x), ("VSS", vss_x), ("VDD", vdd_x)):
-        cell.pin(net, "met2", x - M2 // 2, 0, x + M2 // 2, height)
-    cell.set_size(width, height)
-    return cell
+    return pin_strips(cell, (("WBL", wbl_x), ("VSS", vss_x), ("VDD", vdd_x)), width, height)
 
 
 if __name__ == "__main__":
