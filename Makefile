@@ -1,6 +1,5 @@
 # agotile build and sign-off
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CELLS := sram8t col_pre col_keeper col_sense col_wdrv row_w0
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -8,34 +7,59 @@ BENCHES := butterfly write_trip drv leakage read_current
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gds netlists figures test pytest signoff record datasheet crossings clean
+# Python environment, the active one or .venv in the checkout
+ifdef VIRTUAL_ENV
+VENV := $(VIRTUAL_ENV)
+else
+VENV := $(CURDIR)/.venv
+endif
+PYTHON := $(VENV)/bin/python3
+
+# Export the environment and put it first on PATH, so that the benches that signoff runs as
+# python3, and the builds in its fault copies, use the same packages.
+export VIRTUAL_ENV := $(VENV)
+export PATH := $(VENV)/bin:$(PATH)
+
+# The install stamps live in the environment and carry the checksum of pyproject.toml, so a fault
+# copy of the checkout finds its packages installed and never installs into this environment.
+RELEASE := $(firstword $(shell cksum < pyproject.toml))
+PACKAGES := $(VENV)/agotile-test-$(RELEASE).stamp
+DOCS := $(VENV)/agotile-docs-$(RELEASE).stamp
+
+.PHONY: all packages gds netlists figures test pytest signoff record datasheet crossings clean
 
 all: figures
 
-# Python packages, installed once per checkout
-build/python.stamp: pyproject.toml
-	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
-	@mkdir -p build && touch $@
+# Create .venv. Remove it again on failure, because python3 -m venv leaves a half-made one when ensurepip is missing.
+$(CURDIR)/.venv/pyvenv.cfg:
+	python3 -m venv $(CURDIR)/.venv || { rm -rf $(CURDIR)/.venv; exit 1; }
 
-gds: build/python.stamp $(CELLS:%=build/gds/%.gds)
+# Python packages, installed once per environment
+packages: $(PACKAGES)
+
+$(PACKAGES): | $(VENV)/pyvenv.cfg
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	touch $@
+
+gds: $(PACKAGES) $(CELLS:%=build/gds/%.gds)
 
 netlists: gds
 
-design/sizes.json: design/sizing.py design/model_scan.py signoff/sram8t.limits.toml
+design/sizes.json: design/sizing.py design/model_scan.py signoff/sram8t.limits.toml | $(PACKAGES)
 	$(PYTHON) design/sizing.py
 
 # the periphery reads the bitcell's generator for its pitch
 build/gds/%.gds build/netlist/%.spice: cells/%/layout.py cells/sram8t/layout.py cells/periphery.py design/sizes.json \
-		design/periphery.json $(wildcard agotile/*.py) agotile/model_windows.tsv
+		design/periphery.json $(wildcard agotile/*.py) agotile/model_windows.tsv | $(PACKAGES)
 	$(PYTHON) cells/$*/layout.py
 
-# matplotlib for the datasheet's plots, installed once per checkout
-build/docs.stamp: pyproject.toml
+# matplotlib for the datasheet's plots, installed once per environment
+$(DOCS): | $(PACKAGES)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[docs]"
-	@mkdir -p build && touch $@
+	touch $@
 
 # the datasheet of a recorded run: make datasheet RUN=sram8t-YYYY-MM-DD
-datasheet: build/python.stamp build/docs.stamp
+datasheet: $(PACKAGES) $(DOCS)
 	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN=sram8t-YYYY-MM-DD" >&2; exit 1; }
 	$(PYTHON) doc/datasheet.py $(RUN)
 

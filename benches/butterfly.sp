@@ -1,5 +1,5 @@
 * butterfly: hold and read butterfly curves of sram8t
-* Q and QB are forced in turn through a resistor that is switched between 1 mOhm and 1 POhm,
+* Q and QB are forced in turn through a resistor that is switched between 1 mOhm and 1e18 Ohm,
 * so both curves come from one instance and its mismatch draw.
 Xdut wbl rbl wwl rwl w0 vdd 0 sram8t
 Vdd vdd 0 {vdd}
@@ -9,8 +9,12 @@ Vwwl wwl 0 0
 Vrwl rwl 0 0
 Vw0 w0 0 {vdd}
 Vforce force 0 0
-Rq xdut.q force 1e15
-Rqb xdut.qb force 1e15
+Rq xdut.q force 1e18
+Rqb xdut.qb force 1e18
+
+* gmin is added across every junction; at the default 1e-12 S it carries about 2 pA at 1.8 V,
+* as much as the cell leaks
+.option gmin=1e-15
 
 .control
 set wr_singlescale
@@ -33,11 +37,11 @@ foreach rwl 0 1
     end
     * force Q, read QB
     alter rq resistance = 1e-3
-    alter rqb resistance = 1e15
+    alter rqb resistance = 1e18
     dc vforce 0 $supply $step
     wrdata butterfly_rwl{$rwl}_wbl{$wbl}_q.txt v(force) v(xdut.q) v(xdut.qb)
     * force QB, read Q
-    alter rq resistance = 1e15
+    alter rq resistance = 1e18
     alter rqb resistance = 1e-3
     dc vforce 0 $supply $step
     wrdata butterfly_rwl{$rwl}_wbl{$wbl}_qb.txt v(force) v(xdut.q) v(xdut.qb)

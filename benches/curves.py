@@ -37,14 +37,22 @@ def _checked(name, *arrays):
 
 
 def lobes(q_forced, qb_read, qb_forced, q_read, resolution=1e-4):
-    """Largest squares in the two lobes of a butterfly.
+    """Largest squares in the eyes of the two stored values of a butterfly.
 
     The first curve is QB read while Q is forced, the second Q read while QB is forced. An
     axis-aligned square between two falling curves touches them at opposite corners of its
     diagonal, so along each line Q - QB = d the side is the difference of the two curves' Q.
-    s(d) is positive in the stored-0 lobe and negative in the stored-1 lobe; the lobes meet at
-    the metastable point, where s falls through zero. With no such point the cell holds one value
-    only, and the other lobe is zero."""
+    Where s(d) rises through zero the curves cross at a stable point, and where it falls, at a
+    metastable one. The stored 0 is the leftmost stable point and the stored 1 the rightmost, each
+    only where Q and QB are at least VDD/4 apart with its sign; an end of the range at which s
+    still has the sign of that value's eye stands for a crossing beyond it. Each value's eye runs
+    from its stable point to the nearest metastable point, and a value without a stable point, or
+    whose eye meets no metastable point, has a lobe of zero. With no metastable point at all the
+    cell keeps one value, whose lobe is the whole side of s, as in a write that has tripped.
+
+    At a cold corner and a low supply the transfer curves are not monotonic and can cross five
+    times, with a third stable point between the two values. The eyes next to it belong to no
+    stored value and are not counted."""
     x_a, y_a = _checked("first curve", q_forced, qb_read)
     y_b, x_b = _checked("second curve", qb_forced, q_read)
     d_a = x_a - y_a
@@ -59,24 +67,26 @@ def lobes(q_forced, qb_read, qb_forced, q_read, resolution=1e-4):
     count = max(int((high - low) / resolution), 2) + 1
     d = np.linspace(low, high, count)
     s = np.interp(d, d_a, x_a) - np.interp(d, d_b, x_b)
+    apart = max(q_forced[-1], qb_forced[-1]) / 4
 
-    # metastable points: s falls from positive to negative
-    falls = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    best = Lobes(0.0, 0.0)
-    for k in falls:
-        left = k
-        while left > 0 and s[left - 1] > 0:
-            left -= 1
-        right = k + 1
-        while right < count - 1 and s[right + 1] < 0:
-            right += 1
-        candidate = Lobes(float(s[left:k + 1].max()), float(-s[k + 1:right + 1].min(initial=0.0)))
-        if candidate.smaller > best.smaller or (candidate.smaller == best.smaller and max(candidate.q0, candidate.q1) > max(best.q0, best.q1)):
-            best = candidate
-    if len(falls) == 0:
-        # one stable state: its region is the whole side of s that is not zero
-        best = Lobes(float(max(s.max(), 0.0)), 0.0) if s.max() > -s.min() else Lobes(0.0, float(max(-s.min(), 0.0)))
-    return best
+    # runs of one sign: the stored-0 eye is positive, the stored-1 eye negative
+    positive = s > 0
+    edges = np.nonzero(positive[1:] != positive[:-1])[0] + 1
+    runs = list(zip(np.concatenate([[0], edges]), np.concatenate([edges, [count]])))
+    if not any(positive[a] and b < count for a, b in runs):
+        # no metastable point: the one stable point keeps its value, with the whole side as its lobe
+        stable = d[runs[-1][0]] if positive[-1] else d[-1]
+        return Lobes(float(max(s.max(), 0.0)) if stable <= -apart else 0.0,
+                     float(max(-s.min(), 0.0)) if stable >= apart else 0.0)
+
+    q0 = q1 = 0.0
+    a, b = next((a, b) for a, b in runs if positive[a])
+    if d[a] <= -apart and b < count:
+        q0 = float(s[a:b].max())
+    a, b = [(a, b) for a, b in runs if not positive[a]][-1]
+    if d[b - 1] >= apart and a > 0:
+        q1 = float(-s[a:b].min())
+    return Lobes(q0, q1)
 
 
 def bisect(holds, low, high, steps):

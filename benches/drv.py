@@ -2,16 +2,24 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
-from benches.curves import bisect, last_held
+from benches.curves import MeasureError, bisect, last_held
 from benches.report import main, write_table
 from benches.session import Session, forced_butterfly, signoff_circuit
 
 DECK = Path(__file__).with_suffix(".sp")
-LOWEST = 0.1            # V, where no latch holds
+LOWEST = 0.05           # V, where no latch holds; one mismatch sample at tt holds at 0.1 V
 RESOLUTION = 0.005      # V, of the bisection and of the continuation step
+
+# supplies above the bisection's figure at which the butterfly must still be open
+ABOVE_FIRST = 0.005     # V over the figure
+ABOVE_STEP = 0.025      # V
+ABOVE_SPAN = 0.2        # V over the figure, the last one checked
+
+GMIN = re.compile(r"(?im)^\.option gmin=\S+$")
 
 HELD_POINTS = 3         # continuation points with each copy held at its value
 FLAT_POINTS = 5         # continuation points at the full supply
@@ -29,18 +37,51 @@ Xzero wblc rblc wwl rwl w0c vddc 0 sram8t
 Xone wblc rblc wwl rwl w0c vddc 0 sram8t
 Szero xzero.q 0 0 step hold
 Sone xone.q vddc 0 step hold
-.model hold sw vt=-{HELD_POINTS - 0.5} vh=0 ron=1 roff=1e15
+.model hold sw vt=-{HELD_POINTS - 0.5} vh=0 ron=1 roff=1e18
 """
 
 
+def with_gmin(circuit, gmin):
+    """The circuit with its one gmin option set to gmin, in S."""
+    circuit, count = GMIN.subn(f".option gmin={gmin:g}", circuit)
+    if count != 1:
+        raise MeasureError(f"the circuit has {count} gmin options, not one")
+    return circuit
+
+
+def levels_above(figure, supply):
+    """Supplies above a retention figure that the check visits, lowest first, and the full supply."""
+    count = math.floor((ABOVE_SPAN - ABOVE_FIRST) / ABOVE_STEP + 1e-9) + 1
+    levels = [figure + ABOVE_FIRST + k * ABOVE_STEP for k in range(count)]
+    return [level for level in levels if level < supply] + [supply]
+
+
+def retention_voltage(holds, supply):
+    """Lowest supply at which holds(vdd) is true, by bisection, then checked above.
+
+    At cold corners the smaller lobe is not monotonic in VDD, so a bisection can settle on a
+    supply below one at which the cell loses a value. Every level of levels_above() must hold
+    too, or the figure is refused."""
+    steps = math.ceil(math.log2((supply - LOWEST) / RESOLUTION))
+    figure = bisect(holds, LOWEST, supply, steps)
+    for level in levels_above(figure, supply):
+        if not holds(level):
+            raise MeasureError(f"the butterfly is closed at {level:.4f} V, above the retention voltage of "
+                               f"{figure:.4f} V that the bisection found")
+    return figure
+
+
 class Retention:
-    def __init__(self, folder, continuation):
+    def __init__(self, folder, continuation, circuit=None):
         self.folder = folder
         self.session = Session(log=folder / "ngspice.log")
-        circuit = signoff_circuit(DECK)
+        circuit = circuit or signoff_circuit(DECK)
         if continuation:
             circuit = circuit.replace("\n.end\n", CONTINUATION + ".end\n")
         self.session.load(circuit)
+        # One step of the continuation at sf, 125 degC and 1.62 V took Newton past the default
+        # limit, and ngspice restarted the point from scratch.
+        self.session.command("option itl2=5000")
         self.session.command("op")
         self.supply = float(self.session.vector("v(vdd)")[0])
 
@@ -62,11 +103,12 @@ class Retention:
             print(f"drv: WBL {'at VDD' if wbl else 'at 0'}, {vdd:.4f} V: lobes {lobe.q0:.4f} V and {lobe.q1:.4f} V")
             return lobe.smaller > 0
 
-        steps = math.ceil(math.log2((self.supply - LOWEST) / RESOLUTION))
-        drv = bisect(holds, LOWEST, self.supply, steps)
-        write_table(self.folder / f"drv_bisection_wbl{wbl}.txt",
-                    {"vdd": [r[0] for r in record], "lobe_q0": [r[1] for r in record], "lobe_q1": [r[2] for r in record]})
-        return drv
+        try:
+            return retention_voltage(holds, self.supply)
+        finally:
+            write_table(self.folder / f"drv_bisection_wbl{wbl}.txt",
+                        {"vdd": [r[0] for r in record], "lobe_q0": [r[1] for r in record],
+                         "lobe_q1": [r[2] for r in record]})
 
     def continuation(self, wbl):
         """Last supply at which both copies still hold their values, sweeping VDD down."""
@@ -97,9 +139,21 @@ def figures(drv, swept=None):
 
 def bench(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    # the second method runs at sf, the corner nearest the limit, on the nominal cell
-    continuation = os.environ.get("SIGNOFF_PROCESS") == "sf" and not os.environ.get("SIGNOFF_SEED")
-    retention = Retention(folder, continuation)
+    # The second method runs at sf, the corner nearest the limit, on the nominal cell. It is left
+    # out where gmin is set for a study, because the continuation at sf and -40 degC stops on a
+    # restart at 1e-16 S.
+    study = os.environ.get("SIGNOFF_GMIN")
+    continuation = os.environ.get("SIGNOFF_PROCESS") == "sf" and not os.environ.get("SIGNOFF_SEED") and not study
+    circuit = signoff_circuit(DECK)
+
+    # set gmin a decade lower with --at gmin=1e-16, to show that the figure does not move
+    if study:
+        try:
+            gmin = float(os.environ["SIGNOFF_GMIN"])
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_GMIN = {os.environ['SIGNOFF_GMIN']!r} is not a conductance") from None
+        circuit = with_gmin(circuit, gmin)
+    retention = Retention(folder, continuation, circuit)
     drv = {wbl: retention.bisection(wbl) for wbl in (0, 1)}
     swept = {wbl: retention.continuation(wbl) for wbl in (0, 1)} if continuation else None
     return figures(drv, swept)

@@ -8,6 +8,10 @@ Vrwl rwl 0 {vdd}
 Vw0 w0 0 {vdd}
 .nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
 
+* gmin is added across every junction; at the default 1e-12 S it carries about 2 pA at 1.8 V,
+* as much as the cell leaks
+.option gmin=1e-15
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -10,6 +10,9 @@ import numpy as np
 
 LIBRARY_NAMES = ("ngspice", "libngspice.so.0")
 RESTART = re.compile(r"starting .*stepping")
+# A forcing resistor switched off. At 1e15 Ohm it conducted as much as gmin at 1e-15 S and moved
+# the retention voltage with WBL at VDD at sf and -40 degC by 13 mV; from 1e16 Ohm up it stays put.
+OPEN = 1e18             # ohm
 
 
 class SimulationError(RuntimeError):
@@ -131,18 +134,20 @@ class Session:
             raise SimulationError(f"vector {name} holds values that are not finite")
         return data
 
-    def sweep(self, source, start, stop, step, names):
+    def sweep(self, source, start, stop, step, names, forced=False):
         """A DC sweep that follows one branch, with the vectors named.
 
         ngspice solves each point from the one before. When Newton fails, it solves the point
         again from scratch and may land on another branch. A restart that needed gmin or source
         stepping after the first point raises ConvergenceError. One that plain Newton solved
-        leaves no trace in the output, so each bench also finds its figure by a second method."""
+        leaves no trace in the output, so each bench also finds its figure by a second method.
+        A sweep with a node forced (forced=True) has one solution at every point, so a restart
+        there can't change branch and is allowed."""
         before = self.restarts
         self.command(f"dc {source} {start:.9g} {stop:.9g} {step:.9g}")
         vectors = {name: self.vector(name) for name in names}
         restarts = self.restarts - before
-        if restarts:
+        if restarts and not forced:
             before = self.restarts
             self.command(f"dc {source} {start:.9g} {start:.9g} {step:.9g}")
             if restarts > self.restarts - before:
@@ -174,14 +179,14 @@ def forced_butterfly(session, vdd, points=200):
     """Lobes of the butterfly of xdut as it stands, Q and QB forced in turn from 0 to vdd.
 
     The deck forces xdut.q through Rq and xdut.qb through Rqb from the source Vforce; each
-    resistor is switched between 1 mOhm and 1 POhm, so both curves come from one instance."""
+    resistor is switched between 1 mOhm and 1e18 Ohm, so both curves come from one instance."""
     from benches.curves import lobes
 
     curves = []
     for forced, other, read in (("rq", "rqb", "v(xdut.qb)"), ("rqb", "rq", "v(xdut.q)")):
         session.command(f"alter {forced} resistance = 1e-3")
-        session.command(f"alter {other} resistance = 1e15")
-        sweep = session.sweep("vforce", 0.0, vdd, vdd / points, ["v(force)", read])
+        session.command(f"alter {other} resistance = {OPEN:g}")
+        sweep = session.sweep("vforce", 0.0, vdd, vdd / points, ["v(force)", read], forced=True)
         curves += [sweep["v(force)"], sweep[read]]
-    session.command("alter rqb resistance = 1e15")
+    session.command(f"alter rqb resistance = {OPEN:g}")
     return lobes(*curves)

@@ -24,6 +24,9 @@ GATES = (0.8, 1.2)              # V, the saturated points at half the supply, wh
 DRAIN_LOW = 0.1                 # V, the drain of the triode point
 LIMITS = ROOT / "signoff" / "sram8t.limits.toml"
 DESIGN_MARGIN = 1.5             # hand V0 over the write-margin limit at every corner
+# Hand V0 at tt. The stretch goal asks 0.65 V, but an access wide enough for that (0.78 um)
+# gives an 8.18 um2 tile against the area goal of 7.0 um2, and still only 0.585 V at sf by hand.
+TT_TARGET = 0.60                # V
 WIDTH_STEP = 10                 # nm
 WIDEST = 2000                   # nm, of the access and the pull-up in the searches
 READ_ASSIST_LENGTH = 300        # nm, to cut the read port's leakage into RBL
@@ -194,12 +197,11 @@ def least_sizes():
 
 def write_targets(path=LIMITS):
     """The hand V0 to aim at: the write-margin limit times the design margin at every corner, and
-    the stretch goal at tt, where a test holds the hand V0 to the write-trip bench."""
+    TT_TARGET at tt, where a test holds the hand V0 to the write-trip bench."""
     rows = {row.get("name"): row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
-    for name in ("wmargin", "wmargin_goal"):
-        if "min" not in rows.get(name, {}):
-            raise SizingError(f"{path} has no {name} row with a min")
-    return rows["wmargin"]["min"] * DESIGN_MARGIN, rows["wmargin_goal"]["min"]
+    if "min" not in rows.get("wmargin", {}):
+        raise SizingError(f"{path} has no wmargin row with a min")
+    return rows["wmargin"]["min"] * DESIGN_MARGIN, TT_TARGET
 
 
 def worst_v0(corners, sizes):

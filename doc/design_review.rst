@@ -1,8 +1,9 @@
 Design review
 =============
 
-The findings below come from the design review of the first-release plan and from a second set
-of cases read from the plan and the specification. Each is a concrete case that the plan would
+The findings below come from the design review of the first-release plan, from a second set
+of cases read from the plan and the specification, and from a third review of the array,
+calibration and budget plan. Each is a concrete case that the plan would
 have got wrong, with the fix that the plan now carries and the test or run that covers it. Where
 the part is not built yet, the last column names the step of the order of work that adds the
 cover, and the finding stands as a row of ``signoff/pending`` until then.
@@ -176,9 +177,10 @@ method changed. R12 was found on the extracted cell. D1 to D4 belong to later st
        at sf, and a point with Q and QB within VDD/4 while the butterfly is open is reported as a
        convergence failure. The jump was reproduced: it follows a release from a nodeset, and a
        cell held for three sweep points before its release follows its branch.
-     - The drv bench at sf prints both methods (0.422 V and 0.425 V, row drv_methods at most
-       10 mV). ``tests/cases/drv_metastable_jump.txt`` is a sweep recorded on the extracted cell
-       that reproduces the jump, and its test expects a convergence failure.
+     - The drv bench at sf prints both methods (0.412 V and 0.415 V in run sram8t-2026-12-24c,
+       row drv_methods at most 10 mV). ``tests/cases/drv_metastable_jump.txt`` is a sweep
+       recorded on the extracted cell that reproduces the jump, and its test expects a
+       convergence failure.
    * - D1
      - The "none" drain case makes a correct calibration bench fail, and a drain source with its
        nodes swapped passes, because the sides are compared only with each other.
@@ -222,3 +224,69 @@ method changed. R12 was found on the extracted cell. D1 to D4 belong to later st
        a size in a window would run there with wrong currents and no error. The periphery added
        pfet_01v8 and its own sizes, and the scan ran again over them (2,718 runs): pfet_01v8 has
        no window, and every periphery size is accepted.
+
+Third review: the array, calibration and budget plan
+----------------------------------------------------
+
+These findings come from the review of steps 4 to 7 before the tiling. The reviewer probed a
+hierarchical netlist of the extracted cells at 27 degC and 1.8 V. G1 was found by a probe of the
+retention bench at the crossings and is repaired. T1 to T3 belong to the calibration and budget
+steps, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The calibration bench as first planned simulates about 2.2 us per corner, about 9.5
+       minutes per corner on the array, and the FSM fault doubles it: about 95 core-minutes, the
+       whole suite's budget.
+     - high
+     - One fill per case, the sweep's four codes as successive trials in one transient, the drain
+       cases on the extracted column cell ``rf8x8_col``, a 50 ps step for long transients, a
+       tt-only row ``cal_match_tt`` for the FSM fault, and a budget table from a named 2-core run.
+     - ``doc/budget.rst`` from a 2-core run with the tiling (step 4) and each later step, and the
+       calibration bench (step 5, pending as rf8x8:spec:cal_match).
+   * - T2
+     - Drain levels taken from the keeper bench's currents (RBL at half the supply, SENSE_N
+       grounded) miss the hold currents with SENSE_N closed through col_sense by about a
+       quarter, so a correct design fails drain_code2, drain_code3 and cal_handover.
+     - high
+     - The levels come from a DC sweep of RBL with SENSE_N closed through col_sense in the same
+       session. Each drain sits at the geometric mean of the neighbouring codes' hold currents,
+       the none case at 1.3 times code 3's, with a hold window of about 60 ns.
+     - Calibration bench rows drain_code1 to drain_none at five corners (step 5, pending).
+   * - T3
+     - A trial depends on the one before it: after a failed trial SENSE_N recovers slowly, so a
+       short precharge starts the next code with its keeper off, and the FSM and a sweep started
+       from a fill disagree.
+     - medium
+     - Each precharge lasts until SENSE_N is below 10 % of VDD and at least 4 ns, the sweep runs
+       its codes in the FSM's order in one transient, and the Liberty PRE_N to Q arc carries the
+       recovery.
+     - Calibration bench row precharge_recovery (step 5, pending); the Liberty PRE_N arc (step 7,
+       pending as rf8x8_views:liberty).
+   * - G1
+     - The retention bench kept ngspice's default gmin of 1e-12 S. At ss and -40 degC the
+       bisection read 0.528 V, where the cell holds both values at 0.31 V, and the worst cold
+       case, sf at -40 degC, was never run.
+     - medium
+     - Every DC bench sets gmin to 1e-15 S, and the butterfly's forcing resistors are switched
+       off at 1e18 Ohm. The retention bisection checks that the butterfly is open at every 25 mV
+       from 5 mV to 200 mV above its figure and at the full supply. The crossings run the
+       retention bench at all five processes at -40 degC with 1.8 V and at 125 degC with 1.62 V,
+       and again at 1e-16 S. Probing the cold butterflies also showed a third stable point between
+       the two values, whose lobe had been counted as a stored value's, so the lobes are now those
+       of the two stored values only.
+     - ``tests/test_benches.py`` checks that every DC deck and the circuit that each command loads
+       carry gmin at 1e-15 S, that the check refuses a butterfly closed above the figure, and that
+       a third stable point's lobes are not counted. The recorded bisection at ss and -40 degC with
+       the default gmin is not refused by the check, a listed miss in ``tests/misses.md``.
+       ``doc/crossings.rst`` (run crossings-2026-12-24c) gives the retention voltage at the ten
+       crossings, worst 0.464 V at sf and -40 degC, unchanged at 1e-16 S. At tt, ss and fs with
+       -40 degC it still moves with gmin, and these stand in ``signoff/pending``.

@@ -12,7 +12,7 @@ import pytest
 from benches import butterfly, drv, leakage, read_current, write_trip
 from benches.curves import ConvergenceFailure, MeasureError, bisect, last_held, lobes
 from benches.report import main, read_table, write_table
-from benches.session import ConvergenceError, Session
+from benches.session import ConvergenceError, Session, signoff_circuit
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parents[1]
@@ -61,6 +61,29 @@ def test_one_crossing_leaves_no_second_lobe():
     second = 0.5 + 0.1 * (VDD - x)
     result = lobes(x, first, x, second)
     assert result.smaller == 0
+
+
+def piecewise(points, count=2001, supply=1.0):
+    x = np.linspace(0, supply, count)
+    return x, np.interp(x, *zip(*points))
+
+
+def test_a_third_stable_point_between_the_values_is_not_a_stored_value():
+    # a shallow middle segment through (0.5, 0.5) makes the middle a stable point, with two
+    # metastable points beside it; each stored value's square is 0.2 V by hand (corner at Q = 0,
+    # QB = 0.8 on the second curve, and Q = 0.2, QB = 1 on the first), and the middle eyes are smaller
+    x, f = piecewise([(0, 1), (0.2, 1), (0.35, 0.6), (0.65, 0.4), (0.8, 0), (1, 0)])
+    result = lobes(x, f, x, f)
+    assert (result.q0, result.q1) == pytest.approx((0.2, 0.2), abs=1e-3)
+
+
+def test_a_middle_state_without_a_stored_1_holds_no_1():
+    # the second curve never lifts Q above 0.45 V, so the cell rests at 0 or in the middle
+    x, first = piecewise([(0, 1), (0.2, 1), (0.35, 0.6), (0.65, 0.4), (0.8, 0), (1, 0)])
+    _, second = piecewise([(0, 0.45), (0.2, 0.45), (0.35, 0.44), (0.65, 0.35), (0.8, 0), (1, 0)])
+    result = lobes(x, first, x, second)
+    assert result.q0 == pytest.approx(0.2, abs=1e-3)
+    assert result.q1 == 0
 
 
 def test_a_rising_curve_is_refused():
@@ -147,6 +170,130 @@ def test_retention_takes_the_higher_bitline_level_in_both_orders(levels, worst):
     assert result["drv_v"] == worst
     assert result["drv_cont_v"] == pytest.approx(worst + (0.003 if levels[0] == worst else -0.001))
     assert result["drv_gap_mv"] == pytest.approx(3.0)
+
+
+# retention check above the bisection
+
+def opened(closed=()):
+    """holds(vdd) of a cell that keeps both values from 0.4 V up, except in the closed windows."""
+    calls = []
+
+    def holds(vdd):
+        calls.append(vdd)
+        return vdd >= 0.4 and not any(low <= vdd <= high for low, high in closed)
+
+    return holds, calls
+
+
+def test_the_check_visits_every_25_mv_to_200_mv_above_and_the_supply():
+    levels = drv.levels_above(0.4, VDD)
+    assert levels[:-1] == pytest.approx([0.405 + 0.025 * k for k in range(8)])
+    assert levels[-1] == VDD
+    assert drv.levels_above(1.7, VDD) == pytest.approx([1.705, 1.73, 1.755, 1.78, VDD])
+
+
+def test_an_open_butterfly_above_keeps_the_figure():
+    holds, calls = opened()
+    assert drv.retention_voltage(holds, VDD) == pytest.approx(0.4, abs=drv.RESOLUTION)
+    assert len(calls) == 2 + 9 + 9
+
+
+@pytest.mark.parametrize("offset", [0.005, 0.105, 0.18])
+def test_a_butterfly_closed_at_one_supply_above_fails_naming_it(offset):
+    figure = drv.retention_voltage(opened()[0], VDD)
+    holds, _ = opened([(figure + offset - 0.0002, figure + offset + 0.0002)])
+    with pytest.raises(MeasureError, match=f"closed at {figure + offset:.4f} V, above"):
+        drv.retention_voltage(holds, VDD)
+
+
+@pytest.mark.parametrize("offset, fails", [(0.004, False), (0.005, True), (0.19, False), (0.2, True)])
+def test_closed_just_inside_and_just_past_the_checked_levels(offset, fails):
+    # a window 1 mV wide at figure + offset; the levels lie at +5, +30, ... +180 mV and the supply
+    figure = drv.retention_voltage(opened()[0], VDD)
+    level = figure + offset if offset != 0.2 else VDD
+    holds, _ = opened([(level - 0.0005, level + 0.0005)])
+    if fails:
+        with pytest.raises(MeasureError):
+            drv.retention_voltage(holds, VDD)
+    else:
+        assert drv.retention_voltage(holds, VDD) == figure
+
+
+def recorded_cold_bisection(wbl):
+    """holds(vdd) that replays the recorded lobes of one WBL level, and the recorded points."""
+    table = read_table(CASES / "drv_cold_bisection_gmin_default.txt", ["wbl", "vdd", "lobe_q0", "lobe_q1"])
+    rows = [(vdd, min(q0, q1)) for level, vdd, q0, q1 in zip(table["wbl"], table["vdd"], table["lobe_q0"], table["lobe_q1"])
+            if level == wbl]
+
+    def holds(vdd):
+        for recorded, smaller in rows:
+            if abs(recorded - vdd) < 1e-9:
+                return smaller > 0
+        raise MeasureError(f"{vdd:.6f} V was not recorded")
+
+    return holds, rows
+
+
+def test_the_recorded_cold_bisection_replays():
+    holds, rows = recorded_cold_bisection(0)
+    figure = drv.retention_voltage(holds, rows[0][0])
+    header = (CASES / "drv_cold_bisection_gmin_default.txt").read_text().splitlines()[1]
+    assert f"{figure:.4f} V" in header
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: at ss and -40 degC with gmin at "
+                   "1e-12 S the butterfly stays open above the bisection's figure")
+def test_the_recorded_cold_bisection_at_default_gmin_fails_the_check():
+    holds, rows = recorded_cold_bisection(0)
+    with pytest.raises(MeasureError, match="closed at"):
+        drv.retention_voltage(holds, rows[0][0])
+
+
+def test_a_garbled_recorded_bisection_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("wbl vdd lobe_q0 lobe_q1\n0 1.8 0.74\n")
+    with pytest.raises(MeasureError, match="fields"):
+        read_table(path, ["wbl", "vdd", "lobe_q0", "lobe_q1"])
+
+
+# gmin
+
+DC_DECKS = ["butterfly.sp", "write_trip.sp", "drv.sp", "leakage.sp", "read_current.sp", "rf8x8/keeper.sp"]
+
+
+def gmin_options(text):
+    return re.findall(r"(?im)^\.option\s+gmin\s*=\s*(\S+)", text)
+
+
+@pytest.mark.parametrize("deck", DC_DECKS)
+def test_every_dc_bench_sets_gmin_to_1e_15(deck):
+    assert [float(value) for value in gmin_options((ROOT / "benches" / deck).read_text())] == [1e-15]
+
+
+@pytest.mark.parametrize("module", [drv, write_trip])
+def test_the_circuit_each_command_loads_carries_gmin(tmp_path, monkeypatch, module):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    netlist.write_text(".subckt sram8t WBL RBL WWL RWL W0 VDD VSS\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    circuit = signoff_circuit(module.DECK)
+    assert [float(value) for value in gmin_options(circuit)] == [1e-15]
+    lines = circuit.lower().splitlines()
+    assert lines[-1] == ".end"
+    assert lines.index(".option gmin=1e-15") < len(lines) - 1
+
+
+def test_a_gmin_study_sets_the_one_option():
+    circuit = drv.with_gmin("* t\n.option gmin=1e-15\nR1 a 0 1\n.end\n", 1e-16)
+    assert gmin_options(circuit) == ["1e-16"]
+
+
+@pytest.mark.parametrize("text", ["* t\nR1 a 0 1\n.end\n", "* t\n.option gmin=1e-15\n.option gmin=1e-12\n.end\n"])
+def test_a_circuit_without_exactly_one_gmin_option_is_refused(text):
+    with pytest.raises(MeasureError, match="gmin options"):
+        drv.with_gmin(text, 1e-16)
 
 
 # continuation sweep
@@ -369,6 +516,12 @@ def test_restarts_after_the_first_point_are_refused(full, first, refused):
     else:
         session.sweep("v1", 0, 1, 0.1, ["v(x)"])
         assert len(session.commands) == (3 if full else 1)
+
+
+def test_restarts_of_a_forced_sweep_are_allowed():
+    session = ScriptedSession(2, 1)
+    session.sweep("vforce", 0, 1, 0.1, ["v(x)"], forced=True)
+    assert len(session.commands) == 1
 
 
 def test_a_command_outside_signoff_fails(monkeypatch):

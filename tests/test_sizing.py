@@ -76,13 +76,18 @@ def test_an_access_that_never_wins_gives_no_write():
     assert sizing.write_zero_trip(params, sizing.ratios_of(sizing.least_sizes())) == 0
 
 
-@pytest.mark.parametrize("rows, missing", [('name = "hnm"\nmin = 0.25', "wmargin"),
-                                           ('name = "wmargin"\nmin = 0.25', "wmargin_goal")])
-def test_missing_write_margin_rows_are_refused(tmp_path, rows, missing):
+@pytest.mark.parametrize("rows", ['name = "hnm"\nmin = 0.25', 'name = "wmargin"\nmax = 0.25'])
+def test_a_missing_write_margin_row_is_refused(tmp_path, rows):
     path = tmp_path / "limits.toml"
     path.write_text(f"[[spec]]\n{rows}\n")
-    with pytest.raises(sizing.SizingError, match=f"no {missing} row"):
+    with pytest.raises(sizing.SizingError, match="no wmargin row"):
         sizing.write_targets(path)
+
+
+def test_the_targets_are_the_limit_with_its_margin_and_the_tt_target(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "wmargin"\nmin = 0.25\n[[spec]]\nname = "wmargin_goal"\nmin = 0.65\n')
+    assert sizing.write_targets(path) == pytest.approx((0.375, 0.60))
 
 
 def test_garbled_characterisation_output_is_refused(tmp_path):

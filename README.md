@@ -10,7 +10,9 @@ with it is sram8t, a read-decoupled dual-port 8T bitcell with a series write-ass
 
 You need the tools below on PATH and the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`).
 Run the two commands from the project's root. Each first installs the Python packages that the
-project imports (`pip install -e ".[test]"`), once per checkout:
+project imports into a virtual environment in `.venv`, once per checkout, unless you have one active
+already. `make test` puts that environment first on PATH before it calls `signoff`, so that the
+benches import the same packages:
 
 ```
 make          # size and draw every cell, then print the bitcell's figures at tt on the extracted cell
@@ -20,7 +22,8 @@ make test     # pytest, then signoff run on every configuration in signoff/
 Three more targets make the documents from a finished sign-off run: `make record RUN=NAME` keeps
 the run's figures in `doc/runs/NAME.csv`, `make datasheet RUN=NAME` writes `doc/datasheet.rst` and
 its pictures from that run, and `make crossings RUN=NAME` runs the bitcell benches at the
-temperature and supply crossings and writes `doc/crossings.rst`.
+temperature and supply crossings, the retention bench at every process with gmin a decade lower as
+well, and writes `doc/crossings.rst`.
 
 `bash .ci/run` does the same on a fresh machine, installing the Debian packages first, and prints
 each configuration's wall time and core-minutes and the open items.
@@ -53,11 +56,11 @@ substitute is used.
 | `design/periphery.json` | the periphery's device sizes, set by hand |
 | `design/sizing.py` | the hand equations that write `design/sizes.json` |
 | `design/model_scan.py` | the scan of the device models that writes `agotile/model_windows.tsv` |
-| `design/crossings.py` | the bitcell benches at -40 degC and at 125 degC with 1.62 V, and their report |
+| `design/crossings.py` | the bitcell benches at -40 degC and at 125 degC with 1.62 V, the retention bench at every process there, and their report |
 | `benches/` | the bitcell benches: ngspice decks and their Python post scripts or commands |
 | `doc/runs/` | the figures of named sign-off runs, which the documents quote |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | pytest; `tests/cases/` holds inputs written for the tests and the fault patches |
+| `tests/` | pytest; `tests/cases/` holds inputs written for the tests and the fault patches, and `tests/misses.md` lists the tests that fail today, marked as expected failures |
 | `doc/` | the datasheet and its generator, the crossings report and the design review table |
 | `build/` | everything generated, never committed |
 
@@ -119,8 +122,10 @@ device with a full gate. The read is decoupled, so no cell ratio protects a read
 pull-downs stay at their least size, sized for hold and retention. The write of 0 pits the lvt
 access against the hvt pull-up, which stays at its least size and so keeps the pull-up ratio low.
 The access is widened until the hand V0 is at least 1.5 times the write-margin limit at every
-corner and reaches the stretch goal of 0.60 V at tt, where a test holds the hand V0 to the bench.
-This gives an access 0.54 um wide and a pull-up ratio of 0.78. A write of 1 runs with the write
+corner and reaches 0.60 V at tt, where a test holds the hand V0 to the bench. This gives an access
+0.54 um wide and a pull-up ratio of 0.78. The stretch goal of the write margin is 0.65 V, but an
+access wide enough for a hand V0 of 0.65 V at tt (0.78 um) makes the tile 8.18 um2 against the
+area goal of 7.0 um2 and still gives only 0.585 V at sf by hand, so the script keeps 0.60 V. A write of 1 runs with the write
 assist off, so Q follows WBL up to the QB inverter's trip point, which is V1. The script also gives
 the read current at every corner, and the configuration bounds the simulated read current at ss
 from below by a goal at the hand value less 10 %. Two tests compare the hand values with the
@@ -128,7 +133,7 @@ benches:
 
 | figure | hand | bench |
 |---|---|---|
-| V0 at tt | 0.556 V | 0.613 V (write_trip) |
+| V0 at tt | 0.600 V | 0.663 V (write_trip) |
 | read current at ss | 54.4 uA | 69.2 uA (read_current) |
 
 The tile is drawn as three vertical diffusions: the write port with the Q pull-down and its write
@@ -141,7 +146,7 @@ tap stands above the pull-ups. The tile is 3.220 um by 2.365 um (7.62 um2).
 
 ### Figures
 
-The table gives the figures of the run sram8t-2026-12-24b (`doc/runs/sram8t-2026-12-24b.csv`),
+The table gives the figures of the run sram8t-2026-12-24c (`doc/runs/sram8t-2026-12-24c.csv`),
 made by `signoff run signoff/sram8t.toml` on the extracted cell at 1.8 V and 27 degC. The leakage
 rows are judged at tt only, and the retention voltage over 40 mismatch samples at tt.
 
@@ -149,16 +154,16 @@ rows are judged at tt only, and the retention voltage over 40 mismatch samples a
 |---|---|---|---|---|---|---|---|
 | hold noise margin (V) | at least 0.25 | at least 0.65 | 0.721 | 0.745 | 0.683 | 0.624 | 0.756 |
 | read noise margin (V) | at least 0.25 |  | 0.721 | 0.745 | 0.683 | 0.624 | 0.756 |
-| write margin (V) | at least 0.25 | at least 0.60 | 0.663 | 0.643 | 0.683 | 0.618 | 0.618 |
-| retention voltage (V) | at most 0.6 |  | 0.246 | 0.342 | 0.166 | 0.419 | 0.243 |
-| retention voltage, 40 samples at tt (V) | at most 0.6 | at most 0.35 | 0.326 (least 0.216) | | | | |
+| write margin (V) | at least 0.25 | at least 0.65 | 0.663 | 0.643 | 0.683 | 0.618 | 0.618 |
+| retention voltage (V) | at most 0.6 |  | 0.194 | 0.238 | 0.153 | 0.412 | 0.272 |
+| retention voltage, 40 samples at tt (V) | at most 0.6 | at most 0.35 | 0.279 (least 0.149) | | | | |
 | hold leakage, stored 0 (nA) | at most 1 | at most 0.01 | 0.0037 | | | | |
 | hold leakage, stored 1 (nA) | at most 1 | at most 0.01 | 0.0037 | | | | |
-| area (um2) | at most 20 | at most 8 | 7.62 | | | | |
+| area (um2) | at most 20 | at most 7.0 | 7.62 | | | | |
 | read current (uA) | none |  | 88.0 | 69.2 | 109.5 | 102.7 | 74.0 |
 | write margin at -40 degC (V) | at least 0.25 (own row) | | | 0.653 | | | |
-| write margin, sweep against butterfly (mV) | at most 10 (own row) |  | 1.5 | 3.9 | 2.7 | 2.9 | 1.0 |
-| retention voltage, sweep against bisection (mV) | at most 10 (own row) | | | | | 2.4 | |
+| write margin, sweep against butterfly (mV) | at most 10 (own row) |  | 1.5 | 3.9 | 2.7 | 4.2 | 1.0 |
+| retention voltage, sweep against bisection (mV) | at most 10 (own row) | | | | | 2.7 | |
 
 Each bench is in `benches/`:
 
@@ -166,7 +171,7 @@ Each bench is in `benches/`:
 |---|---|
 | butterfly | W0 high, word lines low (hold) or RWL high with RBL at VDD (read). Q and QB are forced in turn through a switched resistor, and the margin is the side of the largest square in the smaller lobe, the worse of WBL at 0 and at VDD. |
 | write_trip | WWL high, W0 low. WBL is swept in 5 mV steps from the rail that holds the opposite value. V0 is the level at which a held 1 is written to 0 and V1 the level at which a held 0 is written to 1, and the margin is min(V0, VDD - V1). The trips are found again from the butterfly in the write condition, by bisection. |
-| drv | The hold butterfly at a reduced VDD, with WBL at 0 and at VDD. The retention voltage is the lowest VDD at which the smaller lobe is above zero, by bisection to 5 mV. At sf a DC sweep of VDD downward from each stored value is the second method, and a point at the metastable point while the butterfly is open is reported as a convergence failure. |
+| drv | The hold butterfly at a reduced VDD, with WBL at 0 and at VDD. The retention voltage is the lowest VDD at which the smaller lobe is above zero, by bisection to 5 mV, and the lobe must also be open every 25 mV from 5 mV to 200 mV above that figure and at the full supply. At sf a DC sweep of VDD downward from each stored value is the second method, and a point at the metastable point while the butterfly is open is reported as a convergence failure. |
 | leakage | Hold, RBL at VDD, WBL at 0 and at VDD. The static power delivered by every source over VDD, the worse WBL level for each stored value. The current delivered at VDD must equal the current sunk at 0 within 1 %. |
 | read_current | Stored 0, RWL high, RBL at VDD. The current that the RBL source delivers into the read stack. |
 
@@ -175,6 +180,19 @@ sweep. Deck runs of `signoff` use ngspice's HSPICE compatibility, in which every
 solved from scratch, so these two benches run as commands that drive ngspice through its shared
 library. Each prints its second method beside it, and the rows write_methods and drv_methods of
 `signoff/sram8t.toml` require the two to agree within 10 mV.
+
+Every DC bench sets gmin to 1e-15 S. At ngspice's default of 1e-12 S, gmin carries about 2 pA per
+junction at 1.8 V, as much as the cell leaks, and more than the devices near the retention voltage
+at -40 degC. The forcing resistors of the butterfly are switched off at 1e18 Ohm, because at
+1e15 Ohm they conduct as much as gmin. With these settings the retention voltage at 27 degC is the
+same with gmin a decade lower, at 1e-16 S, within one bisection step (3.4 mV at ss, none at the
+other processes, run crossings-2026-12-24c). In run sram8t-2026-12-24b, with the default gmin and
+the resistors at 1e15 Ohm, the figures were 0.419 V at sf and 0.243 V at fs.
+
+The lobes of a butterfly are those of the two stored values. Each value's lobe runs from its stable
+point, where Q and QB are at least VDD/4 apart, to the nearest metastable point. At -40 degC and
+near the retention voltage the transfer curves are not monotonic, and the butterfly can show a third
+stable point between the two values. Its lobes belong to no stored value and are not counted.
 
 ## rf8x8 periphery
 
@@ -221,11 +239,14 @@ corner (row keeper_hold). The tiling step joins these cells into the array with 
 ## Status
 
 The sign-off of sram8t ends SIGNOFF PASS: drc, lvs, pex, every row of the specification at every
-corner, the project's own rows, the read-current goal and the four planted faults. Of the stretch
-goals only the hold noise margin's (0.65 V, 0.624 V at sf) is missed, and it stands in
-`signoff/pending`, which holds every row, cell, view and fault that is not built or not met yet.
-`doc/datasheet.rst` is the user's datasheet of run sram8t-2026-12-24b, and `doc/crossings.rst`
-gives the bitcell's figures at -40 degC and at 125 degC with 1.62 V. The sign-off of rf8x8 passes
+corner, the project's own rows, the read-current goal and the four planted faults. The stretch
+goals of the hold noise margin (0.65 V, 0.624 V at sf), the write margin (0.65 V, 0.618 V at sf and
+fs) and the area (7.0 um2, 7.62 um2) are missed, and they stand in `signoff/pending`, which holds
+every row, cell, view and fault that is not built or not met yet. `doc/datasheet.rst` is the user's
+datasheet of run sram8t-2026-12-24c. `doc/crossings.rst` gives the bitcell's figures at -40 degC and
+at 125 degC with 1.62 V, and the retention voltage at every process at both, whose worst case is
+0.464 V at sf and -40 degC. At tt, ss and fs with -40 degC the retention voltage still moves with
+gmin, and these three cases stand in `signoff/pending`. The sign-off of rf8x8 passes
 drc, lvs, pex and every periphery row and ends SIGNOFF OPEN, because the array's rows wait for
 the tiling, calibration and pattern steps.
 `doc/design_review.rst` lists the review findings with the test or run that covers each.
