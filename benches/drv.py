@@ -149,9 +149,9 @@ def bench(folder):
     # set gmin a decade lower with --at gmin=1e-16, to show that the figure does not move
     if study:
         try:
-            gmin = float(os.environ["SIGNOFF_GMIN"])
+            gmin = float(study)
         except ValueError:
-            raise MeasureError(f"SIGNOFF_GMIN = {os.environ['SIGNOFF_GMIN']!r} is not a conductance") from None
+            raise MeasureError(f"SIGNOFF_GMIN = {study!r} is not a conductance") from None
         circuit = with_gmin(circuit, gmin)
     retention = Retention(folder, continuation, circuit)
     drv = {wbl: retention.bisection(wbl) for wbl in (0, 1)}

@@ -22,7 +22,8 @@ NOMINAL = ("27 degC, 1.8 V", [])
 RETENTION = [("cold", COLD), ("hot", HOT), ("nominal", NOMINAL)]
 # every bitcell bench at the crossings nearest the cell's worst corners
 CROSSINGS = [("ss", COLD), ("ff", HOT)]
-BENCHES = ["butterfly", "write_trip", "drv", "leakage", "read_current"]
+# the retention voltage of this table comes from the retention runs below
+BENCHES = ["butterfly", "write_trip", "leakage", "read_current"]
 STUDY_GMIN = "1e-16"    # S, a decade under the benches' own
 DRV_LIMIT = 0.6         # V
 GAP_LIMIT = 10          # mV, the project's rows write_methods and drv_methods
@@ -208,6 +209,9 @@ def main(argv=None):
             for bench in BENCHES:
                 benches[corner].update(run_bench(args.run, bench, corner, options, "every"))
         retention = retention_runs(args.run, args.workers)
+        for corner, crossing in CROSSINGS:
+            tag = next(tag for tag, condition in RETENTION if condition is crossing)
+            benches[corner]["drv_v"] = retention[(corner, tag, "bench")]["drv_v"]
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

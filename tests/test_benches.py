@@ -285,6 +285,19 @@ def test_the_circuit_each_command_loads_carries_gmin(tmp_path, monkeypatch, modu
     assert lines.index(".option gmin=1e-15") < len(lines) - 1
 
 
+@pytest.mark.parametrize("value", [" ", "nokit", "1e-16S"])
+def test_a_garbled_study_gmin_fails_the_bench(tmp_path, monkeypatch, capsys, value):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    netlist.write_text(".subckt sram8t WBL RBL WWL RWL W0 VDD VSS\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_GMIN", value)
+    assert main(drv.bench, ["drv", str(tmp_path / "run")]) == 1
+    assert "is not a conductance" in capsys.readouterr().err
+
+
 def test_a_gmin_study_sets_the_one_option():
     circuit = drv.with_gmin("* t\n.option gmin=1e-15\nR1 a 0 1\n.end\n", 1e-16)
     assert gmin_options(circuit) == ["1e-16"]

@@ -6,6 +6,8 @@
 # gmin is set back to ngspice's default of 1e-12 S. Every supply that the bench visits is
 # recorded, the bisection's and the check's above it, until the check refuses the figure.
 
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -13,7 +15,7 @@ from pathlib import Path
 
 from benches import drv
 from benches.curves import MeasureError
-from benches.report import format_table
+from benches.report import format_table, read_table
 from benches.session import signoff_circuit
 
 
@@ -22,20 +24,22 @@ def main():
     os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = header, netlist
     circuit = drv.with_gmin(signoff_circuit(drv.DECK), 1e-12)
 
-    retention = drv.Retention(Path(tempfile.mkdtemp()), continuation=False, circuit=circuit)
+    # the bench writes every supply it visits to drv_bisection_wbl*.txt, also when it refuses
+    folder = Path(tempfile.mkdtemp())
+    retention = drv.Retention(folder, continuation=False, circuit=circuit)
     record = {"wbl": [], "vdd": [], "lobe_q0": [], "lobe_q1": []}
     verdicts = []
     for wbl in (0, 1):
-        def holds(vdd):
-            lobe = retention.butterfly(vdd, wbl)
-            for name, value in (("wbl", wbl), ("vdd", vdd), ("lobe_q0", lobe.q0), ("lobe_q1", lobe.q1)):
-                record[name].append(value)
-            return lobe.smaller > 0
-
         try:
-            verdicts.append(f"WBL {wbl}: {drv.retention_voltage(holds, retention.supply):.4f} V")
+            with contextlib.redirect_stdout(io.StringIO()):
+                figure = retention.bisection(wbl)
+            verdicts.append(f"WBL {wbl}: {figure:.4f} V")
         except MeasureError as error:
             verdicts.append(f"WBL {wbl}: {error}")
+        table = read_table(folder / f"drv_bisection_wbl{wbl}.txt", ["vdd", "lobe_q0", "lobe_q1"])
+        record["wbl"] += [wbl] * len(table["vdd"])
+        for name in ("vdd", "lobe_q0", "lobe_q1"):
+            record[name] += list(table[name])
     print("# recorded by tests/cases/record_drv_cold_bisection.py: sram8t extracted, ss, -40 degC, gmin at 1e-12 S")
     for verdict in verdicts:
         print(f"# {verdict}")
