@@ -1,7 +1,7 @@
 # agotile build and sign-off
 
 SIGNOFF ?= signoff
-CELLS := sram8t col_pre col_keeper col_sense col_wdrv row_w0
+CELLS := sram8t col_pre col_keeper col_sense col_wdrv row_w0 rf8x8_col rf8x8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := butterfly write_trip drv leakage read_current
 
@@ -26,7 +26,7 @@ RELEASE := $(firstword $(shell cksum < pyproject.toml))
 PACKAGES := $(VENV)/agotile-test-$(RELEASE).stamp
 DOCS := $(VENV)/agotile-docs-$(RELEASE).stamp
 
-.PHONY: all packages gds netlists figures test pytest signoff record datasheet crossings clean
+.PHONY: all packages gds netlists figures test pytest bench signoff record datasheet crossings clean
 
 all: figures
 
@@ -53,6 +53,10 @@ build/gds/%.gds build/netlist/%.spice: cells/%/layout.py cells/sram8t/layout.py 
 		design/periphery.json $(wildcard agotile/*.py) agotile/model_windows.tsv | $(PACKAGES)
 	$(PYTHON) cells/$*/layout.py
 
+# the column and the macro draw their cells with the cells' own generators
+build/gds/rf8x8_col.gds build/netlist/rf8x8_col.spice: $(wildcard cells/col_*/layout.py)
+build/gds/rf8x8.gds build/netlist/rf8x8.spice: cells/rf8x8_col/layout.py cells/row_w0/layout.py $(wildcard cells/col_*/layout.py)
+
 # matplotlib for the datasheet's plots, installed once per environment
 $(DOCS): | $(PACKAGES)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[docs]"
@@ -76,8 +80,13 @@ figures: gds
 
 test: pytest signoff
 
-pytest: gds
+# the layout picture's test draws with matplotlib
+pytest: gds $(DOCS)
 	$(PYTHON) -m pytest -q
+
+# generation times of rf8x8 and of sram8t tilings, printed and never judged
+bench: $(PACKAGES) build/gds/sram8t.gds
+	$(PYTHON) tools/generation_bench.py
 
 # Each configuration's wall time and core-minutes (user plus system time of all its processes).
 signoff: gds

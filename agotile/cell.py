@@ -62,6 +62,7 @@ class Cell:
         self.pins = []
         self.labels = []
         self.placements = []
+        self._names = set()
         self.shapes = {}
         self.width = self.height = None
 
@@ -175,6 +176,9 @@ class Cell:
         extra = [p for p in nets if p not in cell.ports]
         if extra:
             raise ValueError(f"{name}: {cell.name} has no port {', '.join(extra)}")
+        if name in self._names:
+            raise ValueError(f"{self.name}: instance name {name} is used twice")
+        self._names.add(name)
         placement = Placement(cell, name, tech.on_grid(x, f"{name} x"), tech.on_grid(y, f"{name} y"), mirror_x, mirror_y, nets)
         self.placements.append(placement)
         return placement
@@ -191,8 +195,10 @@ class Cell:
             nets |= set(placement.nets.values())
         return nets
 
-    def check(self):
+    def check(self, _seen=None):
         """Raise before anything is written when the records don't form a circuit."""
+        seen = {} if _seen is None else _seen
+        seen[self.name] = self
         nets = self.terminal_nets()
         for port in self.ports:
             if port not in nets:
@@ -200,8 +206,9 @@ class Cell:
         for net, layer, _, _ in self.labels:
             if net not in nets:
                 raise ValueError(f"{self.name}: label {net} on {layer} names a net that no terminal has")
+        pinned = {pin.net for pin in self.pins}
         for port in self.ports:
-            if not any(pin.net == port for pin in self.pins):
+            if port not in pinned:
                 raise ValueError(f"{self.name}: port {port} has no pin on metal")
         if self.width is None:
             raise ValueError(f"{self.name}: the cell has no size")
@@ -213,8 +220,14 @@ class Cell:
                 if x1 < 0 or y1 < 0 or x2 > self.width or y2 > self.height:
                     raise ValueError(f"{self.name}: {layer} ({x1}, {y1}, {x2}, {y2}) lies outside the cell's "
                                      f"{self.width} by {self.height} nm")
+        # each subcell once, however often it is placed
         for placement in self.placements:
-            placement.cell.check()
+            child = placement.cell
+            if seen.get(child.name) is child:
+                continue
+            if child.name in seen:
+                raise ValueError(f"{self.name}: two different cells are named {child.name}")
+            child.check(seen)
 
     # output
 

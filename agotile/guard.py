@@ -8,7 +8,8 @@ from .taps import TAP_HEIGHT
 from .tech import rule
 
 # Least space from the ring's tap to a shape of each layer inside it, by the rule that sets it.
-# n+ diffusion keeps difftap.3; p+ diffusion sits in an nwell, which keeps difftap.11.
+# n+ diffusion keeps difftap.3; p+ diffusion sits in an nwell, which keeps difftap.11, or near a p+ tap
+# whose implant keeps nsd.1 from the ring's.
 CLEARANCE = {
     "diff": "difftap.3",
     "tap": "difftap.3",
@@ -16,6 +17,7 @@ CLEARANCE = {
     "poly": "poly.5",
     "licon": "licon.14",
     "nsdm": "nsd.5a",
+    "psdm": "nsd.1",
     "li": "li.3",
     "met1": "m1.2",
 }
@@ -53,6 +55,9 @@ def clearance(layer, width=None):
     if layer not in CLEARANCE:
         raise ValueError(f"no guard ring clearance for {layer}; known: {', '.join(CLEARANCE)}")
     space = rule(CLEARANCE[layer])
+    if layer == "psdm":
+        # another p+ implant keeps its spacing from the ring's own, which passes the tap
+        space += rule("nsd.5a")
     if layer == "met1":
         # a ring narrower than its mcon pad carries met1 past the tap's inner edge
         width = TAP_HEIGHT if width is None else width

@@ -10,11 +10,11 @@ def _um(value):
 
 
 def _cells(cell, order, seen):
+    seen.add(cell.name)
     for placement in cell.placements:
-        _cells(placement.cell, order, seen)
-    if cell.name not in seen:
-        seen.add(cell.name)
-        order.append(cell)
+        if placement.cell.name not in seen:
+            _cells(placement.cell, order, seen)
+    order.append(cell)
 
 
 def subckt(cell):

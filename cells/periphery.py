@@ -55,12 +55,23 @@ class Frame:
         return (y1 + y2) // 2
 
 
-def bitcell_frame(sizes=BITCELL_SIZES):
-    """Draw sram8t with its generator and read the tile's size and its pin positions."""
-    spec = importlib.util.spec_from_file_location("sram8t_layout", ROOT / "cells" / "sram8t" / "layout.py")
+def generator(name):
+    """The module of cells/NAME/layout.py."""
+    spec = importlib.util.spec_from_file_location(f"{name}_layout", ROOT / "cells" / name / "layout.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    cell = module.draw(module.load_sizes(sizes))
+    return module
+
+
+def bitcell(sizes=BITCELL_SIZES):
+    """Draw sram8t with its generator."""
+    module = generator("sram8t")
+    return module.draw(module.load_sizes(sizes))
+
+
+def bitcell_frame(sizes=BITCELL_SIZES, cell=None):
+    """Read the tile's size and its pin positions from sram8t, drawn here unless given."""
+    cell = cell or bitcell(sizes)
     tracks = {pin.net: (pin.box[0], pin.box[2]) for pin in cell.pins if pin.layer == "met2"}
     lines = {pin.net: (pin.box[1], pin.box[3]) for pin in cell.pins if pin.layer == "met3"}
     taps = [box for box in cell.shapes["tap"] if box[1] <= 0 < box[3]]

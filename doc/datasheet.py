@@ -387,22 +387,28 @@ def plot_write(sweeps, trips, corner, run, path):
 
 
 def plot_layout(root, width, height, run, path):
+    plt, figure, _ = draw_layout(root / GDS, width, height, f"sram8t tile, run {run}")
+    save(plt, figure, path, run)
+
+
+def draw_layout(gds, width, height, title, columns=380, labels=True):
+    """Figure and axes of a layout picture, drawn columns pixels wide, with the legend at its right."""
     plt = pyplot()
     import klayout.db as db
     import klayout.lay as lay
     import matplotlib.image as image
     from matplotlib.patches import Patch
 
-    # draw the tile with KLayout's layout view in the picture's styles
+    # draw the layout with KLayout's layout view in the picture's styles
     view = lay.LayoutView()
     for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-visible", "true"),
                        ("text-color", "#000000"), ("default-text-size", "0.12")):
         view.set_config(key, value)
-    view.load_layout(str(root / GDS), False)
+    view.load_layout(str(gds), False)
     dashed = view.add_line_style("dashed", 0b111111000000, 12)
     view.clear_layers()
-    labels = [(source, "", 0x000000, None, "") for source in ("68/5", "69/5", "70/5")]
-    for source, _, colour, stipple, pattern in LAYOUT_STYLES + labels:
+    texts = [(source, "", 0x000000, None, "") for source in ("68/5", "69/5", "70/5") if labels]
+    for source, _, colour, stipple, pattern in LAYOUT_STYLES + texts:
         node = lay.LayerPropertiesNode()
         node.source = f"{source}@1"
         node.fill_color = node.frame_color = colour
@@ -416,15 +422,14 @@ def plot_layout(root, width, height, run, path):
     view.max_hier()
 
     # Place the axes at the rendered size, so that the stipples are not resampled.
-    columns = 380
     rows = round(columns * height / width)
     box = db.DBox(0, 0, width, height)
     view.zoom_box(box)
     png = view.get_pixels_with_options(columns, rows, 0, 1, 0, box).to_png_data()
-    figure = plt.figure(figsize=(6.0, (rows + 80) / 100), dpi=100)
-    axes = figure.add_axes((55 / 600, 45 / (rows + 80), columns / 600, rows / (rows + 80)))
+    figure = plt.figure(figsize=((columns + 220) / 100, (rows + 80) / 100), dpi=100)
+    axes = figure.add_axes((55 / (columns + 220), 45 / (rows + 80), columns / (columns + 220), rows / (rows + 80)))
     axes.imshow(image.imread(io.BytesIO(png), format="png"), extent=(0, width, 0, height), interpolation="none")
-    axes.set(xlabel="x (um)", ylabel="y (um)", title=f"sram8t tile, run {run}")
+    axes.set(xlabel="x (um)", ylabel="y (um)", title=title)
     legend = []
     for _, name, colour, stipple, hatch in LAYOUT_STYLES:
         rgb = f"#{colour:06x}"
@@ -433,7 +438,7 @@ def plot_layout(root, width, height, run, path):
         else:
             legend.append(Patch(facecolor="white" if hatch else rgb, edgecolor=rgb, hatch=hatch, label=name))
     axes.legend(handles=legend, loc="center left", bbox_to_anchor=(1.03, 0.5), fontsize=7, frameon=False)
-    save(plt, figure, path, run)
+    return plt, figure, axes
 
 
 # document

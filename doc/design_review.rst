@@ -57,8 +57,9 @@ First review
      - high
      - About 100 core-minutes in all, the array extracted with ``parasitics = "c"``, Liberty
        characterised outside CI, and each configuration's time printed.
-     - ``make signoff`` prints the wall time and core-minutes of each configuration; the 2-core
-       run comes before step 4 closes.
+     - ``make signoff`` prints the wall time and core-minutes of each configuration.
+       ``doc/budget.rst`` gives the rf8x8 configuration's checks on 2 cores (run
+       rf8x8-2026-12-24b: 0.46 core-minutes in all, against a share of 5).
    * - R6
      - ngspice's default step limit turns a long transient into about a million points, past
        the run's time-out and memory.
@@ -70,8 +71,9 @@ First review
      - "Sense output" named two nodes, so the keeper could be wired to Q and fight a read of 0.
      - medium
      - SENSE_N is a named port of both col_sense and col_keeper.
-     - LVS of col_sense and col_keeper in ``signoff/rf8x8.toml``; the keeper bench closes the loop
-       through SENSE_N. LVS of the whole rf8x8 comes with the tiling (step 4, pending).
+     - LVS of col_sense and col_keeper, and of rf8x8_col and rf8x8 against their generated
+       schematics, in ``signoff/rf8x8.toml`` (run rf8x8-2026-12-24b); the keeper bench closes the
+       loop through SENSE_N.
    * - R8
      - The logic check on the views could drive two RWLs at once, a read and a write of one row,
        and code 3 at fs, none of which the plan defined.
@@ -125,7 +127,7 @@ simulation was run for them. Each rule below belongs to the part's description a
        worst column leakage. KT adds legs to it.
      - The keeper bench holds a read of 1 in DC on a column whose eight cells all store 0, with
        the weak leg alone, at every corner (rows keeper_hold and keeper_hold_q). The array's own
-       row, long_hold, comes with the tiling (step 4, pending).
+       row, long_hold, waits for its bench on the extracted macro (pending).
    * - S2
      - The calibration mux leaves D with the user, so D held at FF fills the data columns with
        ones and the replica is tested without coupling. At ``cal_done`` the mux also hands KT
@@ -250,8 +252,9 @@ steps, which are not built yet.
      - One fill per case, the sweep's four codes as successive trials in one transient, the drain
        cases on the extracted column cell ``rf8x8_col``, a 50 ps step for long transients, a
        tt-only row ``cal_match_tt`` for the FSM fault, and a budget table from a named 2-core run.
-     - ``doc/budget.rst`` from a 2-core run with the tiling (step 4) and each later step, and the
-       calibration bench (step 5, pending as rf8x8:spec:cal_match).
+     - ``doc/budget.rst``, started from the 2-core run rf8x8-2026-12-24b of the tiling and
+       extended by each later step, and the calibration bench (step 5, pending as
+       rf8x8:spec:cal_match).
    * - T2
      - Drain levels taken from the keeper bench's currents (RBL at half the supply, SENSE_N
        grounded) miss the hold currents with SENSE_N closed through col_sense by about a

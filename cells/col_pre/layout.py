@@ -21,7 +21,7 @@ def draw(sizes, frame):
 
     The pfet and its well tap stand in the nwell at the right, which meets the top and bottom
     edges only where the bitcell's substrate tap leaves room for it. PRE_N runs on met3 from
-    edge to edge and comes down to a poly contact left of the pfet."""
+    edge to edge and comes down to a poly contact at the x of the bitcell's WBL strip."""
     cell = Cell("col_pre", PORTS)
     w, l = sizes["XPRE"]
     width = frame.width
@@ -32,7 +32,9 @@ def draw(sizes, frame):
     xp = p_left + w // 2
     if p_left + w + rule("poly.8") > width - rule("poly.2") // 2:
         raise ValueError("XPRE does not fit the column")
-    xc = rbl_x - M2 // 2 - rule("m2.2") - periphery.VIA2_PAD // 2
+    # The gate contact stands under the bitcell's WBL track, which this cell does not carry, so
+    # the column can run its VSS strip through.
+    xc = frame.x("WBL")
 
     # stack the well tap, then the pfet with RBL at the top
     ntap_y = rule("difftap.10") + TAP_HEIGHT // 2

@@ -1,0 +1,87 @@
+Budget
+======
+
+CI must finish within 60 minutes on a machine with 2 cores, so the whole suite is planned at
+about 100 core-minutes, the planted faults included. The planned shares are 3 core-minutes for
+sram8t, 5 for the rf8x8 extraction and periphery, 5 for the read path, 25 for the calibration, 25
+for the pattern test and 15 for the views. Each step adds its benches to the tables below from a
+named run on 2 cores, and a step closes only when that run is within its share.
+
+The figures below come from run rf8x8-2026-12-24b: ``signoff run signoff/rf8x8.toml`` restricted
+to 2 of the machine's 8 cores with ``taskset -c 6,7`` and timed with ``/usr/bin/time``. A
+core-minute is the user plus system time of all the run's processes. The drc, lvs and pex rows
+were timed again alone, with ``--only`` on the same build and the same two cores, because inside
+the whole run the checks overlap.
+
+rf8x8 layout checks
+-------------------
+
+The configuration holds eight cells: the five periphery cells, sram8t, the column rf8x8_col and
+the macro rf8x8 (781 transistors). The array is extracted with ``parasitics = "c"``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Check
+     - Wall (s)
+     - Core-minutes
+     - Notes
+   * - drc, all eight cells (KLayout deck and Magic's full rules)
+     - 4.3
+     - 0.10
+     - 6.5 s inside the whole run
+   * - lvs, all eight cells
+     - 3.7
+     - 0.09
+     - 6.4 s inside the whole run
+   * - pex, all eight cells
+     - 3.5
+     - 0.08
+     - 6.4 s inside the whole run
+   * - Magic extraction of rf8x8 alone, one core
+     - 1.7
+     - 0.03
+     - the plan allows 3 minutes per corner
+   * - whole run: lock, drc, lvs, pex, the periphery benches at five corners and the two
+       planted faults
+     - 15.9
+     - 0.46
+     - the share for the extraction and periphery is 5 core-minutes
+
+The Magic extraction of the macro alone was timed by running the extraction script that the sign-off
+wrote for rf8x8 once more, on one core.
+
+Generation
+----------
+
+``make bench`` times the generators as whole processes, Python start-up and imports included.
+The run below was made with ``taskset -c 6,7 make bench`` on the same build. The fixed cost of
+starting Python, loading KLayout and drawing the bitcell is most of each time, so the 64x64 tiling
+takes far less than 64 times the 8x8. Instances are the instance lines of the written SPICE, one per
+subcircuit that places them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15
+
+   * - Generator
+     - Instances
+     - Transistors
+     - Time (s)
+     - Plan (s)
+   * - rf8x8, GDS and SPICE
+     - 29
+     - 781
+     - 0.25
+     - under 2
+   * - sram8t, 8x8 tiling
+     - 64
+     - 512
+     - 0.20
+     -
+   * - sram8t, 64x64 tiling
+     - 4096
+     - 32768
+     - 0.29
+     - under 10

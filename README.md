@@ -42,16 +42,16 @@ line of SIGNOFF OPEN means that every failing item is listed in `signoff/pending
 The limits of the specification are kept in `signoff/NAME.limits.toml`, equal copies of the locked
 files, and each configuration includes its own.
 
-Every Python package that the project imports (klayout, numpy, pytest) is served by PyPI, so no
-substitute is used.
+Every Python package that the project imports (klayout, numpy, pytest, and matplotlib for the
+pictures) is served by PyPI, so no substitute is used.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `agotile/` | technology table, cell, MOS stack and pair, tap rows, netlister, netgen comparison |
-| `cells/NAME/` | the hand-written schematic `NAME.spice` and the generator `layout.py`; `cells/periphery.py` holds what the periphery generators share |
-| `tools/` | the project's guard-ring check |
+| `cells/NAME/` | the schematic `NAME.spice` and the generator `layout.py`; the schematics of rf8x8 and rf8x8_col are typed out by `schematic.py` beside them, the others are hand-written; `cells/periphery.py` holds what the periphery generators share |
+| `tools/` | the project's guard-ring check, and the generation benchmark with its tiling of sram8t |
 | `design/sizes.json` | the bitcell's device sizes, which the generators read |
 | `design/periphery.json` | the periphery's device sizes, set by hand |
 | `design/sizing.py` | the hand equations that write `design/sizes.json` |
@@ -61,7 +61,7 @@ substitute is used.
 | `doc/runs/` | the figures of named sign-off runs, which the documents quote |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written for the tests and the fault patches, and `tests/misses.md` lists the tests that fail today, marked as expected failures |
-| `doc/` | the datasheet and its generator, the crossings report and the design review table |
+| `doc/` | the datasheet and its generator, the crossings report, the design review table, the budget and the layout pictures |
 | `build/` | everything generated, never committed |
 
 ## The library
@@ -96,7 +96,16 @@ the space that the devices inside need. `tools/guard_ring_check.py GDS CELL` is 
 of a drawn ring: it fails unless a closed p+ ring, connected to a VSS label, surrounds every gate
 of the cell.
 
-`agotile.netlist` writes a `.subckt` per cell from the records, and `agotile.netcompare` compares
+`grid()` in `agotile/tiling.py` places a cell in a mirrored grid, odd rows flipped top to bottom
+and odd columns left to right, as the bitcell is drawn to abut. `stack()` stacks such grids of
+equal width, and `meet()` checks the seam between two blocks placed side by side. Every pin that
+touches an inner seam must meet a pin of the same metal and net across it or a shape that the
+parent has drawn over the seam, unless its net is named as an end. A count under 1, a frame off
+the grid, stacked cells of unequal width, a pin that no neighbour meets and a pin that meets
+another net each raise ValueError.
+
+`agotile.netlist` writes a `.subckt` per cell from the records, with an instance line for each
+placed cell (never `m=`), and `agotile.netcompare` compares
 two netlists in netgen with the PDK's setup file. A missing tool or file, a time-out or a report
 without a final result raises instead of passing.
 
@@ -211,13 +220,12 @@ the periphery. The sizes are set by hand in `design/periphery.json` and checked 
 
 The column cells are exactly one bitcell wide, and row_w0 exactly one bitcell high. Bit lines,
 supplies, SENSE_N, Q and D run on met2 at the bitcell's track positions, and the shared controls
-on met3 from edge to edge. A column is meant to stack, from the bottom, col_sense, col_keeper,
-col_pre, the array and col_wdrv, with the array's bottom and top rows both showing their tap edge.
-Each cell is clean in drc alone, mirrored beside a copy of itself, and against the array.
+on met3 from edge to edge. col_pre's gate contact stands under the bitcell's WBL track, which
+col_pre does not carry, so that the column can run its VSS strip through it.
 
 The benches run on the extracted cells at every corner. The figures are from run
-rf8x8-2026-12-24 (`doc/runs/rf8x8-2026-12-24.csv`), and the keeper currents from that run's
-keeper bench.
+rf8x8-2026-12-24b (`doc/runs/rf8x8-2026-12-24b.csv`), and the keeper currents from the keeper
+bench of run rf8x8-2026-12-24.
 
 | row | bound | worst | where |
 |---|---|---|---|
@@ -234,7 +242,60 @@ keeper bench.
 | keeper current at fs, RBL at 0.9 V (uA) | 3.28 | 6.36 | 8.53 | 11.61 | 67.2 |
 
 The weak leg alone, at about 3 uA, holds RBL at the supply against eight leaking cells at every
-corner (row keeper_hold). The tiling step joins these cells into the array with its guard ring.
+corner (row keeper_hold).
+
+## rf8x8
+
+The register file holds eight data columns and a replica column, each an `rf8x8_col`, with one
+row_w0 driver per row at the left and a closed p+ guard ring on VSS around the whole macro.
+`cells/rf8x8_col/layout.py` stacks, from the bottom, col_sense, col_keeper, col_pre, eight sram8t
+rows with every odd row mirrored, and col_wdrv, so the array's bottom and top rows both show their
+tap edge. col_pre carries no VSS, so the column draws the VSS strip through it. WBL ends at the
+array's bottom and RBL at its top. `cells/rf8x8/layout.py` places the nine columns with every odd
+column mirrored, so neighbours share their well or their word-line contacts, and the eight drivers
+to their left. Both generators tile with `agotile.tiling`, which checks every seam.
+
+The replica is the fifth column, between D3 and D4. Its col_wdrv has D tied to VDD, so every row
+write also writes a 1 into it, and its Q is REP. It sits in the middle so that it has data
+columns on both sides, as every data column but the two at the ends has. The replica reads one row
+while its neighbours discharge, and a replica beside the ring would see neither neighbour.
+
+| pin | metal and edge | meaning |
+|---|---|---|
+| RWL0 to RWL7 | met3, left | read word lines, one high at a time |
+| WWL0 to WWL7 | met3, left | write word lines, one high at a time |
+| PRE_N | met3, left | precharge while low |
+| KT0, KT1 | met3, left | keeper trim code, shared by all nine keepers |
+| D0 to D7 | met2, top | write data |
+| Q0 to Q7 | met2, bottom | read data, high during precharge |
+| REP | met2, bottom | the replica column's output |
+| VDD | met3 bus along the top edge | 1.8 V |
+| VSS | met3 bus along the bottom edge | ground, and the guard ring |
+
+The column's ports carry no brackets: RWL0 to RWL7, WWL0 to WWL7, W0_0 to W0_7 (each row's write
+assist gate, driven by its row_w0), PRE_N, KT0, KT1, D, Q, VDD and VSS. The macro keeps the W0
+lines inside. Bus names for the pins are the views' business.
+
+The macro is 33.285 um by 38.235 um, 1272.7 um2 or 19.9 um2 per bit, and the column 3.220 um by
+36.395 um (run rf8x8-2026-12-24b). The stretch goal of 1024 um2 is missed. The 72 bitcells take
+548 um2 and the periphery of the nine columns 506 um2, of which the keeper takes 237 um2.
+
+![rf8x8 layout](doc/img/rf8x8_layout.png)
+
+The picture is made by `doc/layout_picture.py` from `build/gds/rf8x8.gds`.
+
+Both schematics are typed out by `schematic.py` beside them. A test writes each again and finds
+it unchanged, and another compares the netlister's output with each in netgen. In
+`signoff/rf8x8.toml` the column and the macro pass drc on the full deck, lvs against their
+schematics with every pin and device size, flattened through sram8t and the periphery cells, and
+pex with `parasitics = "c"`. Two planted faults are caught: a read-bitline via left out of
+col_sense fails lvs, and the macro drawn without its ring fails `tools/guard_ring_check.py`,
+which passes on the clean macro in the tests. `doc/budget.rst` gives the time and core-minutes of
+these checks on 2 cores.
+
+`make bench` prints the time to write rf8x8 (GDS and SPICE) and a 64x64 mirrored tiling of sram8t,
+each as a whole process, with the cell counts and the ratio to an 8x8 tiling. The plan asks for
+under 2 s and under 10 s, growing linearly. It is a benchmark and fails nothing.
 
 ## Status
 
@@ -247,6 +308,7 @@ datasheet of run sram8t-2026-12-24c. `doc/crossings.rst` gives the bitcell's fig
 at 125 degC with 1.62 V, and the retention voltage at every process at both, whose worst case is
 0.464 V at sf and -40 degC. At tt, ss and fs with -40 degC the retention voltage still moves with
 gmin, and these three cases stand in `signoff/pending`. The sign-off of rf8x8 passes
-drc, lvs, pex and every periphery row and ends SIGNOFF OPEN, because the array's rows wait for
-the tiling, calibration and pattern steps.
+drc, lvs and pex of every cell including the column and the macro, every periphery row and both
+array faults, and ends SIGNOFF OPEN, because the array's benches (read delay, long hold, read
+disturb), the calibration and the pattern test are not written yet.
 `doc/design_review.rst` lists the review findings with the test or run that covers each.
