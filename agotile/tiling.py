@@ -4,8 +4,6 @@ from dataclasses import dataclass
 
 from . import tech
 
-SIDES = ("left", "right", "bottom", "top")
-
 
 @dataclass
 class Block:

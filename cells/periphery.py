@@ -192,10 +192,15 @@ def to_line(cell, x, y, bottom="li"):
     cell.via_stack(bottom, "met3", x, y, long="y")
 
 
+def devices(cell):
+    """Devices of the cell and of everything placed in it."""
+    return len(cell.devices) + sum(devices(placement.cell) for placement in cell.placements)
+
+
 def write(cell, gds, spice):
     cell.write_gds(gds)
     netlist.write_spice(cell, spice)
-    print(f"{cell.name}: {cell.width / 1000:.3f} x {cell.height / 1000:.3f} um, {len(cell.devices)} devices; "
+    print(f"{cell.name}: {cell.width / 1000:.3f} x {cell.height / 1000:.3f} um, {devices(cell)} devices; "
           f"wrote {Path(gds).relative_to(ROOT) if Path(gds).is_relative_to(ROOT) else gds} and the netlist")
 
 

@@ -53,6 +53,8 @@ def test_clearances():
     assert clearance("diff") == 270 and clearance("nwell") == 130
     # a ring under the met1 pad width carries met1 30 nm past the tap
     assert clearance("met1", 170) == 170 and clearance("met1", 290) == 140
+    # another p+ implant keeps nsd.1 from the ring's, which passes the tap by nsd.5a
+    assert clearance("psdm") == 380 + 125
     with pytest.raises(ValueError, match="no guard ring clearance for nokit"):
         clearance("nokit")
 

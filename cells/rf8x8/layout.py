@@ -126,7 +126,6 @@ def draw(column, row_w0, ring_width=TAP_HEIGHT):
     cell.via_stack("met1", "met3", (x1 + x2) // 2, low_y, long="x")
 
     cell.set_size(width, height)
-    cell.ring = ring
     return cell
 
 
