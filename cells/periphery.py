@@ -19,8 +19,6 @@ M2 = rule("via.1a") + 2 * rule("m2.4")
 M3 = rule("via2.1a") + 2 * rule("m3.4")
 LICON = rule("licon.1")
 LI = rule("li.1")
-# size a via2's met2 pad
-VIA2_PAD = rule("via2.1a") + 2 * rule("via2.4")
 
 
 @dataclass(frozen=True)

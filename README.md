@@ -257,8 +257,9 @@ to their left. Both generators tile with `agotile.tiling`, which checks every se
 
 The replica is the fifth column, between D3 and D4. Its col_wdrv has D tied to VDD, so every row
 write also writes a 1 into it, and its Q is REP. It sits in the middle so that it has data
-columns on both sides, as every data column but the two at the ends has. The replica reads one row
-while its neighbours discharge, and a replica beside the ring would see neither neighbour.
+columns on both sides, as every data column but the two at the ends has. The calibration reads a
+replica row while the neighbouring data columns discharge, and a replica beside the ring would have
+only one such neighbour.
 
 | pin | metal and edge | meaning |
 |---|---|---|
