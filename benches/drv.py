@@ -1,4 +1,4 @@
-# Retention-voltage bench: butterfly bisection, and a continuation sweep at sf
+# Retention-voltage bench: butterfly bisection and continuation sweep
 
 import math
 import os
@@ -139,11 +139,11 @@ def figures(drv, swept=None):
 
 def bench(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    # The second method runs at sf, the corner nearest the limit, on the nominal cell. It is left
-    # out where gmin is set for a study, because the continuation at sf and -40 degC stops on a
-    # restart at 1e-16 S.
+    # The second method runs at every corner on the nominal cell, so that the row drv_methods is
+    # judged wherever the bench runs. It is left out where gmin is set for a study, because the
+    # continuation at sf and -40 degC stops on a restart at 1e-16 S.
     study = os.environ.get("SIGNOFF_GMIN")
-    continuation = os.environ.get("SIGNOFF_PROCESS") == "sf" and not os.environ.get("SIGNOFF_SEED") and not study
+    continuation = not os.environ.get("SIGNOFF_SEED") and not study
     circuit = signoff_circuit(DECK)
 
     # set gmin a decade lower with --at gmin=1e-16, to show that the figure does not move

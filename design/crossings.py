@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.drv import RESOLUTION  # noqa: E402
+from benches.drv_hold import FINE_STEP, GMIN as HOLD_GMIN, MAX_STEP, RAMP  # noqa: E402
 
 REPORT = ROOT / "doc" / "crossings.rst"
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
@@ -25,6 +26,9 @@ CROSSINGS = [("ss", COLD), ("ff", HOT)]
 # the retention voltage of this table comes from the retention runs below
 BENCHES = ["butterfly", "write_trip", "leakage", "read_current"]
 STUDY_GMIN = "1e-16"    # S, a decade under the benches' own
+HOLD_STUDY_GMIN = f"{HOLD_GMIN / 10:g}"    # S, a decade under the hold bench's own
+AGREE = 0.010           # V, the hold transient over the DC figure that still lets the DC figure stand
+PRINTED = 2e-5          # V, the rounding of two figures that signoff sim prints to five digits
 DRV_LIMIT = 0.6         # V
 GAP_LIMIT = 10          # mV, the project's rows write_methods and drv_methods
 
@@ -63,10 +67,7 @@ def run_bench(run_name, bench, corner, options, tag):
     command = ["signoff", "sim", "signoff/sram8t.toml", bench, "--corner", corner, "--samples", "0",
                *options, "--out", str(out)]
     print("crossings: " + " ".join(command), flush=True)
-    try:
-        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise CrossingError(f"{bench} at {corner} {tag}: no result in 600 s") from None
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return parse(bench, corner, run.stdout + run.stderr)
 
 
@@ -86,10 +87,46 @@ def study(figure, lower):
     return f"{lower:.4f}" + (f", moved {moved:.1f} mV" if moved > RESOLUTION * 1000 else "")
 
 
+def settle(dc, hold, lower):
+    """Whether the hold transient lets the DC retention figure at a cold crossing stand.
+
+    hold holds the figures that drv_hold printed at its own gmin, lower those a decade under it
+    or the reason it gave none. Returns (settled, words)."""
+    needed = ["drv_hold_v", "drv_hold_fine_v", "drv_hold_short_v", "drv_hold_s", "drv_hold_short_s", "drv_hold_step_mv"]
+    for figures in (hold, lower):
+        if isinstance(figures, dict) and (missing := [name for name in needed if name not in figures]):
+            raise CrossingError(f"drv_hold printed no {', '.join(missing)}")
+    if not isinstance(hold, dict):
+        raise CrossingError(f"drv_hold gave no figures: {hold}")
+    step = hold["drv_hold_step_mv"] / 1000 + PRINTED
+    figure = hold["drv_hold_v"]
+    if abs(figure - hold["drv_hold_short_v"]) > step:
+        return False, (f"the hold is too short: {hold['drv_hold_short_s']:g} s gives "
+                       f"{hold['drv_hold_short_v']:.4f} V against {figure:.4f} V after {hold['drv_hold_s']:g} s")
+    if isinstance(lower, str):
+        return False, f"no figure at gmin {HOLD_STUDY_GMIN} S ({lower})"
+    if abs(lower["drv_hold_short_v"] - lower["drv_hold_v"]) > step:
+        return False, f"at gmin {HOLD_STUDY_GMIN} S the hold is too short"
+    if abs(lower["drv_hold_v"] - figure) > step:
+        return False, f"the hold transient moves with gmin, to {lower['drv_hold_v']:.4f} V at {HOLD_STUDY_GMIN} S"
+    if figure > dc + AGREE:
+        return False, f"the hold transient is {(figure - dc) * 1000:.1f} mV above the DC figure"
+    if figure < dc - AGREE:
+        return True, f"the DC figure stands, {(dc - figure) * 1000:.1f} mV above the hold transient"
+    return True, "the DC figure stands, within 10 mV of the hold transient"
+
+
 def retention_runs(run_name, workers):
-    """drv at every process at both crossings, at the bench's gmin and a decade under it."""
+    """drv at every process at both crossings, at the bench's gmin and a decade under it, and
+    drv_hold at every process at -40 degC at its own gmin and a decade under it."""
     jobs = {}
+    cold = RETENTION[0][1][1]
     with ThreadPoolExecutor(max_workers=workers) as pool:
+        # the long hold transients first
+        for process in PROCESSES:
+            jobs[(process, "hold", "bench")] = pool.submit(run_bench, run_name, "drv_hold", process, cold, "hold")
+            jobs[(process, "hold", "study")] = pool.submit(run_bench, run_name, "drv_hold", process,
+                                                           cold + ["--at", f"gmin={HOLD_STUDY_GMIN}"], "hold_gmin")
         for process in PROCESSES:
             for tag, (_, options) in RETENTION:
                 jobs[(process, tag, "bench")] = pool.submit(run_bench, run_name, "drv", process, options, tag)
@@ -115,6 +152,53 @@ def table(header, rows, widths=None):
     return lines + [""]
 
 
+def hold_section(retention, misses):
+    """The hold-transient part of the report at -40 degC; appends a miss for each unsettled process."""
+    cold_tag, (cold_name, _) = RETENTION[0]
+    first = retention[(PROCESSES[0], "hold", "bench")]
+    hold, short = first["drv_hold_s"], first["drv_hold_short_s"]
+    lines = ["Hold transient at -40 degC", "--------------------------", "",
+             "At -40 degC the devices near the retention voltage pass currents of the order of the gmin",
+             "current, so the DC figure moves with gmin. The hold transient is the second method there.",
+             "Four copies of the extracted cell, one for each stored value with WBL at 0 and at VDD, are",
+             f"ramped from 1.8 V down to a reduced supply in {RAMP:g} s, held there for {hold:g} s, and",
+             f"ramped back to 1.8 V in {RAMP:g} s, with a maximum time step of {MAX_STEP:g} s so that each",
+             "ramp takes at least 100 steps. At the end of the hold each copy's Q and QB must be a quarter",
+             "of the reduced supply apart with the sign of its value, and after the restore a quarter of",
+             "the full supply. The figure is the lowest reduced supply at which every copy keeps its value,",
+             "by bisection to 5 mV. The bench runs its two closest trials again with a maximum step a",
+             "decade smaller, and fails if the figure then moves by more than one bisection step. The",
+             f"table gives the figure at the smaller step too. The bisection is made again with a hold",
+             f"of {short:g} s, which must give the same figure within one bisection step, or the hold is",
+             f"too short. The transient sets gmin to {HOLD_GMIN:g} S and was run again at",
+             f"{HOLD_STUDY_GMIN} S (``--at gmin={HOLD_STUDY_GMIN}``). Where the hold transient is at most",
+             f"{AGREE * 1000:.0f} mV above the DC figure at 1e-15 S, the DC figure stands.", ""]
+    header = ["Process", "DC, 1e-15 S (V)", f"DC, {STUDY_GMIN} S", f"hold {hold:g} s (V)",
+              f"hold {hold:g} s, step {FINE_STEP:g} s", f"hold {short:g} s",
+              f"hold {hold:g} s, {HOLD_STUDY_GMIN} S", "verdict"]
+    rows = []
+    for process in PROCESSES:
+        dc = retention[(process, cold_tag, "bench")]["drv_v"]
+        dc_lower = retention[(process, cold_tag, "study")]
+        dc_lower = dc_lower if isinstance(dc_lower, str) else dc_lower["drv_v"]
+        figures = retention[(process, "hold", "bench")]
+        lower = retention[(process, "hold", "study")]
+        settled, words = settle(dc, figures, lower)
+        figure = figures["drv_hold_v"]
+        verdict = judge(figure, f"at most {DRV_LIMIT}")
+        if verdict == "missed":
+            misses.append(f"retention voltage by hold transient at {process}, {cold_name}: {figure:.4f} V, "
+                          f"limit {DRV_LIMIT} V")
+        if not settled:
+            misses.append(f"retention at {process}, {cold_name}: {dc:.4f} V in DC at 1e-15 S, "
+                          f"{figure:.4f} V by hold transient: {words}")
+        rows.append([process, f"{dc:.4f}", study(dc, dc_lower), f"{figure:.4f} ({verdict})",
+                     f"{figures['drv_hold_fine_v']:.4f}", f"{figures['drv_hold_short_v']:.4f}",
+                     lower if isinstance(lower, str) else f"{lower['drv_hold_v']:.4f}", words])
+    lines += table(header, rows)
+    return lines
+
+
 def report(run_name, benches, retention):
     """The text of doc/crossings.rst, and the misses to list in signoff/pending."""
     misses = []
@@ -122,8 +206,8 @@ def report(run_name, benches, retention):
              "Bitcell at the temperature and supply crossings", "=" * 47, "",
              "The specification fixes 1.8 V and 27 degC. The bitcell benches were run again on the",
              "extracted cell away from that point, to show that the cell still works there. These runs",
-             "gate nothing. Every bitcell bench solves DC operating points or DC sweeps, so its figures",
-             "do not depend on the extraction's capacitances. The bitcell holds transistors only and no",
+             "gate nothing. Every bitcell bench but the hold transient solves DC operating points or DC",
+             "sweeps, so its figures do not depend on the extraction's capacitances. The bitcell holds transistors only and no",
              "passive device, so the crossing of the passive corners against the transistor corners does",
              f"not apply. The figures are those of run {run_name}, made by ``make crossings RUN={run_name}``.",
              "", "Every bench", "-----------", "",
@@ -171,28 +255,32 @@ def report(run_name, benches, retention):
         rows.append([process] + cells)
     lines += table(header, rows)
 
-    gaps = [(name, retention[("sf", tag, "bench")].get("drv_gap_mv")) for tag, (name, _) in RETENTION]
-    parts = [f"{gap:.1f} mV at {name}" for name, gap in gaps if gap is not None]
-    text = ", ".join(parts[:-1]) + (" and " if len(parts) > 1 else "") + parts[-1]
-    lines += [f"At sf the continuation sweep, the second method, agrees with the bisection within {text}.",
-              f"The project's row drv_methods allows {GAP_LIMIT} mV at 27 degC.", ""]
-    for name, gap in gaps:
-        if gap is None or gap > GAP_LIMIT:
-            misses.append(f"retention, sweep against bisection, at sf, {name}: {gap} mV, bound {GAP_LIMIT} mV")
+    lines += ["The continuation sweep, the second method of the retention bench, ran at every process and",
+              "crossing. The table gives the largest difference from the bisection over both WBL levels.",
+              f"The project's row drv_methods allows {GAP_LIMIT} mV at 27 degC, and a larger one is marked.", ""]
+    header = ["Process"] + [f"{name} (mV)" for _, (name, _) in RETENTION]
+    rows = []
+    for process in PROCESSES:
+        cells = []
+        for tag, (name, _) in RETENTION:
+            gap = retention[(process, tag, "bench")].get("drv_gap_mv")
+            if gap is None or gap > GAP_LIMIT:
+                misses.append(f"retention, sweep against bisection, at {process}, {name}: {gap} mV, bound {GAP_LIMIT} mV")
+            cells.append("none" if gap is None else f"{gap:.1f}" + (" (over)" if gap > GAP_LIMIT else ""))
+        rows.append([process] + cells)
+    lines += table(header, rows)
 
-    if unsettled:
+    cold_name = RETENTION[0][1][0]
+    warm = [entry for entry in unsettled if entry[1] != cold_name]
+    if warm:
         lines += ["The retention voltage is not shown to be free of gmin at these crossings:", ""]
         lines += [f"- {process}, {name}: {figure:.4f} V at 1e-15 S, {result} at {STUDY_GMIN} S"
-                  for process, name, figure, result, _ in unsettled]
-        lines += ["", "At these crossings the devices near the retention voltage carry currents of the order of",
-                  "the gmin current, so the figure at 1e-15 S is not shown to be the cell's own."]
-        lower = [value < figure for _, _, figure, _, value in unsettled if not isinstance(value, str)]
-        if lower and all(lower):
-            lines += ["Where the run at the lower gmin gave a figure it was lower, so these figures are",
-                      "probably upper bounds, but that is not shown."]
-        lines += ["Each case stands in ``signoff/pending``.", ""]
+                  for process, name, figure, result, _ in warm]
+        lines += ["", "Each case stands in ``signoff/pending``.", ""]
         misses += [f"retention at {process}, {name} not free of gmin: {figure:.4f} V at 1e-15 S, {result} at {STUDY_GMIN} S"
-                   for process, name, figure, result, _ in unsettled]
+                   for process, name, figure, result, _ in warm]
+
+    lines += hold_section(retention, misses)
     return "\n".join(lines).rstrip() + "\n", misses
 
 

@@ -3,7 +3,7 @@ Design review
 
 The findings below come from the design review of the first-release plan, from a second set
 of cases read from the plan and the specification, and from a third review of the array,
-calibration and budget plan. Each is a concrete case that the plan would
+calibration and budget plan, and from a fourth review of what had landed. Each is a concrete case that the plan would
 have got wrong, with the fix that the plan now carries and the test or run that covers it. Where
 the part is not built yet, the last column names the step of the order of work that adds the
 cover, and the finding stands as a row of ``signoff/pending`` until then.
@@ -42,9 +42,10 @@ First review
      - high
      - The retention voltage is found in DC: the lowest supply at which the smaller lobe of the
        hold butterfly is above zero, by bisection. A continuation sweep of the supply is the second
-       method at sf (see R12).
+       method at every corner (see R12). Where the DC figure moves with gmin, at -40 degC, a hold
+       of 10,000 s is the second method (see R14).
      - The drv bench at five corners and over 40 mismatch samples, rows drv and drv_mc of
-       ``signoff/sram8t.toml``, and the row drv_methods at sf.
+       ``signoff/sram8t.toml``, and the row drv_methods at five corners.
    * - R4
      - Summing source currents cancels the write-access leak into a WBL source at 0 V.
      - medium
@@ -176,11 +177,11 @@ method changed. R12 was found on the extracted cell. D1 to D4 belong to later st
        1.795 V while the butterfly is wide open.
      - high
      - The retention voltage is the butterfly bisection. The continuation is the second method
-       at sf, and a point with Q and QB within VDD/4 while the butterfly is open is reported as a
+       at every corner, and a point with Q and QB within VDD/4 while the butterfly is open is reported as a
        convergence failure. The jump was reproduced: it follows a release from a nodeset, and a
        cell held for three sweep points before its release follows its branch.
-     - The drv bench at sf prints both methods (0.412 V and 0.415 V in run sram8t-2026-12-24c,
-       row drv_methods at most 10 mV). ``tests/cases/drv_metastable_jump.txt`` is a sweep
+     - The drv bench prints both methods at every corner (0.412 V and 0.415 V at sf in run
+       sram8t-2026-12-24d, row drv_methods at most 10 mV, largest difference 3.0 mV at ss). ``tests/cases/drv_metastable_jump.txt`` is a sweep
        recorded on the extracted cell that reproduces the jump, and its test expects a
        convergence failure.
    * - D1
@@ -290,6 +291,54 @@ steps, which are not built yet.
        carry gmin at 1e-15 S, that the check refuses a butterfly closed above the figure, and that
        a third stable point's lobes are not counted. The recorded bisection at ss and -40 degC with
        the default gmin is not refused by the check, a listed miss in ``tests/misses.md``.
-       ``doc/crossings.rst`` (run crossings-2026-12-24c) gives the retention voltage at the ten
+       ``doc/crossings.rst`` (run crossings-2026-12-24d) gives the retention voltage at the ten
        crossings, worst 0.464 V at sf and -40 degC, unchanged at 1e-16 S. At tt, ss and fs with
-       -40 degC it still moves with gmin, and these stand in ``signoff/pending``.
+       -40 degC it moves with gmin; R14 found that the 1 s hold at 0.31 V was too short, and the
+       hold transient of R14 settles tt and ss, while fs stays in ``signoff/pending``.
+
+Fourth review: what had landed
+------------------------------
+
+These findings come from a review of the landed work as a new user would meet it: the README's
+commands on a clean clone with an empty HOME, and probes of the cold retention by transient on
+the extracted sram8t.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - On a clean clone with an empty HOME, ``make`` stopped at its figures target:
+       ``signoff sim signoff/sram8t.toml drv --corner tt`` judged the row drv_methods at tt,
+       where the continuation sweep did not run, and exited non-zero. CI ran only ``make test``,
+       so it stayed green.
+     - high
+     - The drv bench runs the continuation sweep at every corner (not in the mismatch samples or
+       the gmin study), and drv_methods is judged at all five corners. ``.ci/run`` runs ``make``
+       and then ``make test`` and fails if either fails.
+     - ``.ci/run`` on a clean clone with an empty HOME. ``tests/test_make.py`` applies
+       ``tests/cases/make_fails_at_tt.patch`` (a write-access device too weak, write margin
+       0.178 V at tt) to a copy and expects ``make figures`` to fail with the row wmargin missed
+       at tt. Run sram8t-2026-12-24d gives drv_methods at every corner, at most 3.0 mV.
+   * - R14
+     - The hold of 1 s behind G1 was short: at ss and -40 degC a stored 1 at 0.34 V still read
+       0.258/0.015 V after 1 s and had crossed after 100 s. The three cold crossings whose DC
+       figure moves at 1e-16 S had no second method that does not lean on gmin, and a restore
+       ramp crossed in one time step ends at the metastable point or flipped.
+     - medium
+     - The bench drv_hold: four copies (each value, WBL at 0 and at VDD) ramped down in 100 s,
+       held 10,000 s, judged at the end of the hold, and restored in 100 s with a 1 s maximum
+       step; bisection to 5 mV in nine steps; the figure checked with a step a decade smaller,
+       a hold of 1,000 s and gmin a decade lower. gmin is 1e-18 S, because the transient figure
+       still moves between 1e-15 S and 1e-17 S at ss and tt.
+     - ``doc/crossings.rst`` (run crossings-2026-12-24d): 0.2414 V at tt, 0.2756 V at ss,
+       0.1970 V at ff, 0.4636 V at sf and 0.2106 V at fs. The DC figures at tt, ss, ff and sf
+       stand; fs stays in ``signoff/pending`` with both figures. ``tests/test_drv_hold.py``
+       checks the judgement (a restore closer than VDD/4 fails, a flipped value fails, a missing
+       or garbled log fails, the lower of two survivors in either order) and
+       ``tests/test_crossings.py`` the verdicts.

@@ -3,7 +3,7 @@
 import pytest
 
 from design import crossings
-from design.crossings import CrossingError, judge, parse, report, study
+from design.crossings import CrossingError, judge, parse, report, settle, study
 
 PRINTED = """drv sf temp=-40.0: drv_wbl0_v=0.46523, drv_wbl1_v=0.37227, drv_v=0.46523, drv_gap_mv=2.2656
 row drv, met: 0.465234 V (at most 0.6) at sf temp=-40.0
@@ -43,33 +43,100 @@ def test_the_gmin_study_marks_a_figure_that_moves_either_way(lower, text):
     assert study(0.4636, lower) == text
 
 
-def results(cold_sf=0.4636, study_ss=0.3508, gap=1.4):
+def hold_figures(figure=0.35, short=None, step=3.418):
+    return {"drv_hold_v": figure, "drv_hold_fine_v": figure, "drv_hold_short_v": figure if short is None else short, "drv_hold_s": 10000.0,
+            "drv_hold_short_s": 1000.0, "drv_hold_gap_mv": 0.0, "drv_hold_step_mv": step}
+
+
+def results(cold_sf=0.4636, study_hot_ss=0.2401, gap=1.4, hold=None, hold_lower=None):
     benches = {corner: {name: 0.5 for name, *_ in crossings.FIGURES} for corner, _ in crossings.CROSSINGS}
     retention = {}
     for process in crossings.PROCESSES:
         for tag in ("cold", "hot", "nominal"):
             figure = cold_sf if (process, tag) == ("sf", "cold") else 0.35
-            retention[(process, tag, "bench")] = {"drv_v": figure}
+            retention[(process, tag, "bench")] = {"drv_v": figure, "drv_gap_mv": gap if (process, tag) == ("fs", "cold") else 1.6}
             retention[(process, tag, "study")] = {"drv_v": figure}
-            if process == "sf":
-                retention[(process, tag, "bench")]["drv_gap_mv"] = gap if tag == "cold" else 1.6
-    retention[("ss", "cold", "study")] = study_ss if isinstance(study_ss, str) else {"drv_v": study_ss}
+        retention[(process, "hold", "bench")] = hold_figures(cold_sf if process == "sf" else 0.35)
+        retention[(process, "hold", "study")] = hold_figures(cold_sf if process == "sf" else 0.35)
+    retention[("ss", "hot", "bench")]["drv_v"] = 0.2401
+    retention[("ss", "hot", "study")] = study_hot_ss if isinstance(study_hot_ss, str) else {"drv_v": study_hot_ss}
+    if hold is not None:
+        retention[("ss", "hold", "bench")] = hold
+    if hold_lower is not None:
+        retention[("ss", "hold", "study")] = hold_lower
     return benches, retention
 
 
 def test_the_report_names_its_run_and_every_crossing():
-    text, misses = report("crossings-test", *results(study_ss=0.35))
+    text, misses = report("crossings-test", *results())
     assert "crossings-test" in text.splitlines()[0]
     assert "no passive device" in " ".join(text.split())
-    assert text.count("0.3500 (met)") == 14 and "0.4636 (met)" in text
+    assert text.count("0.3500 (met)") == 17 and "0.4636 (met)" in text
+    assert "Hold transient at -40 degC" in text and "10000 s" in text
     assert misses == []
 
 
-@pytest.mark.parametrize("cold_sf, study_ss, gap, expected", [
-    (0.6001, 0.35, 1.4, "retention voltage at sf"),
-    (0.4636, "a transfer curve rises", 1.4, "retention at ss, -40 degC, 1.8 V not free of gmin"),
-    (0.4636, 0.3449, 1.4, "retention at ss, -40 degC, 1.8 V not free of gmin"),
-    (0.4636, 0.35, 10.1, "sweep against bisection")])
-def test_each_kind_of_miss_is_listed(cold_sf, study_ss, gap, expected):
-    _, misses = report("crossings-test", *results(cold_sf, study_ss, gap))
-    assert len(misses) == 1 and expected in misses[0]
+@pytest.mark.parametrize("cold_sf, study_hot_ss, gap, expected", [
+    (0.6001, 0.2401, 1.4, "retention voltage at sf"),
+    (0.4636, "a transfer curve rises", 1.4, "retention at ss, 125 degC, 1.62 V not free of gmin"),
+    (0.4636, 0.2350, 1.4, "retention at ss, 125 degC, 1.62 V not free of gmin"),
+    (0.4636, 0.2401, 10.1, "sweep against bisection, at fs, -40 degC")])
+def test_each_kind_of_miss_is_listed(cold_sf, study_hot_ss, gap, expected):
+    _, misses = report("crossings-test", *results(cold_sf, study_hot_ss, gap))
+    print(misses)
+    if cold_sf > 0.6:
+        # the hold transient at sf gives the same figure and misses the limit too
+        assert len(misses) == 2 and expected in misses[0] and "by hold transient at sf" in misses[1]
+    else:
+        assert len(misses) == 1 and expected in misses[0]
+
+
+@pytest.mark.parametrize("hold, hold_lower, expected", [
+    (hold_figures(0.35, short=0.35 - 0.0035), None, "the hold is too short"),
+    (None, hold_figures(0.35 - 0.0035), "moves with gmin"),
+    (None, hold_figures(0.35, short=0.35 + 0.0035), "hold is too short"),
+    (None, "the transient stopped", "no figure at gmin"),
+    (hold_figures(0.3601), hold_figures(0.3601), "10.1 mV above the DC figure")])
+def test_a_cold_dc_figure_that_the_hold_does_not_settle_is_a_miss(hold, hold_lower, expected):
+    _, misses = report("crossings-test", *results(hold=hold, hold_lower=hold_lower))
+    print(misses)
+    assert len(misses) == 1 and "retention at ss, -40 degC, 1.8 V" in misses[0] and expected in misses[0]
+
+
+# the hold transient against the DC figure
+
+@pytest.mark.parametrize("figure, settled", [(0.3599, True), (0.3601, False), (0.2500, True)])
+def test_the_dc_figure_stands_up_to_10_mv_under_the_hold_transient(figure, settled):
+    assert settle(0.35, hold_figures(figure), hold_figures(figure))[0] == settled
+
+
+# one bisection step, 3.418 mV, and the rounding of the printed figures
+INSIDE = 0.003418 + crossings.PRINTED - 1e-6
+PAST = 0.003418 + crossings.PRINTED + 1e-6
+
+
+@pytest.mark.parametrize("short, settled", [(0.35 - INSIDE, True), (0.35 - PAST, False),
+                                            (0.35 + INSIDE, True), (0.35 + PAST, False)])
+def test_a_short_hold_within_one_bisection_step_either_way(short, settled):
+    assert settle(0.35, hold_figures(0.35, short), hold_figures(0.35))[0] == settled
+
+
+@pytest.mark.parametrize("lower, settled", [(0.35 - INSIDE, True), (0.35 - PAST, False), (0.35 + PAST, False)])
+def test_a_hold_transient_that_moves_with_gmin_settles_nothing(lower, settled):
+    assert settle(0.35, hold_figures(0.35), hold_figures(lower))[0] == settled
+
+
+@pytest.mark.parametrize("hold", ["the bench failed", {"drv_hold_v": 0.35}])
+def test_a_missing_or_garbled_hold_result_fails(hold):
+    with pytest.raises(CrossingError):
+        settle(0.35, hold, hold_figures(0.35))
+    with pytest.raises(CrossingError):
+        settle(0.35, hold_figures(0.35), hold if isinstance(hold, dict) else {"drv_hold_v": 0.35})
+
+
+def test_the_hold_result_line_is_read():
+    line = ("drv_hold ss temp=-40.0: drv_hold_v=0.279, drv_hold_fine_v=0.279, drv_hold_short_v=0.279, drv_hold_s=10000, "
+            "drv_hold_short_s=1000, drv_hold_gap_mv=0, drv_hold_step_mv=3.418\n")
+    figures = parse("drv_hold", "ss", line)
+    assert figures["drv_hold_v"] == 0.279 and figures["drv_hold_s"] == 10000
+    assert settle(0.3508, figures, figures) == (True, "the DC figure stands, 71.8 mV above the hold transient")

@@ -23,10 +23,11 @@ Three more targets make the documents from a finished sign-off run: `make record
 the run's figures in `doc/runs/NAME.csv`, `make datasheet RUN=NAME` writes `doc/datasheet.rst` and
 its pictures from that run, and `make crossings RUN=NAME` runs the bitcell benches at the
 temperature and supply crossings, the retention bench at every process with gmin a decade lower as
-well, and writes `doc/crossings.rst`.
+well, the hold transient at every process at -40 degC, and writes `doc/crossings.rst`.
 
-`bash .ci/run` does the same on a fresh machine, installing the Debian packages first, and prints
-each configuration's wall time and core-minutes and the open items.
+`bash .ci/run` does the same on a fresh machine. It installs the Debian packages, runs `make` and
+then `make test`, fails if either fails, and prints each configuration's wall time and
+core-minutes and the open items.
 
 | tool | used for |
 |---|---|
@@ -56,7 +57,7 @@ pictures) is served by PyPI, so no substitute is used.
 | `design/periphery.json` | the periphery's device sizes, set by hand |
 | `design/sizing.py` | the hand equations that write `design/sizes.json` |
 | `design/model_scan.py` | the scan of the device models that writes `agotile/model_windows.tsv` |
-| `design/crossings.py` | the bitcell benches at -40 degC and at 125 degC with 1.62 V, the retention bench at every process there, and their report |
+| `design/crossings.py` | the bitcell benches at -40 degC and at 125 degC with 1.62 V, the retention bench at every process there, the hold transient at -40 degC, and their report |
 | `benches/` | the bitcell benches: ngspice decks and their Python post scripts or commands |
 | `doc/runs/` | the figures of named sign-off runs, which the documents quote |
 | `signoff/` | configurations, the locked limits and the pending list |
@@ -155,7 +156,7 @@ tap stands above the pull-ups. The tile is 3.220 um by 2.365 um (7.62 um2).
 
 ### Figures
 
-The table gives the figures of the run sram8t-2026-12-24c (`doc/runs/sram8t-2026-12-24c.csv`),
+The table gives the figures of the run sram8t-2026-12-24d (`doc/runs/sram8t-2026-12-24d.csv`),
 made by `signoff run signoff/sram8t.toml` on the extracted cell at 1.8 V and 27 degC. The leakage
 rows are judged at tt only, and the retention voltage over 40 mismatch samples at tt.
 
@@ -172,7 +173,7 @@ rows are judged at tt only, and the retention voltage over 40 mismatch samples a
 | read current (uA) | none |  | 88.0 | 69.2 | 109.5 | 102.7 | 74.0 |
 | write margin at -40 degC (V) | at least 0.25 (own row) | | | 0.653 | | | |
 | write margin, sweep against butterfly (mV) | at most 10 (own row) |  | 1.5 | 3.9 | 2.7 | 4.2 | 1.0 |
-| retention voltage, sweep against bisection (mV) | at most 10 (own row) | | | | | 2.7 | |
+| retention voltage, sweep against bisection (mV) | at most 10 (own row) | | 2.5 | 3.0 | 2.5 | 2.7 | 2.2 |
 
 Each bench is in `benches/`:
 
@@ -180,9 +181,10 @@ Each bench is in `benches/`:
 |---|---|
 | butterfly | W0 high, word lines low (hold) or RWL high with RBL at VDD (read). Q and QB are forced in turn through a switched resistor, and the margin is the side of the largest square in the smaller lobe, the worse of WBL at 0 and at VDD. |
 | write_trip | WWL high, W0 low. WBL is swept in 5 mV steps from the rail that holds the opposite value. V0 is the level at which a held 1 is written to 0 and V1 the level at which a held 0 is written to 1, and the margin is min(V0, VDD - V1). The trips are found again from the butterfly in the write condition, by bisection. |
-| drv | The hold butterfly at a reduced VDD, with WBL at 0 and at VDD. The retention voltage is the lowest VDD at which the smaller lobe is above zero, by bisection to 5 mV, and the lobe must also be open every 25 mV from 5 mV to 200 mV above that figure and at the full supply. At sf a DC sweep of VDD downward from each stored value is the second method, and a point at the metastable point while the butterfly is open is reported as a convergence failure. |
+| drv | The hold butterfly at a reduced VDD, with WBL at 0 and at VDD. The retention voltage is the lowest VDD at which the smaller lobe is above zero, by bisection to 5 mV, and the lobe must also be open every 25 mV from 5 mV to 200 mV above that figure and at the full supply. At every corner a DC sweep of VDD downward from each stored value is the second method, and a point at the metastable point while the butterfly is open is reported as a convergence failure. |
 | leakage | Hold, RBL at VDD, WBL at 0 and at VDD. The static power delivered by every source over VDD, the worse WBL level for each stored value. The current delivered at VDD must equal the current sunk at 0 within 1 %. |
 | read_current | Stored 0, RWL high, RBL at VDD. The current that the RBL source delivers into the read stack. |
+| drv_hold | Run by the crossings at -40 degC only, no row. Four copies, each stored value at both WBL levels, are ramped down to a reduced supply in 100 s, held there for 10,000 s, and ramped back to 1.8 V in 100 s with at least 100 time steps. Each copy must be VDD/4 apart with its value's sign at the end of the hold (VDD the reduced supply) and after the restore (VDD the full supply). The figure is the lowest reduced supply that every copy survives, by bisection to 5 mV, checked with a maximum step a decade smaller and with a hold ten times shorter. gmin is 1e-18 S. |
 
 The write trip and the retention voltage follow one branch of a bistable circuit through a DC
 sweep. Deck runs of `signoff` use ngspice's HSPICE compatibility, in which every sweep point is
@@ -195,7 +197,7 @@ junction at 1.8 V, as much as the cell leaks, and more than the devices near the
 at -40 degC. The forcing resistors of the butterfly are switched off at 1e18 Ohm, because at
 1e15 Ohm they conduct as much as gmin. With these settings the retention voltage at 27 degC is the
 same with gmin a decade lower, at 1e-16 S, within one bisection step (3.4 mV at ss, none at the
-other processes, run crossings-2026-12-24c). In run sram8t-2026-12-24b, with the default gmin and
+other processes, run crossings-2026-12-24d). In run sram8t-2026-12-24b, with the default gmin and
 the resistors at 1e15 Ohm, the figures were 0.419 V at sf and 0.243 V at fs.
 
 The lobes of a butterfly are those of the two stored values. Each value's lobe runs from its stable
@@ -305,10 +307,15 @@ corner, the project's own rows, the read-current goal and the four planted fault
 goals of the hold noise margin (0.65 V, 0.624 V at sf), the write margin (0.65 V, 0.618 V at sf and
 fs) and the area (7.0 um2, 7.62 um2) are missed, and they stand in `signoff/pending`, which holds
 every row, cell, view and fault that is not built or not met yet. `doc/datasheet.rst` is the user's
-datasheet of run sram8t-2026-12-24c. `doc/crossings.rst` gives the bitcell's figures at -40 degC and
+datasheet of run sram8t-2026-12-24d. `doc/crossings.rst` gives the bitcell's figures at -40 degC and
 at 125 degC with 1.62 V, and the retention voltage at every process at both, whose worst case is
-0.464 V at sf and -40 degC. At tt, ss and fs with -40 degC the retention voltage still moves with
-gmin, and these three cases stand in `signoff/pending`. The sign-off of rf8x8 passes
+0.464 V at sf and -40 degC. At -40 degC the DC figure moves with gmin at tt, ss and fs, so a hold
+transient (bench drv_hold, 10,000 s at the reduced supply, gmin 1e-18 S, run crossings-2026-12-24d)
+is the second method there. It gives 0.241 V at tt and 0.276 V at ss, below the DC figures of
+0.265 V and 0.351 V, which therefore stand. At fs it gives 0.211 V, 13.7 mV above the DC figure of
+0.197 V, and that case stays in `signoff/pending` with both figures, as do the continuation sweep's
+differences from the bisection at -40 degC at tt (13.1 mV) and fs (67.0 mV), above the 10 mV that
+the row drv_methods allows at 27 degC. The sign-off of rf8x8 passes
 drc, lvs and pex of every cell including the column and the macro, every periphery row and both
 array faults, and ends SIGNOFF OPEN, because the array's benches (read delay, long hold, read
 disturb), the calibration and the pattern test are not written yet.
