@@ -85,3 +85,61 @@ subcircuit that places them.
      - 32768
      - 0.29
      - under 10
+
+The README's commands and CI
+----------------------------
+
+The figures below come from two runs on clean clones of the same commit, each restricted to 2 of
+the machine's 8 cores and timed with ``/usr/bin/time``. ``make`` ran with cores 4 and 5 under
+``env -i`` with only HOME (empty), PATH and PDK_ROOT set. ``.ci/run`` ran with cores 6 and 7 and an
+empty HOME; it prints each configuration's time itself. The two runs overlapped by about 25 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Run
+     - Wall (s)
+     - Core-minutes
+     - Notes
+   * - ``make``: draw every cell, extract sram8t, the bitcell's rows at tt
+     - 25.2
+     - 0.43
+     - the drv bench runs its continuation sweep at every corner, so drv_methods is judged at tt
+   * - ``signoff run signoff/sram8t.toml`` inside CI
+     - 47
+     - 1.49
+     - the share for sram8t is 3 core-minutes
+   * - ``signoff run signoff/rf8x8.toml`` inside CI
+     - 15
+     - 0.44
+     -
+   * - whole ``.ci/run``: packages, ``make``, ``make test`` with pytest and both sign-offs
+     - 112
+     - 2.79
+     - the limit is 60 minutes on 2 cores
+
+Crossings, outside CI
+---------------------
+
+``make crossings`` runs the bitcell benches at the crossings, the retention bench at every
+process at three points and two gmin values, and the hold transient at every process at
+-40 degC, four bisections each (the bench's gmin, its step check, a hold ten times shorter,
+gmin a decade lower). It gates nothing and runs outside CI. The run crossings-2026-12-24d,
+whose figures ``doc/crossings.rst`` gives, was made on all 8 cores with 4 workers: 4 minutes
+18 seconds of wall time and 15.2 minutes of user time. For this table it was made again as run
+crossings-2026-12-24e on a clean clone with ``taskset -c 6,7``, still with 4 workers; its report
+is the same as that of run crossings-2026-12-24d in every figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Run
+     - Wall (s)
+     - Core-minutes
+     - Notes
+   * - ``make crossings RUN=crossings-2026-12-24e``, 2 cores
+     - 397
+     - 12.9
+     - 4 workers shared the 2 cores
