@@ -49,6 +49,23 @@ def with_gmin(circuit, gmin):
     return circuit
 
 
+def with_study_gmin(circuit, environment):
+    """The circuit with gmin from SIGNOFF_GMIN (set with --at gmin=VALUE for a study), if it is set."""
+    study = environment.get("SIGNOFF_GMIN")
+    if not study:
+        return circuit
+    try:
+        gmin = float(study)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_GMIN = {study!r} is not a conductance") from None
+    return with_gmin(circuit, gmin)
+
+
+def bisection_steps(supply):
+    """Halvings of the span from LOWEST to the supply that bring it within RESOLUTION."""
+    return math.ceil(math.log2((supply - LOWEST) / RESOLUTION))
+
+
 def levels_above(figure, supply):
     """Supplies above a retention figure that the check visits, lowest first, and the full supply."""
     count = math.floor((ABOVE_SPAN - ABOVE_FIRST) / ABOVE_STEP + 1e-9) + 1
@@ -62,8 +79,7 @@ def retention_voltage(holds, supply):
     At cold corners the smaller lobe is not monotonic in VDD, so a bisection can settle on a
     supply below one at which the cell loses a value. Every level of levels_above() must hold
     too, or the figure is refused."""
-    steps = math.ceil(math.log2((supply - LOWEST) / RESOLUTION))
-    figure = bisect(holds, LOWEST, supply, steps)
+    figure = bisect(holds, LOWEST, supply, bisection_steps(supply))
     for level in levels_above(figure, supply):
         if not holds(level):
             raise MeasureError(f"the butterfly is closed at {level:.4f} V, above the retention voltage of "
@@ -142,17 +158,9 @@ def bench(folder):
     # The second method runs at every corner on the nominal cell, so that the row drv_methods is
     # judged wherever the bench runs. It is left out where gmin is set for a study, because the
     # continuation at sf and -40 degC stops on a restart at 1e-16 S.
-    study = os.environ.get("SIGNOFF_GMIN")
-    continuation = not os.environ.get("SIGNOFF_SEED") and not study
-    circuit = signoff_circuit(DECK)
-
+    continuation = not os.environ.get("SIGNOFF_SEED") and not os.environ.get("SIGNOFF_GMIN")
     # set gmin a decade lower with --at gmin=1e-16, to show that the figure does not move
-    if study:
-        try:
-            gmin = float(study)
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_GMIN = {study!r} is not a conductance") from None
-        circuit = with_gmin(circuit, gmin)
+    circuit = with_study_gmin(signoff_circuit(DECK), os.environ)
     retention = Retention(folder, continuation, circuit)
     drv = {wbl: retention.bisection(wbl) for wbl in (0, 1)}
     swept = {wbl: retention.continuation(wbl) for wbl in (0, 1)} if continuation else None

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.curves import MeasureError, bisect
-from benches.drv import LOWEST, RESOLUTION, with_gmin
+from benches.drv import LOWEST, bisection_steps, with_study_gmin
 from benches.report import main, write_table
 from benches.session import Session, signoff_circuit
 
@@ -192,10 +192,6 @@ class HoldBench:
         return level if not kept else below
 
 
-def bisection_steps(supply):
-    return math.ceil(math.log2((supply - LOWEST) / RESOLUTION))
-
-
 def bisection_step(supply):
     """The width of the bisection's last interval, in V."""
     return (supply - LOWEST) / 2 ** bisection_steps(supply)
@@ -216,17 +212,9 @@ def supply_of(environment):
 
 def bench(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    circuit = signoff_circuit(DECK)
     supply = supply_of(os.environ)
-
     # set gmin a decade lower with --at gmin=1e-19, to show that the figure does not move
-    study = os.environ.get("SIGNOFF_GMIN")
-    if study:
-        try:
-            gmin = float(study)
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_GMIN = {study!r} is not a conductance") from None
-        circuit = with_gmin(circuit, gmin)
+    circuit = with_study_gmin(signoff_circuit(DECK), os.environ)
 
     hold_bench = HoldBench(folder, circuit, supply)
     figure, below = hold_bench.bisection(HOLD)

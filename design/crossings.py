@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.drv import RESOLUTION  # noqa: E402
-from benches.drv_hold import FINE_STEP, GMIN as HOLD_GMIN, MAX_STEP, RAMP  # noqa: E402
+from benches.drv_hold import FINE_STEP, GMIN as HOLD_GMIN, MAX_STEP, RAMP, RESOLVED  # noqa: E402
 
 REPORT = ROOT / "doc" / "crossings.rst"
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
@@ -163,7 +163,7 @@ def hold_section(retention, misses):
              "Four copies of the extracted cell, one for each stored value with WBL at 0 and at VDD, are",
              f"ramped from 1.8 V down to a reduced supply in {RAMP:g} s, held there for {hold:g} s, and",
              f"ramped back to 1.8 V in {RAMP:g} s, with a maximum time step of {MAX_STEP:g} s so that each",
-             "ramp takes at least 100 steps. At the end of the hold each copy's Q and QB must be a quarter",
+             f"ramp takes at least {RESOLVED} steps. At the end of the hold each copy's Q and QB must be a quarter",
              "of the reduced supply apart with the sign of its value, and after the restore a quarter of",
              "the full supply. The figure is the lowest reduced supply at which every copy keeps its value,",
              "by bisection to 5 mV. The bench runs its two closest trials again with a maximum step a",

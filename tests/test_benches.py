@@ -303,6 +303,13 @@ def test_a_gmin_study_sets_the_one_option():
     assert gmin_options(circuit) == ["1e-16"]
 
 
+@pytest.mark.parametrize("environment, options", [({}, ["1e-15"]), ({"SIGNOFF_GMIN": ""}, ["1e-15"]),
+                                                  ({"SIGNOFF_GMIN": "1e-19"}, ["1e-19"])])
+def test_the_study_gmin_is_taken_only_where_it_is_set(environment, options):
+    circuit = drv.with_study_gmin("* t\n.option gmin=1e-15\nR1 a 0 1\n.end\n", environment)
+    assert gmin_options(circuit) == options
+
+
 @pytest.mark.parametrize("text", ["* t\nR1 a 0 1\n.end\n", "* t\n.option gmin=1e-15\n.option gmin=1e-12\n.end\n"])
 def test_a_circuit_without_exactly_one_gmin_option_is_refused(text):
     with pytest.raises(MeasureError, match="gmin options"):

@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import drv_hold
+from benches import drv, drv_hold
 from benches.curves import MeasureError
 from benches.drv_hold import (COPIES, RESOLVED, HoldBench, Trial, judge_copy, judge_trial,
                               lowest_survivor, steps_within, supply_of, supply_source)
@@ -189,8 +189,8 @@ def test_the_bisection_takes_a_fixed_count_of_trials_to_its_resolution(tmp_path)
     figure, below = fake.bisection(100.0)
     print(f"figure {figure:.5f} V, below {below:.5f} V in {len(fake.calls)} trials")
     assert len(fake.calls) == 11
-    assert 0.3508 <= figure < 0.3508 + drv_hold.RESOLUTION
-    assert figure - below <= drv_hold.RESOLUTION
+    assert 0.3508 <= figure < 0.3508 + drv.RESOLUTION
+    assert figure - below <= drv.RESOLUTION
     assert (tmp_path / "drv_hold_100s.txt").is_file()
 
 
