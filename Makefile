@@ -26,7 +26,7 @@ RELEASE := $(firstword $(shell cksum < pyproject.toml))
 PACKAGES := $(VENV)/agotile-test-$(RELEASE).stamp
 DOCS := $(VENV)/agotile-docs-$(RELEASE).stamp
 
-.PHONY: all packages gds netlists figures test pytest bench signoff record datasheet crossings clean
+.PHONY: all packages gds netlists figures test pytest bench signoff record datasheet read-plot crossings clean
 
 all: figures
 
@@ -66,6 +66,11 @@ $(DOCS): | $(PACKAGES)
 datasheet: $(PACKAGES) $(DOCS)
 	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN=sram8t-YYYY-MM-DD" >&2; exit 1; }
 	$(PYTHON) doc/datasheet.py $(RUN)
+
+# the read waveforms at ss of a recorded rf8x8 run: make read-plot RUN=rf8x8-YYYY-MM-DD
+read-plot: $(PACKAGES) $(DOCS)
+	@test -n "$(RUN)" || { echo "name the run: make read-plot RUN=rf8x8-YYYY-MM-DD" >&2; exit 1; }
+	$(PYTHON) doc/read_plot.py $(RUN)
 
 # the bitcell benches at ss -40 degC and ff 125 degC 1.62 V, outside CI: make crossings RUN=crossings-YYYY-MM-DD
 crossings: gds

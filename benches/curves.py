@@ -172,3 +172,37 @@ def last_held(vdd, q, qb, stored, is_open):
                                  f"at {vdd[k]:.3f} V, where the butterfly still has both lobes: a jump to the "
                                  "metastable point, not a flip")
     return float(vdd[k - 1])
+
+
+def crossing(time, values, level, rising, after=None):
+    """First time, at or after `after`, at which values pass through level in the given sense,
+    interpolated within the step."""
+    time, values = _checked("waveform", time, values)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the time axis does not rise")
+    sense = "rises" if rising else "falls"
+    start = time[0] if after is None else after
+    if rising:
+        passes = (values[:-1] < level) & (values[1:] >= level)
+    else:
+        passes = (values[:-1] > level) & (values[1:] <= level)
+    found = np.nonzero(passes & (time[1:] >= start))[0]
+    if len(found) == 0:
+        raise MeasureError(f"the waveform never {sense} through {level:.4g} after {start:.4g}")
+    k = found[0]
+    fraction = (level - values[k]) / (values[k + 1] - values[k])
+    return float(max(time[k] + fraction * (time[k + 1] - time[k]), start))
+
+
+def edge_delay(time, trigger, target, trigger_level, target_level, trigger_rising, target_rising):
+    """Time from the trigger's first edge through its level to the target's next edge through its
+    own. At the trigger the target must still lie on the side it leaves, so a target whose edge
+    has the other sense, or has already happened, fails instead of giving a delay."""
+    start = crossing(time, trigger, trigger_level, trigger_rising)
+    at_start = float(np.interp(start, time, target))
+    before = at_start < target_level if target_rising else at_start > target_level
+    if not before:
+        side = "below" if target_rising else "above"
+        raise MeasureError(f"the target is at {at_start:.4g} at the trigger, not {side} {target_level:.4g}: "
+                           f"its edge does not {'rise' if target_rising else 'fall'} from there")
+    return crossing(time, target, target_level, target_rising, after=start) - start

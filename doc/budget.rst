@@ -52,6 +52,53 @@ the macro rf8x8 (781 transistors). The array is extracted with ``parasitics = "c
 The Magic extraction of the macro alone was timed by running the extraction script that the sign-off
 wrote for rf8x8 once more, on one core.
 
+Read path
+---------
+
+The three read-path benches run on the extracted rf8x8 at five corners. Their figures come from
+run rf8x8-2026-12-24c: ``signoff run signoff/rf8x8.toml`` with ``taskset -c 6,7``, 145 s of wall
+time and 4.50 core-minutes in all, of which the layout checks, the periphery benches and the faults
+took 0.44 in run rf8x8-2026-12-24b. The seconds per corner are the time from the writing of each
+run's deck to the end of its log, in the run's own folders, with two runs at a time on the two
+cores. The seconds per simulated ns come from the run's ss decks run once more alone on one core
+with ngspice's ``rusage``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 20 10 10
+
+   * - Bench
+     - Simulated per corner
+     - Seconds at tt, ss, ff, sf, fs
+     - Seconds per ns at ss
+     - Core-minutes
+     - Share
+   * - read
+     - two transients of 3.5 ns, 5 ps maximum step, so 7 ns
+     - 22.2, 24.4, 18.5, 20.8, 24.3
+     - 2.1 (14.6 s for 7 ns, after 3.4 s of loading and 3.3 s of operating points, three AC points
+       and the 12-step trip bisection)
+     - 1.84
+     -
+   * - long_hold
+     - one operating point, no transient
+     - 3.0, 2.7, 3.0, 2.6, 3.2
+     - none
+     - 0.24
+     -
+   * - read_disturb
+     - one transient of 114 ns, 50 ps maximum step
+     - 17.2, 19.4, 21.5, 27.1, 23.5
+     - 0.17 (18.9 s for 114 ns, after 2.5 s of loading)
+     - 1.81
+     -
+   * - the three benches
+     - 121 ns
+     -
+     -
+     - 3.89
+     - 5
+
 Generation
 ----------
 

@@ -82,8 +82,9 @@ First review
      - The models configuration declares the legal inputs and the precharge, the Verilog gives x
        on a same-row read and write, and the code-3 keeper is bounded against the read stack.
      - The keeper bench bounds the code-3 keeper current at half the supply to 0.3 of the read
-       stack's at every corner (row keeper_code3). The read delay at code 3 (step 4) and the views
-       configuration (step 7) are pending.
+       stack's at every corner (row keeper_code3). The read bench gives the delay at code 3 at
+       every corner, bounded at 1.5 ns by the stretch row read_delay_all (0.60 to 0.99 ns, run
+       rf8x8-2026-12-24c). The views configuration (step 7) is pending.
    * - R9
      - A read assist narrowed in the sizes fails no row: the read meets 1.5 ns with a wide margin.
      - medium
@@ -96,7 +97,9 @@ First review
      - Bench nets named after bus pins make ngspice's ``.control`` fail to find the vector.
      - low
      - Bench nets carry no brackets. The macro's own pins keep bus names in the views.
-     - Every rf8x8 bench (steps 4 to 6, pending).
+     - Every rf8x8 bench. The read-path decks are typed out by ``benches/rf8x8/decks.py``, and a
+       test finds no bracket in their nets (run rf8x8-2026-12-24c). The calibration and pattern
+       benches are pending.
    * - R11
      - The first work item bundled the whole library, four configurations and the benches.
      - medium
@@ -128,7 +131,8 @@ simulation was run for them. Each rule below belongs to the part's description a
        worst column leakage. KT adds legs to it.
      - The keeper bench holds a read of 1 in DC on a column whose eight cells all store 0, with
        the weak leg alone, at every corner (rows keeper_hold and keeper_hold_q). The array's own
-       row, long_hold, waits for its bench on the extracted macro (pending).
+       row, long_hold, holds Q and RBL at 1.80 V in the operating point of the extracted macro
+       with seven rows storing 0, at every corner (run rf8x8-2026-12-24c).
    * - S2
      - The calibration mux leaves D with the user, so D held at FF fills the data columns with
        ones and the replica is tested without coupling. At ``cal_done`` the mux also hands KT
@@ -205,7 +209,9 @@ method changed. R12 was found on the extracted cell. D1 to D4 belong to later st
      - low
      - A transistor-level row at every corner in which a column holds a read of 1 while its D
        falls, alone and with a write to another row.
-     - rf8x8 row read_disturb (step 6, pending).
+     - rf8x8 row read_disturb: the least Q is 1.7998 V at every corner and the least RBL 1.795 V,
+       with D falling alone and during a write of 0 over a 1 in the next row (run
+       rf8x8-2026-12-24c). The views' vectors come with step 7 (pending).
    * - D4
      - The Verilog's RBL state is never compared with the transistors in the case it models, a
        second read without a precharge.

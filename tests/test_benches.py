@@ -258,7 +258,8 @@ def test_a_garbled_recorded_bisection_fails(tmp_path):
 
 # gmin
 
-DC_DECKS = ["butterfly.sp", "write_trip.sp", "drv.sp", "leakage.sp", "read_current.sp", "rf8x8/keeper.sp"]
+DC_DECKS = ["butterfly.sp", "write_trip.sp", "drv.sp", "leakage.sp", "read_current.sp", "rf8x8/keeper.sp",
+            "rf8x8/long_hold.sp"]
 
 
 def gmin_options(text):

@@ -1,0 +1,117 @@
+# Read-delay post: RWL to Q at codes 3 and 0, the RBL swing at the sense trip, and the hand estimate
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches.curves import MeasureError, crossing, edge_delay
+from benches.report import main, read_table
+
+COLUMNS = ["time", "v(pre_n)", "v(rwl7)", "v(xrf.xc8_rbl)", "v(xrf.xc8_sense_n)", "v(q7)",
+           "v(srbl)", "v(ssense_n)", "v(sq)"]
+# figures the deck prints, which the hand estimate reads back from its log
+PRINTED = ["rbl_cap_ff", "sense_n_cap_ff", "q_cap_ff", "read_stack_ua", "keeper_code3_ua", "sense_trip_v"]
+PRECHARGED = 0.1        # SENSE_N at the end of the precharge, at most this fraction of VDD
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+
+
+def supply_of(environment):
+    text = environment.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasureError("SIGNOFF_VDD is not set, so the supply is unknown")
+    try:
+        supply = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not supply > 0:
+        raise MeasureError(f"SIGNOFF_VDD is not a positive supply: {text!r}")
+    return supply
+
+
+def printed(path, names):
+    """The last value printed under each name in an ngspice log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2).rstrip(","))
+            except ValueError:
+                raise MeasureError(f"{path.name}: {match.group(1)} is not a number: {match.group(2)}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path.name} prints no {', '.join(missing)}")
+    bad = [name for name in names if not np.isfinite(values[name])]
+    if bad:
+        raise MeasureError(f"{path.name}: {', '.join(bad)} not finite")
+    return values
+
+
+def read_waves(table, supply):
+    """Delay of a read of 0, RBL when SENSE_N crosses half the supply, and SENSE_N when PRE_N
+    rises, from one transient."""
+    time = table["time"]
+    half = supply / 2
+    pre_rise = crossing(time, table["v(pre_n)"], half, rising=True)
+    sense_at_pre = float(np.interp(pre_rise, time, table["v(xrf.xc8_sense_n)"]))
+    if sense_at_pre > PRECHARGED * supply:
+        raise MeasureError(f"SENSE_N is at {sense_at_pre:.3f} V when PRE_N rises, above {PRECHARGED:.0%} of the "
+                           "supply: the precharge is too short")
+    delay = edge_delay(time, table["v(rwl7)"], table["v(q7)"], half, half, trigger_rising=True, target_rising=False)
+    sense_rise = crossing(time, table["v(xrf.xc8_sense_n)"], half, rising=True, after=pre_rise)
+    rbl_at_trip = float(np.interp(sense_rise, time, table["v(xrf.xc8_rbl)"]))
+    return delay, rbl_at_trip, sense_at_pre
+
+
+def inverter_delays(table, supply, trip):
+    """The sense inverter's delay from RBL at its trip point to SENSE_N at half the supply, and the
+    output inverter's from SENSE_N to Q, on the bench's RBL ramp."""
+    time = table["time"]
+    half = supply / 2
+    sense = edge_delay(time, table["v(srbl)"], table["v(ssense_n)"], trip, half, trigger_rising=False,
+                       target_rising=True)
+    output = edge_delay(time, table["v(ssense_n)"], table["v(sq)"], half, half, trigger_rising=True,
+                        target_rising=False)
+    return sense, output
+
+
+def hand_estimate(rbl_cap_ff, read_stack_ua, keeper_ua, supply, trip, sense_ns, output_ns):
+    """Read delay in ns: RBL discharged from the supply to the sense trip by the read stack less
+    the code-3 keeper, then the two inverter delays."""
+    net_ua = read_stack_ua - keeper_ua
+    if not net_ua > 0:
+        raise MeasureError(f"the keeper ({keeper_ua:.3g} uA) is not weaker than the read stack ({read_stack_ua:.3g} uA)")
+    if not 0 < trip < supply:
+        raise MeasureError(f"the sense trip {trip:.3g} V is not between 0 and the supply")
+    if not rbl_cap_ff > 0:
+        raise MeasureError(f"the RBL capacitance {rbl_cap_ff:.3g} fF is not positive")
+    discharge_ns = rbl_cap_ff * 1e-15 * (supply - trip) / (net_ua * 1e-6) * 1e9
+    return discharge_ns + sense_ns + output_ns
+
+
+def measure(folder, environment=None):
+    environment = os.environ if environment is None else environment
+    folder = Path(folder)
+    supply = supply_of(environment)
+    code3 = read_table(folder / "read_code3.txt", COLUMNS)
+    code0 = read_table(folder / "read_code0.txt", COLUMNS)
+    values = printed(folder / "run.log", PRINTED)
+
+    delay3, rbl_at_trip, sense_at_pre = read_waves(code3, supply)
+    delay0, _, sense_at_pre0 = read_waves(code0, supply)
+    sense_ns, output_ns = (d * 1e9 for d in inverter_delays(code3, supply, values["sense_trip_v"]))
+    hand = hand_estimate(values["rbl_cap_ff"], values["read_stack_ua"], values["keeper_code3_ua"], supply,
+                         values["sense_trip_v"], sense_ns, output_ns)
+    return [("read_delay_ns", delay3 * 1e9), ("read_delay_code0_ns", delay0 * 1e9),
+            ("rbl_at_trip_v", rbl_at_trip), ("sense_n_at_pre_v", max(sense_at_pre, sense_at_pre0)),
+            ("sense_delay_ns", sense_ns), ("output_delay_ns", output_ns), ("read_hand_ns", hand)]
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure))

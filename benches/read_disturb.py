@@ -1,0 +1,95 @@
+# Read-disturb post: least Q of the held reads of 1 while D falls, alone and during a write
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches.curves import MeasureError, crossing
+from benches.read_delay import supply_of
+from benches.report import main, read_table
+from benches.rf8x8.decks import DATA, FAR_COLUMN, FAR_ROW, ROWS, WRITE_ROW, node
+
+SAVED = (["v(pre_n)", f"v(rwl{FAR_ROW})", f"v(wwl{WRITE_ROW})", "v(d0)"] + [f"v(q{k})" for k in range(ROWS)]
+         + [f"v({node(c, f'xr{WRITE_ROW}_q')})" for c in DATA] + [f"v({node(c, f'xr{FAR_ROW}_q')})" for c in DATA]
+         + [f"v({node(FAR_COLUMN, 'rbl')})"])
+FILES = (len(SAVED) + 19) // 20
+WINDOW = 50e-9      # s that each read is held after D falls, at least
+
+
+def waveforms(folder):
+    waves, time = {}, None
+    for k in range(FILES):
+        names = SAVED[k * 20:(k + 1) * 20]
+        table = read_table(Path(folder) / f"read_disturb_{k}.txt", ["time"] + names)
+        if time is None:
+            time = table["time"]
+        elif len(table["time"]) != len(time) or np.any(table["time"] != time):
+            raise MeasureError(f"read_disturb_{k}.txt has another time axis than read_disturb_0.txt")
+        waves.update({name: table[name] for name in names})
+    return time, waves
+
+
+def least_q(time, waves, start, end):
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than three points between {start:.4g} s and {end:.4g} s")
+    return min(float(waves[f"v(q{k})"][inside].min()) for k in range(ROWS))
+
+
+def level_at(time, wave, at):
+    return float(np.interp(at, time, wave))
+
+
+def judge(time, waves, supply):
+    """Least Q in each held read, once the sequence is shown to be the one asked for: D falls at
+    least WINDOW before each read ends, and the second D fall writes a 0 over a 1 in WRITE_ROW."""
+    half = supply / 2
+    rwl = waves[f"v(rwl{FAR_ROW})"]
+    first = crossing(time, rwl, half, rising=True)
+    first_end = crossing(time, rwl, half, rising=False, after=first)
+    second = crossing(time, rwl, half, rising=True, after=first_end)
+    second_end = float(time[-1])
+
+    data = waves["v(d0)"]
+    alone = crossing(time, data, half, rising=False, after=first)
+    during = crossing(time, data, half, rising=False, after=second)
+    for name, fall, end in (("alone", alone, first_end), ("with a write", during, second_end)):
+        if end - fall < WINDOW:
+            raise MeasureError(f"the read {name} is held {(end - fall) * 1e9:.1f} ns after D falls, under "
+                               f"{WINDOW * 1e9:.0f} ns")
+    if alone > first_end:
+        raise MeasureError("D does not fall while the first read is held")
+
+    write = waves[f"v(wwl{WRITE_ROW})"]
+    write_rise = crossing(time, write, half, rising=True, after=second)
+    write_fall = crossing(time, write, half, rising=False, after=write_rise)
+    if not write_rise < during < write_fall:
+        raise MeasureError(f"D falls at {during * 1e9:.2f} ns, outside the write of row {WRITE_ROW} "
+                           f"({write_rise * 1e9:.2f} to {write_fall * 1e9:.2f} ns)")
+    for column in DATA:
+        written = waves[f"v({node(column, f'xr{WRITE_ROW}_q')})"]
+        before, after = level_at(time, written, write_rise), float(written[-1])
+        if before < 0.75 * supply or after > 0.25 * supply:
+            raise MeasureError(f"row {WRITE_ROW} of column {column} goes from {before:.3f} V to {after:.3f} V: "
+                               "the write of 0 over a 1 did not happen")
+        read = waves[f"v({node(column, f'xr{FAR_ROW}_q')})"]
+        if float(read.min()) < 0.75 * supply:
+            raise MeasureError(f"the cell being read in column {column} falls to {float(read.min()):.3f} V")
+    windows = ((first, first_end), (second, second_end))
+    rbl = waves[f"v({node(FAR_COLUMN, 'rbl')})"]
+    rbl_least = min(float(rbl[(time >= a) & (time <= b)].min()) for a, b in windows)
+    return [least_q(time, waves, a, b) for a, b in windows] + [rbl_least]
+
+
+def measure(folder, environment=None):
+    supply = supply_of(os.environ if environment is None else environment)
+    time, waves = waveforms(folder)
+    alone, written, rbl = judge(time, waves, supply)
+    return [("q_least_alone_v", alone), ("q_least_write_v", written), ("q_least_v", min(alone, written)),
+            ("rbl_least_v", rbl)]
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure))

@@ -1,0 +1,451 @@
+# rf8x8 read path: delay measurement, hand estimate, long hold and read disturb
+
+import csv
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import long_hold, read_delay, read_disturb
+from benches.curves import MeasureError, crossing, edge_delay
+from benches.report import write_table
+from benches.rf8x8 import decks
+
+ROOT = Path(__file__).resolve().parents[1]
+SUPPLY = 1.8
+ENVIRONMENT = {"SIGNOFF_VDD": "1.8"}
+# the run whose read delay at ss the hand estimate is held against
+RUN = "rf8x8-2026-12-24c"
+
+
+def ramp(time, start, duration, low, high):
+    """low until start, then a straight line to high over duration."""
+    return low + (high - low) * np.clip((time - start) / duration, 0, 1)
+
+
+# edges
+
+def test_two_ramps_with_a_known_offset_give_that_offset():
+    time = np.linspace(0, 4e-9, 801)
+    trigger = ramp(time, 1.0e-9, 0.1e-9, 0, SUPPLY)
+    target = ramp(time, 1.7e-9, 0.2e-9, SUPPLY, 0)
+    # 50 % points at 1.05 ns and 1.8 ns
+    assert edge_delay(time, trigger, target, 0.9, 0.9, True, False) == pytest.approx(0.75e-9, abs=1e-14)
+
+
+def test_the_offset_holds_between_samples():
+    time = np.linspace(0, 4e-9, 41)
+    trigger = ramp(time, 1.0e-9, 0.4e-9, 0, SUPPLY)
+    target = ramp(time, 2.13e-9, 0.4e-9, SUPPLY, 0)
+    assert edge_delay(time, trigger, target, 0.9, 0.9, True, False) == pytest.approx(1.13e-9, abs=1e-14)
+
+
+def test_a_target_that_never_crosses_fails():
+    time = np.linspace(0, 4e-9, 801)
+    trigger = ramp(time, 1.0e-9, 0.1e-9, 0, SUPPLY)
+    target = ramp(time, 1.7e-9, 0.2e-9, SUPPLY, 1.0)
+    with pytest.raises(MeasureError, match="never falls through 0.9"):
+        edge_delay(time, trigger, target, 0.9, 0.9, True, False)
+
+
+def test_a_rising_target_where_a_fall_is_expected_fails():
+    time = np.linspace(0, 4e-9, 801)
+    trigger = ramp(time, 1.0e-9, 0.1e-9, 0, SUPPLY)
+    target = ramp(time, 1.7e-9, 0.2e-9, 0, SUPPLY)
+    with pytest.raises(MeasureError, match="does not fall from there"):
+        edge_delay(time, trigger, target, 0.9, 0.9, True, False)
+
+
+def test_a_falling_trigger_where_a_rise_is_expected_fails():
+    time = np.linspace(0, 4e-9, 801)
+    trigger = ramp(time, 1.0e-9, 0.1e-9, SUPPLY, 0)
+    target = ramp(time, 1.7e-9, 0.2e-9, SUPPLY, 0)
+    with pytest.raises(MeasureError, match="never rises"):
+        edge_delay(time, trigger, target, 0.9, 0.9, True, False)
+
+
+def test_a_target_already_past_its_level_at_the_trigger_fails():
+    time = np.linspace(0, 4e-9, 801)
+    trigger = ramp(time, 1.0e-9, 0.1e-9, 0, SUPPLY)
+    target = ramp(time, 0.5e-9, 0.2e-9, SUPPLY, 0)
+    with pytest.raises(MeasureError, match="at the trigger"):
+        edge_delay(time, trigger, target, 0.9, 0.9, True, False)
+
+
+def test_a_time_axis_that_does_not_rise_fails():
+    time = np.array([0.0, 1e-9, 1e-9, 2e-9])
+    with pytest.raises(MeasureError, match="does not rise"):
+        crossing(time, np.array([0.0, 0.5, 1.0, 1.5]), 0.9, True)
+
+
+# the read bench's output
+
+def read_waves(delay=0.95e-9, sense_at_pre=0.01, q_rises=False):
+    """A read of 0 with RWL at 50 % at 1.05 ns and Q at 50 % delay later."""
+    time = np.linspace(0, 3.5e-9, 701)
+    q_mid = 1.05e-9 + delay
+    q = ramp(time, q_mid - 0.1e-9, 0.2e-9, 0, SUPPLY) if q_rises else ramp(time, q_mid - 0.1e-9, 0.2e-9, SUPPLY, 0)
+    sense = np.where(time < 0.8e-9, sense_at_pre, ramp(time, q_mid - 0.5e-9, 0.4e-9, sense_at_pre, SUPPLY))
+    return {"time": time,
+            "v(pre_n)": ramp(time, 0.5e-9, 0.1e-9, 0, SUPPLY),
+            "v(rwl7)": ramp(time, 1.0e-9, 0.1e-9, 0, SUPPLY),
+            "v(xrf.xc8_rbl)": ramp(time, 1.1e-9, 1.0e-9, SUPPLY, 0),
+            "v(xrf.xc8_sense_n)": sense,
+            "v(q7)": q,
+            "v(srbl)": ramp(time, 0.5e-9, 1.0e-9, SUPPLY, 0),
+            "v(ssense_n)": ramp(time, 1.0e-9, 0.4e-9, 0, SUPPLY),
+            "v(sq)": ramp(time, 1.3e-9, 0.2e-9, SUPPLY, 0)}
+
+
+LOG = """Circuit: * read
+rbl_cap_ff = 28.9
+sense_n_cap_ff = 31.2
+q_cap_ff = 12.3
+read_stack_ua = 63.2
+keeper_code3_ua = 9.2
+sense_trip_v = 0.99
+"""
+
+
+def write_read_run(folder, code3=None, code0=None, log=LOG):
+    write_table(folder / "read_code3.txt", code3 or read_waves())
+    write_table(folder / "read_code0.txt", code0 or read_waves(delay=0.9e-9))
+    (folder / "run.log").write_text(log)
+
+
+def test_the_read_bench_prints_both_delays(tmp_path):
+    write_read_run(tmp_path)
+    figures = dict(read_delay.measure(tmp_path, ENVIRONMENT))
+    assert figures["read_delay_ns"] == pytest.approx(0.95, abs=1e-6)
+    assert figures["read_delay_code0_ns"] == pytest.approx(0.90, abs=1e-6)
+
+
+def test_rbl_is_read_where_sense_n_crosses_half_the_supply(tmp_path):
+    write_read_run(tmp_path)
+    figures = dict(read_delay.measure(tmp_path, ENVIRONMENT))
+    # SENSE_N reaches 0.9 V at 1.5 ns + 0.4 ns * (0.89 / 1.79); RBL falls 1.8 V per ns from 1.1 ns
+    at = 1.5e-9 + 0.4e-9 * (0.9 - 0.01) / (SUPPLY - 0.01)
+    assert figures["rbl_at_trip_v"] == pytest.approx(SUPPLY - 1.8e9 * (at - 1.1e-9), abs=1e-4)
+
+
+def test_a_read_whose_q_rises_fails(tmp_path, capsys):
+    write_read_run(tmp_path, code3=read_waves(q_rises=True))
+    assert read_delay.main(lambda folder: read_delay.measure(folder, ENVIRONMENT), ["post", str(tmp_path)]) == 1
+    assert "does not fall" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("level, fails", [(0.1 * SUPPLY - 0.002, False), (0.1 * SUPPLY + 0.002, True)])
+def test_sense_n_at_the_end_of_the_precharge_just_inside_and_just_past_a_tenth(tmp_path, level, fails):
+    write_read_run(tmp_path, code0=read_waves(sense_at_pre=level))
+    if fails:
+        with pytest.raises(MeasureError, match="precharge is too short"):
+            read_delay.measure(tmp_path, ENVIRONMENT)
+    else:
+        figures = dict(read_delay.measure(tmp_path, ENVIRONMENT))
+        assert figures["sense_n_at_pre_v"] == pytest.approx(level, abs=1e-6)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "read_code0.txt is missing"),
+    ("empty", "read_code0.txt is empty"),
+    ("garbled", "is not numeric"),
+    ("no log figure", "prints no keeper_code3_ua"),
+    ("garbled log", "sense_trip_v is not a number")])
+def test_a_damaged_read_output_fails_with_a_clear_message(tmp_path, capsys, damage, message):
+    write_read_run(tmp_path)
+    path = tmp_path / "read_code0.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "empty":
+        path.write_text("")
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[40] = lines[40].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif damage == "no log figure":
+        (tmp_path / "run.log").write_text(LOG.replace("keeper_code3_ua = 9.2\n", ""))
+    else:
+        (tmp_path / "run.log").write_text(LOG.replace("sense_trip_v = 0.99", "sense_trip_v = 0.9.9"))
+    assert read_delay.main(lambda folder: read_delay.measure(folder, ENVIRONMENT), ["post", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert message in captured.err
+    assert captured.out == ""
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_VDD": "high"}, {"SIGNOFF_VDD": "0"}])
+def test_an_unknown_supply_fails(tmp_path, environment):
+    write_read_run(tmp_path)
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        read_delay.measure(tmp_path, environment)
+
+
+# hand estimate
+
+def test_the_hand_estimate_by_hand():
+    # 30 fF from 1.8 V to 0.8 V at 60 - 10 uA is 0.6 ns; then 0.3 ns and 0.1 ns
+    assert read_delay.hand_estimate(30, 60, 10, 1.8, 0.8, 0.3, 0.1) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_the_hand_estimate_scales_with_the_capacitance_and_the_net_current():
+    base = read_delay.hand_estimate(30, 60, 10, 1.8, 0.8, 0.0, 0.0)
+    assert read_delay.hand_estimate(60, 60, 10, 1.8, 0.8, 0.0, 0.0) == pytest.approx(2 * base)
+    assert read_delay.hand_estimate(30, 110, 10, 1.8, 0.8, 0.0, 0.0) == pytest.approx(base / 2)
+
+
+@pytest.mark.parametrize("arguments", [(30, 10, 10, 1.8, 0.8), (30, 10, 60, 1.8, 0.8), (30, 60, 10, 1.8, 1.8),
+                                       (0, 60, 10, 1.8, 0.8)])
+def test_a_hand_estimate_without_a_discharge_fails(arguments):
+    with pytest.raises(MeasureError):
+        read_delay.hand_estimate(*arguments, 0.3, 0.1)
+
+
+def recorded(run, row, where):
+    path = ROOT / "doc" / "runs" / f"{run}.csv"
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    values = [float(r["value"]) for r in csv.DictReader(lines) if r["row"] == row and r["where"] == where]
+    assert len(values) == 1, f"{run} holds {len(values)} values of {row} at {where}"
+    return values[0]
+
+
+def test_the_hand_estimate_agrees_with_the_bench_at_ss():
+    # within a third either way, so a bench off by a factor of 2 or measuring the wrong edge fails
+    bench = recorded(RUN, "read_delay", "ss")
+    hand = recorded(RUN, "read_estimate", "ss")
+    print(f"{RUN} at ss: bench {bench:.3f} ns, hand {hand:.3f} ns, ratio {bench / hand:.3f}")
+    assert 0.75 < bench / hand < 1.33
+
+
+# long hold
+
+def hold_values(q=1.8, pattern=None):
+    values = {f"v(q{k})": q for k in range(decks.ROWS)}
+    values["v(rep)"] = 1.8
+    for column in range(decks.COLUMNS):
+        values[f"v({decks.node(column, 'rbl')})"] = 1.8
+        for row in range(decks.ROWS):
+            one = row == decks.FAR_ROW or column == decks.REPLICA
+            values[f"v({decks.node(column, f'xr{row}_q')})"] = 1.8 if one else 0.0
+    values.update(pattern or {})
+    return values
+
+
+def write_hold_run(folder, values):
+    for k in range(long_hold.FILES):
+        names = long_hold.SAVED[k * 20:(k + 1) * 20]
+        write_table(folder / f"long_hold_{k}.txt", {name: [values[name]] for name in names})
+
+
+@pytest.mark.parametrize("low, high", [(0, 5), (5, 0)])
+def test_long_hold_takes_the_least_q_in_both_orders(tmp_path, low, high):
+    values = hold_values(pattern={f"v(q{low})": 1.61, f"v(q{high})": 1.70})
+    write_hold_run(tmp_path, values)
+    assert dict(long_hold.measure(tmp_path, ENVIRONMENT))["q_v"] == pytest.approx(1.61)
+
+
+@pytest.mark.parametrize("level, fails", [(0.75 * SUPPLY + 0.01, False), (0.75 * SUPPLY - 0.01, True)])
+def test_long_hold_refuses_a_read_cell_that_lost_its_1(tmp_path, level, fails):
+    values = hold_values(pattern={f"v({decks.node(2, f'xr{decks.FAR_ROW}_q')})": level})
+    write_hold_run(tmp_path, values)
+    if fails:
+        with pytest.raises(MeasureError, match="should hold 1"):
+            long_hold.measure(tmp_path, ENVIRONMENT)
+    else:
+        long_hold.measure(tmp_path, ENVIRONMENT)
+
+
+@pytest.mark.parametrize("level, fails", [(0.25 * SUPPLY - 0.01, False), (0.25 * SUPPLY + 0.01, True)])
+def test_long_hold_refuses_a_leaking_cell_that_lost_its_0(tmp_path, level, fails):
+    values = hold_values(pattern={f"v({decks.node(7, 'xr3_q')})": level})
+    write_hold_run(tmp_path, values)
+    if fails:
+        with pytest.raises(MeasureError, match="should hold 0"):
+            long_hold.measure(tmp_path, ENVIRONMENT)
+    else:
+        long_hold.measure(tmp_path, ENVIRONMENT)
+
+
+@pytest.mark.parametrize("damage, message", [("missing", "long_hold_1.txt is missing"),
+                                             ("empty", "long_hold_1.txt is empty"),
+                                             ("garbled", "is not numeric"),
+                                             ("two points", "not one operating point")])
+def test_a_damaged_long_hold_output_fails(tmp_path, damage, message):
+    write_hold_run(tmp_path, hold_values())
+    path = tmp_path / "long_hold_1.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "empty":
+        path.write_text("")
+    elif damage == "garbled":
+        header, row = path.read_text().splitlines()
+        path.write_text(header + "\n" + row.replace("e", "#", 1) + "\n")
+    else:
+        header, row = path.read_text().splitlines()
+        path.write_text(header + "\n" + row + "\n" + row + "\n")
+    with pytest.raises(MeasureError, match=message):
+        long_hold.measure(tmp_path, ENVIRONMENT)
+
+
+# read disturb
+
+def disturb_waves(dips=None, write_happens=True, hold_after=50.5e-9, d_fall_2=63.5e-9):
+    """The deck's sequence with Q high throughout, and dips given as {(column bit, time): level}."""
+    stop = d_fall_2 + hold_after
+    time = np.arange(0, stop + 1e-12, 50e-12)
+    t = decks.DISTURB
+
+    def steps(points):
+        levels = np.zeros_like(time)
+        for at, level in points:
+            levels = np.where(time >= at * 1e-9, level, levels)
+        return levels
+
+    waves = {"v(pre_n)": steps([(t["pre_rise_1"], SUPPLY), (t["pre_fall"], 0), (t["pre_rise_2"], SUPPLY)]),
+             f"v(rwl{decks.FAR_ROW})": steps([(t["rwl_rise_1"], SUPPLY), (t["rwl_fall_1"], 0),
+                                              (t["rwl_rise_2"], SUPPLY)]),
+             f"v(wwl{decks.WRITE_ROW})": steps([(t["write1"][0], SUPPLY), (t["write1"][1], 0),
+                                                (t["write0"][0], SUPPLY), (t["write0"][1], 0)]),
+             "v(d0)": steps([(0, SUPPLY), (t["d_fall_1"], 0), (t["d_rise"], SUPPLY), (d_fall_2 * 1e9, 0)])}
+    for k in range(decks.ROWS):
+        waves[f"v(q{k})"] = np.full_like(time, SUPPLY)
+    for column in decks.DATA:
+        after = 0.0 if write_happens else SUPPLY
+        waves[f"v({decks.node(column, f'xr{decks.WRITE_ROW}_q')})"] = steps(
+            [(0, 0.0), (t["write1"][0] + 0.5, SUPPLY), (d_fall_2 * 1e9 + 0.5, after)])
+        waves[f"v({decks.node(column, f'xr{decks.FAR_ROW}_q')})"] = np.full_like(time, SUPPLY)
+    waves[f"v({decks.node(decks.FAR_COLUMN, 'rbl')})"] = np.full_like(time, SUPPLY)
+    for (bit, at), level in (dips or {}).items():
+        k = int(np.argmin(abs(time - at)))
+        waves[f"v(q{bit})"][k] = level
+    return time, waves
+
+
+def write_disturb_run(folder, time, waves):
+    for k in range(read_disturb.FILES):
+        names = read_disturb.SAVED[k * 20:(k + 1) * 20]
+        write_table(folder / f"read_disturb_{k}.txt", {"time": time, **{name: waves[name] for name in names}})
+
+
+@pytest.mark.parametrize("first, second", [(1.65, 1.70), (1.70, 1.65)])
+def test_read_disturb_keeps_each_case_and_the_least_in_both_orders(tmp_path, first, second):
+    time, waves = disturb_waves({(3, 20e-9): first, (6, 80e-9): second})
+    write_disturb_run(tmp_path, time, waves)
+    figures = dict(read_disturb.measure(tmp_path, ENVIRONMENT))
+    assert figures["q_least_alone_v"] == pytest.approx(first)
+    assert figures["q_least_write_v"] == pytest.approx(second)
+    assert figures["q_least_v"] == pytest.approx(1.65)
+
+
+@pytest.mark.parametrize("hold, fails", [(50.2e-9, False), (49.8e-9, True)])
+def test_a_hold_just_inside_and_just_past_50_ns_after_d_falls(tmp_path, hold, fails):
+    time, waves = disturb_waves(hold_after=hold)
+    write_disturb_run(tmp_path, time, waves)
+    if fails:
+        with pytest.raises(MeasureError, match="under 50 ns"):
+            read_disturb.measure(tmp_path, ENVIRONMENT)
+    else:
+        read_disturb.measure(tmp_path, ENVIRONMENT)
+
+
+def test_a_write_that_does_not_happen_fails(tmp_path):
+    time, waves = disturb_waves(write_happens=False)
+    write_disturb_run(tmp_path, time, waves)
+    with pytest.raises(MeasureError, match="did not happen"):
+        read_disturb.measure(tmp_path, ENVIRONMENT)
+
+
+def test_d_falling_after_the_write_fails(tmp_path):
+    time, waves = disturb_waves(d_fall_2=66e-9)
+    write_disturb_run(tmp_path, time, waves)
+    with pytest.raises(MeasureError, match="outside the write"):
+        read_disturb.measure(tmp_path, ENVIRONMENT)
+
+
+@pytest.mark.parametrize("damage, message", [("missing", "read_disturb_1.txt is missing"),
+                                             ("empty", "read_disturb_1.txt is empty"),
+                                             ("garbled", "is not numeric")])
+def test_a_damaged_read_disturb_output_fails(tmp_path, damage, message):
+    time, waves = disturb_waves()
+    write_disturb_run(tmp_path, time, waves)
+    path = tmp_path / "read_disturb_1.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "empty":
+        path.write_text("")
+    else:
+        lines = path.read_text().splitlines()
+        lines[7] = lines[7].replace("e", "?", 1)
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        read_disturb.measure(tmp_path, ENVIRONMENT)
+
+
+# decks
+
+@pytest.mark.parametrize("name", sorted(decks.DECKS))
+def test_committed_deck_is_what_its_writer_types(name):
+    committed = (ROOT / "benches" / "rf8x8" / f"{name}.sp").read_text()
+    assert committed == decks.text(name)
+    assert committed.splitlines()[0] == f"* {name}: generated by benches/rf8x8/decks.py; edit that script, not this deck"
+
+
+@pytest.mark.parametrize("name", sorted(decks.DECKS))
+def test_deck_nets_carry_no_brackets(name):
+    text = decks.text(name)
+    assert "[" not in text.split(".control")[0]
+
+
+def test_the_read_deck_steps_5_ps_and_the_others_50_ps():
+    assert "tran 5p 3.5n 0 5p" in decks.text("read")
+    assert "tran 50p 114n 0 50p" in decks.text("read_disturb")
+    assert "tran" not in decks.text("long_hold")
+
+
+def test_the_write_row_is_not_the_read_row():
+    assert decks.WRITE_ROW != decks.FAR_ROW
+    assert decks.bit_of(decks.FAR_COLUMN) == decks.FAR_BIT
+
+
+def test_the_decks_module_loads_as_a_script():
+    spec = importlib.util.spec_from_file_location("decks_script", ROOT / "benches" / "rf8x8" / "decks.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert module.text("read") == decks.text("read")
+
+
+# the read plot
+
+def plot_root(tmp_path, figure_ns):
+    spec = tmp_path / "build" / "signoff" / "rf8x8" / "spec" / "read" / "ss"
+    spec.mkdir(parents=True)
+    write_table(spec / "read_code3.txt", read_waves())
+    (tmp_path / "doc" / "runs").mkdir(parents=True)
+    (tmp_path / "doc" / "runs" / "rf8x8-test.csv").write_text(
+        "# rf8x8-test: spec/values.csv\nrow,where,value,unit,netlist\n"
+        f"read_delay,ss,{figure_ns},ns,layout\n")
+    return tmp_path
+
+
+def load_plot():
+    spec = importlib.util.spec_from_file_location("read_plot", ROOT / "doc" / "read_plot.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_the_read_plot_draws_the_waveforms_of_its_run(tmp_path):
+    root = plot_root(tmp_path, 0.95)
+    assert load_plot().main(["rf8x8-test"], root) == 0
+    assert (root / "doc" / "img" / "rf8x8_read_ss.png").stat().st_size > 10000
+
+
+def test_the_read_plot_refuses_waveforms_of_another_run(tmp_path, capsys):
+    root = plot_root(tmp_path, 0.99)
+    assert load_plot().main(["rf8x8-test"], root) == 1
+    assert "not from that run" in capsys.readouterr().err
+
+
+def test_the_read_plot_refuses_an_unrecorded_run(tmp_path, capsys):
+    root = plot_root(tmp_path, 0.95)
+    assert load_plot().main(["rf8x8-other"], root) == 1
+    assert "not recorded" in capsys.readouterr().err

@@ -59,10 +59,11 @@ pictures) is served by PyPI, so no substitute is used.
 | `design/model_scan.py` | the scan of the device models that writes `agotile/model_windows.tsv` |
 | `design/crossings.py` | the bitcell benches at -40 degC and at 125 degC with 1.62 V, the retention bench at every process there, the hold transient at -40 degC, and their report |
 | `benches/` | the bitcell benches: ngspice decks and their Python post scripts or commands |
+| `benches/rf8x8/` | the periphery benches, hand-written, and the read-path decks typed out by `decks.py` beside them |
 | `doc/runs/` | the figures of named sign-off runs, which the documents quote |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written for the tests and the fault patches, and `tests/misses.md` lists the tests that fail today, marked as expected failures |
-| `doc/` | the datasheet and its generator, the crossings report, the design review table, the budget and the layout pictures |
+| `doc/` | the datasheet and its generator, the crossings report, the design review table, the budget, the layout pictures and the read plot with its generator |
 | `build/` | everything generated, never committed |
 
 ## The library
@@ -296,6 +297,60 @@ col_sense fails lvs, and the macro drawn without its ring fails `tools/guard_rin
 which passes on the clean macro in the tests. `doc/budget.rst` gives the time and core-minutes of
 these checks on 2 cores.
 
+### Read path
+
+The read bench (`benches/rf8x8/read.sp`, post script `benches/read_delay.py`) runs on the extracted
+macro. The delay runs from RWL7 at 50 % at its pin to Q7 at 50 % at its pin, reading a 0 from row 7
+of column 8. Row 7 is the top row, farthest from col_sense along RBL, and column 8 is the rightmost,
+farthest from the word-line pins. The other rows of every data column hold 1, and the replica holds
+1. The keeper is at code 3, the strongest, so the figure bounds the delay at whatever code the
+calibration picks. The bench starts from the precharged operating point, raises PRE_N in 100 ps at
+0.5 ns and RWL7 in 100 ps at 1.0 ns, and loads every Q and REP with 10 fF. It simulates two
+transients of 3.5 ns, at code 3 and then at code 0, with a 5 ps maximum step, and fails if SENSE_N
+is above 10 % of the supply when PRE_N rises. On the ss deck of the run below, a 0.5 ps step moves
+the delay by 0.2 ps and a 50 ps step by 2 ps.
+
+| corner | code 3 (ns) | code 0 (ns) | RBL when SENSE_N crosses 0.9 V, code 3 (V) |
+|---|---|---|---|
+| tt | 0.759 | 0.745 | 0.359 |
+| ss | 0.994 | 0.974 | 0.351 |
+| ff | 0.602 | 0.590 | 0.366 |
+| sf | 0.671 | 0.659 | 0.276 |
+| fs | 0.890 | 0.871 | 0.461 |
+
+The figures are from run rf8x8-2026-12-24c (`doc/runs/rf8x8-2026-12-24c.csv`). The specification's
+limit of 1.5 ns at ss is met with 0.994 ns, and the stretch goal of 0.5 ns at ss is missed.
+
+![rf8x8 read at ss](doc/img/rf8x8_read_ss.png)
+
+The picture is made by `make read-plot RUN=rf8x8-2026-12-24c` from the run's waveforms at ss,
+after it checks that they give the run's delay.
+
+The same session gives a hand estimate. RBL has 28.9 fF at 1 GHz in the read state (the imaginary
+part of its admittance in the extracted macro). The read stack draws 63.2 uA and the code-3 keeper
+delivers 9.2 uA, both with RBL at half the supply, and the sense trip is 0.987 V, so RBL reaches the
+trip after 28.9 fF x 0.813 V / 54.0 uA = 0.436 ns. The sense inverter then takes 0.386 ns and the
+output inverter 0.167 ns, both measured on an extracted col_sense with a code-3 col_keeper on
+SENSE_N, 10 fF on Q and RBL falling 1.8 V in 1 ns. The estimate of 0.989 ns at ss is within 1 % of
+the bench, and a test holds the two within a third of each other.
+
+The sense stage is about 40 % of the delay, and it is why the 0.5 ns goal is missed. SENSE_N
+carries the gates of the keeper's long-channel legs (31.2 fF at 1 GHz), and as RBL falls it pulls
+SENSE_N down to -0.22 V through the wide sense pfet's gate-drain capacitance, so RBL is at 0.35 V,
+well below the trip, when SENSE_N reaches half the supply.
+
+A read of 1 may be held without a time limit. Bench long_hold finds the operating point of the
+macro with PRE_N and RWL7 high, row 7 storing 1 and the other rows storing 0 in every data column,
+the keeper at code 0, D at 0 and gmin at 1e-15 S. Its post script checks that every latch kept its
+value in the solution. Every Q and every RBL is at 1.80 V at every corner (row long_hold).
+
+Bench read_disturb holds the same read of 1 at code 0 while every D falls, in two cycles of one
+114 ns transient with a 50 ps maximum step. In the first, D falls alone. Between the cycles row 6
+is written with 1, and in the second D falls while WWL6 is high, so the read is held through a
+write of 0 over a 1 in the next row. Each read is held for 50 ns after D falls, and the post script
+checks that the write happened. The least Q of the eight data columns is 1.7998 V at every corner
+(row read_disturb), and the least RBL of column 8 in the held reads is 1.795 V.
+
 `make bench` prints the time to write rf8x8 (GDS and SPICE) and a 64x64 mirrored tiling of sram8t,
 each as a whole process, with the cell counts and the ratio to an 8x8 tiling. The plan asks for
 under 2 s and under 10 s, growing linearly. It is a benchmark and fails nothing.
@@ -316,7 +371,7 @@ is the second method there. It gives 0.241 V at tt and 0.276 V at ss, below the 
 0.197 V, and that case stays in `signoff/pending` with both figures, as do the continuation sweep's
 differences from the bisection at -40 degC at tt (13.1 mV) and fs (67.0 mV), above the 10 mV that
 the row drv_methods allows at 27 degC. The sign-off of rf8x8 passes
-drc, lvs and pex of every cell including the column and the macro, every periphery row and both
-array faults, and ends SIGNOFF OPEN, because the array's benches (read delay, long hold, read
-disturb), the calibration and the pattern test are not written yet.
+drc, lvs and pex of every cell including the column and the macro, every periphery row, the read
+delay at ss, long_hold and read_disturb at every corner and both array faults, and ends SIGNOFF
+OPEN, because the calibration and the pattern test are not written yet.
 `doc/design_review.rst` lists the review findings with the test or run that covers each.
