@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import report
 from benches.curves import MeasureError, bisect
 from benches.drv import LOWEST, bisection_steps, with_study_gmin
 from benches.report import main, write_table
@@ -198,16 +199,8 @@ def bisection_step(supply):
 
 
 def supply_of(environment):
-    text = environment.get("SIGNOFF_VDD")
-    if text is None:
-        raise MeasureError("SIGNOFF_VDD is not set; run the bench through signoff")
-    try:
-        supply = float(text)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD = {text!r} is not a voltage") from None
-    if not supply > LOWEST:
-        raise MeasureError(f"SIGNOFF_VDD = {text!r} is not above the lowest level tried, {LOWEST} V")
-    return supply
+    """The run's supply, above the lowest level that the bisection tries."""
+    return report.supply_of(environment, above=LOWEST)
 
 
 def bench(folder):

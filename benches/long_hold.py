@@ -1,11 +1,11 @@
 # Long-hold post: Q of every data column holding a read of 1 in DC
 
+import os
 import sys
 from pathlib import Path
 
 from benches.curves import MeasureError
-from benches.read_delay import supply_of
-from benches.report import main, read_table
+from benches.report import main, read_table, supply_of
 from benches.rf8x8.decks import COLUMNS, FAR_ROW, REPLICA, ROWS, node
 
 SAVED = ([f"v(q{k})" for k in range(ROWS)] + ["v(rep)"]
@@ -39,7 +39,6 @@ def judge(values, supply):
 
 
 def measure(folder, environment=None):
-    import os
     supply = supply_of(os.environ if environment is None else environment)
     values = operating_point(folder)
     least = judge(values, supply)

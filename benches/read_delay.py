@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.curves import MeasureError, crossing, edge_delay
-from benches.report import main, read_table
+from benches.report import main, read_table, supply_of
 
 COLUMNS = ["time", "v(pre_n)", "v(rwl7)", "v(xrf.xc8_rbl)", "v(xrf.xc8_sense_n)", "v(q7)",
            "v(srbl)", "v(ssense_n)", "v(sq)"]
@@ -16,19 +16,6 @@ COLUMNS = ["time", "v(pre_n)", "v(rwl7)", "v(xrf.xc8_rbl)", "v(xrf.xc8_sense_n)"
 PRINTED = ["rbl_cap_ff", "sense_n_cap_ff", "q_cap_ff", "read_stack_ua", "keeper_code3_ua", "sense_trip_v"]
 PRECHARGED = 0.1        # SENSE_N at the end of the precharge, at most this fraction of VDD
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
-
-
-def supply_of(environment):
-    text = environment.get("SIGNOFF_VDD")
-    if not text:
-        raise MeasureError("SIGNOFF_VDD is not set, so the supply is unknown")
-    try:
-        supply = float(text)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
-    if not supply > 0:
-        raise MeasureError(f"SIGNOFF_VDD is not a positive supply: {text!r}")
-    return supply
 
 
 def printed(path, names):

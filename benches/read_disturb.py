@@ -7,8 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.curves import MeasureError, crossing
-from benches.read_delay import supply_of
-from benches.report import main, read_table
+from benches.report import main, read_table, supply_of
 from benches.rf8x8.decks import DATA, FAR_COLUMN, FAR_ROW, ROWS, WRITE_ROW, node
 
 SAVED = (["v(pre_n)", f"v(rwl{FAR_ROW})", f"v(wwl{WRITE_ROW})", "v(d0)"] + [f"v(q{k})" for k in range(ROWS)]

@@ -20,6 +20,20 @@ def run_dir(argv):
     return Path(folder)
 
 
+def supply_of(environment, above=0.0):
+    """The supply that signoff sets for the run, which must be above `above` volts."""
+    text = environment.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set; run the bench through signoff")
+    try:
+        supply = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD = {text!r} is not a voltage") from None
+    if not supply > above:
+        raise MeasureError(f"SIGNOFF_VDD = {text!r} is not above {above:g} V")
+    return supply
+
+
 def read_table(path, columns):
     """Columns of a table written by wrdata with wr_vecnames and wr_singlescale set."""
     path = Path(path)
