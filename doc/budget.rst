@@ -136,10 +136,14 @@ subcircuit that places them.
 The README's commands and CI
 ----------------------------
 
-The figures below come from two runs on clean clones of the same commit, each restricted to 2 of
-the machine's 8 cores and timed with ``/usr/bin/time``. ``make`` ran with cores 4 and 5 under
-``env -i`` with only HOME (empty), PATH and PDK_ROOT set. ``.ci/run`` ran with cores 6 and 7 and an
-empty HOME; it prints each configuration's time itself. The two runs overlapped by about 25 s.
+The ``make`` row comes from a run on a clean clone of the commit before the read path, restricted
+to cores 4 and 5 under ``env -i`` with only HOME (empty), PATH and PDK_ROOT set; the read path
+added nothing to what ``make`` runs. The other rows come from ``.ci/run`` on a clean clone of the
+read path, restricted to cores 6 and 7 with an empty HOME, timed with the shell's
+``time``; CI prints each configuration's time itself. In this run the sign-off of sram8t, whose
+design did not change, took 2.15 core-minutes against 1.49 in the run before the read path, so
+the machine ran about 45 % slower than then, and the rf8x8 sign-off took 5.27 core-minutes
+against 4.50 in run rf8x8-2026-12-24c.
 
 .. list-table::
    :header-rows: 1
@@ -154,16 +158,16 @@ empty HOME; it prints each configuration's time itself. The two runs overlapped 
      - 0.43
      - the drv bench runs its continuation sweep at every corner, so drv_methods is judged at tt
    * - ``signoff run signoff/sram8t.toml`` inside CI
-     - 47
-     - 1.49
+     - 68
+     - 2.15
      - the share for sram8t is 3 core-minutes
    * - ``signoff run signoff/rf8x8.toml`` inside CI
-     - 15
-     - 0.44
-     -
+     - 173
+     - 5.27
+     - the shares for the extraction and periphery and for the read path are 5 core-minutes each
    * - whole ``.ci/run``: packages, ``make``, ``make test`` with pytest and both sign-offs
-     - 112
-     - 2.79
+     - 313
+     - 8.67
      - the limit is 60 minutes on 2 cores
 
 Crossings, outside CI
