@@ -2,28 +2,17 @@
 
 import os
 import sys
-from pathlib import Path
 
 from benches.curves import MeasureError
-from benches.report import main, read_table, supply_of
-from benches.rf8x8.decks import COLUMNS, FAR_ROW, REPLICA, ROWS, node
-
-SAVED = ([f"v(q{k})" for k in range(ROWS)] + ["v(rep)"]
-         + [f"v({node(c, f'xr{r}_q')})" for c in range(COLUMNS) for r in range(ROWS)]
-         + [f"v({node(c, 'rbl')})" for c in range(COLUMNS)])
-FILES = (len(SAVED) + 19) // 20
-
+from benches.report import main, read_groups, supply_of
+from benches.rf8x8.decks import COLUMNS, FAR_ROW, LONG_HOLD_SAVED, REPLICA, ROWS, groups, node
 
 def operating_point(folder):
-    values = {}
-    for k in range(FILES):
-        names = SAVED[k * 20:(k + 1) * 20]
-        table = read_table(Path(folder) / f"long_hold_{k}.txt", names)
-        for name in names:
-            if len(table[name]) != 1:
-                raise MeasureError(f"long_hold_{k}.txt holds {len(table[name])} points, not one operating point")
-            values[name] = float(table[name][0])
-    return values
+    table = read_groups(folder, "long_hold", groups(LONG_HOLD_SAVED))
+    for name, values in table.items():
+        if len(values) != 1:
+            raise MeasureError(f"{name} holds {len(values)} points, not one operating point")
+    return {name: float(values[0]) for name, values in table.items()}
 
 
 def judge(values, supply):

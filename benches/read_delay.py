@@ -9,9 +9,9 @@ import numpy as np
 
 from benches.curves import MeasureError, crossing, edge_delay
 from benches.report import main, read_table, supply_of
+from benches.rf8x8.decks import Q, RBL, READ_SAVED, RWL, SENSE_N
 
-COLUMNS = ["time", "v(pre_n)", "v(rwl7)", "v(xrf.xc8_rbl)", "v(xrf.xc8_sense_n)", "v(q7)",
-           "v(srbl)", "v(ssense_n)", "v(sq)"]
+COLUMNS = ["time"] + READ_SAVED
 # figures the deck prints, which the hand estimate reads back from its log
 PRINTED = ["rbl_cap_ff", "sense_n_cap_ff", "q_cap_ff", "read_stack_ua", "keeper_code3_ua", "sense_trip_v"]
 PRECHARGED = 0.1        # SENSE_N at the end of the precharge, at most this fraction of VDD
@@ -46,13 +46,13 @@ def read_waves(table, supply):
     time = table["time"]
     half = supply / 2
     pre_rise = crossing(time, table["v(pre_n)"], half, rising=True)
-    sense_at_pre = float(np.interp(pre_rise, time, table["v(xrf.xc8_sense_n)"]))
+    sense_at_pre = float(np.interp(pre_rise, time, table[SENSE_N]))
     if sense_at_pre > PRECHARGED * supply:
         raise MeasureError(f"SENSE_N is at {sense_at_pre:.3f} V when PRE_N rises, above {PRECHARGED:.0%} of the "
                            "supply: the precharge is too short")
-    delay = edge_delay(time, table["v(rwl7)"], table["v(q7)"], half, half, trigger_rising=True, target_rising=False)
-    sense_rise = crossing(time, table["v(xrf.xc8_sense_n)"], half, rising=True, after=pre_rise)
-    rbl_at_trip = float(np.interp(sense_rise, time, table["v(xrf.xc8_rbl)"]))
+    delay = edge_delay(time, table[RWL], table[Q], half, half, trigger_rising=True, target_rising=False)
+    sense_rise = crossing(time, table[SENSE_N], half, rising=True, after=pre_rise)
+    rbl_at_trip = float(np.interp(sense_rise, time, table[RBL]))
     return delay, rbl_at_trip, sense_at_pre
 
 

@@ -2,32 +2,19 @@
 
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from benches.curves import MeasureError, crossing
-from benches.report import main, read_table, supply_of
-from benches.rf8x8.decks import DATA, FAR_COLUMN, FAR_ROW, ROWS, WRITE_ROW, node
+from benches.report import main, read_groups, supply_of
+from benches.rf8x8.decks import DATA, DISTURB_SAVED, FAR_ROW, RBL, ROWS, RWL, WRITE_ROW, groups, node
 
-SAVED = (["v(pre_n)", f"v(rwl{FAR_ROW})", f"v(wwl{WRITE_ROW})", "v(d0)"] + [f"v(q{k})" for k in range(ROWS)]
-         + [f"v({node(c, f'xr{WRITE_ROW}_q')})" for c in DATA] + [f"v({node(c, f'xr{FAR_ROW}_q')})" for c in DATA]
-         + [f"v({node(FAR_COLUMN, 'rbl')})"])
-FILES = (len(SAVED) + 19) // 20
 WINDOW = 50e-9      # s that each read is held after D falls, at least
 
 
 def waveforms(folder):
-    waves, time = {}, None
-    for k in range(FILES):
-        names = SAVED[k * 20:(k + 1) * 20]
-        table = read_table(Path(folder) / f"read_disturb_{k}.txt", ["time"] + names)
-        if time is None:
-            time = table["time"]
-        elif len(table["time"]) != len(time) or np.any(table["time"] != time):
-            raise MeasureError(f"read_disturb_{k}.txt has another time axis than read_disturb_0.txt")
-        waves.update({name: table[name] for name in names})
-    return time, waves
+    table = read_groups(folder, "read_disturb", groups(DISTURB_SAVED), scale="time")
+    return table.pop("time"), table
 
 
 def least_q(time, waves, start, end):
@@ -45,7 +32,7 @@ def judge(time, waves, supply):
     """Least Q in each held read, once the sequence is shown to be the one asked for: D falls at
     least WINDOW before each read ends, and the second D fall writes a 0 over a 1 in WRITE_ROW."""
     half = supply / 2
-    rwl = waves[f"v(rwl{FAR_ROW})"]
+    rwl = waves[RWL]
     first = crossing(time, rwl, half, rising=True)
     first_end = crossing(time, rwl, half, rising=False, after=first)
     second = crossing(time, rwl, half, rising=True, after=first_end)
@@ -77,7 +64,7 @@ def judge(time, waves, supply):
         if float(read.min()) < 0.75 * supply:
             raise MeasureError(f"the cell being read in column {column} falls to {float(read.min()):.3f} V")
     windows = ((first, first_end), (second, second_end))
-    rbl = waves[f"v({node(FAR_COLUMN, 'rbl')})"]
+    rbl = waves[RBL]
     rbl_least = min(float(rbl[(time >= a) & (time <= b)].min()) for a, b in windows)
     return [least_q(time, waves, a, b) for a, b in windows] + [rbl_least]
 

@@ -64,6 +64,20 @@ def read_table(path, columns):
     return {name: data[:, header.index(name)] for name in columns}
 
 
+def read_groups(folder, stem, groups, scale=None):
+    """One table from the files STEM_0.txt, STEM_1.txt, ... that wrdata wrote, one file a group of
+    vectors. With a scale, every file must carry the same one."""
+    values = {}
+    for k, names in enumerate(groups):
+        columns = ([scale] if scale else []) + list(names)
+        table = read_table(Path(folder) / f"{stem}_{k}.txt", columns)
+        if scale and scale in values and (len(table[scale]) != len(values[scale])
+                                          or np.any(table[scale] != values[scale])):
+            raise MeasureError(f"{stem}_{k}.txt has another {scale} axis than {stem}_0.txt")
+        values.update(table)
+    return values
+
+
 def main(measure, argv=None):
     """Run measure(folder) -> [(name, value)], print the figures, or fail printing none."""
     argv = sys.argv if argv is None else argv

@@ -12,13 +12,14 @@ if str(ROOT) not in sys.path:
 from benches.curves import MeasureError  # noqa: E402
 from benches.read_delay import COLUMNS, read_waves  # noqa: E402
 from benches.report import read_table  # noqa: E402
+from benches.rf8x8.decks import Q, RBL, RWL, SENSE_N  # noqa: E402
 
 CORNER = "ss"
 SUPPLY = 1.8
 WAVES = Path("build/signoff/rf8x8/spec/read") / CORNER / "read_code3.txt"
 IMAGE = Path("doc/img/rf8x8_read_ss.png")
-TRACES = [("v(rwl7)", "RWL7 (pin)", "tab:gray"), ("v(xrf.xc8_rbl)", "RBL", "tab:blue"),
-          ("v(xrf.xc8_sense_n)", "SENSE_N", "tab:orange"), ("v(q7)", "Q7 (pin)", "tab:red")]
+TRACES = [(RWL, "RWL7 (pin)", "tab:gray"), (RBL, "RBL", "tab:blue"), (SENSE_N, "SENSE_N", "tab:orange"),
+          (Q, "Q7 (pin)", "tab:red")]
 
 
 def recorded_delay(root, run):

@@ -231,8 +231,7 @@ def hold_values(q=1.8, pattern=None):
 
 
 def write_hold_run(folder, values):
-    for k in range(long_hold.FILES):
-        names = long_hold.SAVED[k * 20:(k + 1) * 20]
+    for k, names in enumerate(decks.groups(decks.LONG_HOLD_SAVED)):
         write_table(folder / f"long_hold_{k}.txt", {name: [values[name]] for name in names})
 
 
@@ -321,8 +320,7 @@ def disturb_waves(dips=None, write_happens=True, hold_after=50.5e-9, d_fall_2=63
 
 
 def write_disturb_run(folder, time, waves):
-    for k in range(read_disturb.FILES):
-        names = read_disturb.SAVED[k * 20:(k + 1) * 20]
+    for k, names in enumerate(decks.groups(decks.DISTURB_SAVED)):
         write_table(folder / f"read_disturb_{k}.txt", {"time": time, **{name: waves[name] for name in names}})
 
 
@@ -449,3 +447,12 @@ def test_the_read_plot_refuses_an_unrecorded_run(tmp_path, capsys):
     root = plot_root(tmp_path, 0.95)
     assert load_plot().main(["rf8x8-other"], root) == 1
     assert "not recorded" in capsys.readouterr().err
+
+
+def test_files_of_one_transient_with_other_time_axes_fail(tmp_path):
+    time, waves = disturb_waves()
+    write_disturb_run(tmp_path, time, waves)
+    names = decks.groups(decks.DISTURB_SAVED)[1]
+    write_table(tmp_path / "read_disturb_1.txt", {"time": time * 1.001, **{name: waves[name] for name in names}})
+    with pytest.raises(MeasureError, match="another time axis"):
+        read_disturb.measure(tmp_path, ENVIRONMENT)

@@ -19,6 +19,9 @@ WRITE_ROW = 6
 Q_LOAD = "10f"
 EDGE = 0.1
 
+# wrdata writes at most this many vectors a file, so long lists are split over several
+PER_FILE = 20
+
 MACRO = ("Xrf " + " ".join(f"rwl{k}" for k in range(ROWS)) + " " + " ".join(f"wwl{k}" for k in range(ROWS))
          + " pre_n kt0 kt1\n+ " + " ".join(f"d{k}" for k in range(ROWS)) + " "
          + " ".join(f"q{k}" for k in range(ROWS)) + " rep vdd 0 rf8x8")
@@ -30,6 +33,15 @@ def bit_of(column):
 
 def node(column, name):
     return f"xrf.xc{column}_{name}"
+
+
+def groups(saved):
+    """The vector lists of the files that wrdata writes, in order."""
+    return [saved[k:k + PER_FILE] for k in range(0, len(saved), PER_FILE)]
+
+
+def wrdata(stem, saved):
+    return [f"wrdata {stem}_{k}.txt " + " ".join(group) for k, group in enumerate(groups(saved))]
 
 
 def pwl(points):
@@ -45,14 +57,16 @@ def pulse_points(start, end, high="vdd", low=0.0, edge=EDGE):
     return [(0, low), (start, low), (start + edge, high), (end, high), (end + edge, low)]
 
 
-def sources(fixed, waves):
-    """The macro's input sources: fixed levels, and waves given as PWL point lists."""
+def sources(fixed, waves, dc=()):
+    """The macro's input sources: fixed levels, and waves given as PWL point lists. A wave named in
+    dc is at the supply in an operating point of its own and at its PWL start in a transient."""
     lines = []
     names = ([f"rwl{k}" for k in range(ROWS)] + [f"wwl{k}" for k in range(ROWS)] + ["pre_n", "kt0", "kt1"]
              + [f"d{k}" for k in range(ROWS)])
     for name in names:
         if name in waves:
-            lines.append(f"V{name} {name} 0 {pwl(waves[name])}")
+            level = " dc {vdd}" if name in dc else ""
+            lines.append(f"V{name} {name} 0{level} {pwl(waves[name])}")
         else:
             level = fixed.get(name, 0)
             lines.append(f"V{name} {name} 0 {{vdd}}" if level == "vdd" else f"V{name} {name} 0 {level:g}")
@@ -79,6 +93,20 @@ def title(name, about):
         [f"* {line}" if line else "*" for line in about]
 
 
+# the vectors that each deck writes and its post script reads
+RWL = f"v(rwl{FAR_ROW})"
+Q = f"v(q{FAR_BIT})"
+RBL = f"v({node(FAR_COLUMN, 'rbl')})"
+SENSE_N = f"v({node(FAR_COLUMN, 'sense_n')})"
+READ_SAVED = ["v(pre_n)", RWL, RBL, SENSE_N, Q, "v(srbl)", "v(ssense_n)", "v(sq)"]
+LONG_HOLD_SAVED = ([f"v(q{k})" for k in range(ROWS)] + ["v(rep)"]
+                   + [f"v({node(c, f'xr{r}_q')})" for c in range(COLUMNS) for r in range(ROWS)]
+                   + [f"v({node(c, 'rbl')})" for c in range(COLUMNS)])
+DISTURB_SAVED = (["v(pre_n)", RWL, f"v(wwl{WRITE_ROW})", "v(d0)"] + [f"v(q{k})" for k in range(ROWS)]
+                 + [f"v({node(c, f'xr{WRITE_ROW}_q')})" for c in DATA] + [f"v({node(c, f'xr{FAR_ROW}_q')})" for c in DATA]
+                 + [RBL])
+
+
 def read_deck():
     pre_rise, rwl_rise, stop = 0.5, 1.0, 3.5
     far = FAR_COLUMN
@@ -98,9 +126,7 @@ def read_deck():
     # PRE_N: high in the operating point of the capacitance, low at the start of each transient
     waves = {"pre_n": [(0, 0), (pre_rise, 0), (pre_rise + EDGE, "vdd")],
              f"rwl{FAR_ROW}": [(0, 0), (rwl_rise, 0), (rwl_rise + EDGE, "vdd")]}
-    body = sources({"kt0": "vdd", "kt1": "vdd"}, waves)
-    body = [line.replace("Vpre_n pre_n 0 pwl", "Vpre_n pre_n 0 dc {vdd} pwl") for line in body]
-    lines += body + loads()
+    lines += sources({"kt0": "vdd", "kt1": "vdd"}, waves, dc=["pre_n"]) + loads()
     lines += ["* small-signal probes of the capacitances, silent until the AC analysis",
               f"Iprobe_rbl 0 {node(far, 'rbl')} dc 0 ac 0",
               f"Iprobe_sense 0 {node(far, 'sense_n')} dc 0 ac 0",
@@ -173,18 +199,15 @@ def read_deck():
         "echo \"sense_trip_v = $&trip\"",
         "",
         "* the read at code 3, then at code 0",
-        f"save v(rwl{FAR_ROW}) v(q{FAR_BIT}) v(pre_n) v({node(far, 'rbl')}) v({node(far, 'sense_n')}) "
-        "v(srbl) v(ssense_n) v(sq)",
+        "save " + " ".join(READ_SAVED),
         "set wr_vecnames",
         "set wr_singlescale",
         f"tran 5p {stop:g}n 0 5p",
-        f"wrdata read_code3.txt v(pre_n) v(rwl{FAR_ROW}) v({node(far, 'rbl')}) v({node(far, 'sense_n')}) "
-        f"v(q{FAR_BIT}) v(srbl) v(ssense_n) v(sq)",
+        "wrdata read_code3.txt " + " ".join(READ_SAVED),
         "alter vkt0 dc = 0",
         "alter vkt1 dc = 0",
         f"tran 5p {stop:g}n 0 5p",
-        f"wrdata read_code0.txt v(pre_n) v(rwl{FAR_ROW}) v({node(far, 'rbl')}) v({node(far, 'sense_n')}) "
-        f"v(q{FAR_BIT}) v(srbl) v(ssense_n) v(sq)",
+        "wrdata read_code0.txt " + " ".join(READ_SAVED),
         ".endc",
         ".end"]
     return lines
@@ -207,12 +230,8 @@ def long_hold_deck():
     lines.append("* gmin at its default would carry as much current as the leaking cells")
     lines.append(".option gmin=1e-15")
     lines.append(".options klu")
-    saved = ([f"v(q{k})" for k in range(ROWS)] + ["v(rep)"]
-             + [f"v({node(c, f'xr{r}_q')})" for c in range(COLUMNS) for r in range(ROWS)]
-             + [f"v({node(c, 'rbl')})" for c in range(COLUMNS)])
     lines += ["", ".control", "op", "set wr_vecnames", "set wr_singlescale"]
-    lines += [f"wrdata long_hold_{k}.txt " + " ".join(saved[k * 20:(k + 1) * 20])
-              for k in range((len(saved) + 19) // 20)]
+    lines += wrdata("long_hold", LONG_HOLD_SAVED)
     lines += [".endc", ".end"]
     return lines
 
@@ -252,13 +271,9 @@ def read_disturb_deck():
     lines += sources({}, waves) + loads()
     lines += states(".ic", lambda row, column: row == FAR_ROW or column == REPLICA)
     lines.append(".options klu")
-    saved = (["v(pre_n)", f"v(rwl{FAR_ROW})", f"v(wwl{WRITE_ROW})", "v(d0)"] + [f"v(q{k})" for k in range(ROWS)]
-             + [f"v({node(c, f'xr{WRITE_ROW}_q')})" for c in DATA] + [f"v({node(c, f'xr{FAR_ROW}_q')})" for c in DATA]
-             + [f"v({node(FAR_COLUMN, 'rbl')})"])
-    lines += ["", ".control", "save " + " ".join(saved), "set wr_vecnames", "set wr_singlescale",
+    lines += ["", ".control", "save " + " ".join(DISTURB_SAVED), "set wr_vecnames", "set wr_singlescale",
               f"tran 50p {t['stop']:g}n 0 50p"]
-    lines += [f"wrdata read_disturb_{k}.txt " + " ".join(saved[k * 20:(k + 1) * 20])
-              for k in range((len(saved) + 19) // 20)]
+    lines += wrdata("read_disturb", DISTURB_SAVED)
     lines += [".endc", ".end"]
     return lines
 
