@@ -78,6 +78,7 @@ crossings: gds
 	$(PYTHON) design/crossings.py $(RUN)
 
 # the bitcell's figures at tt, on the extracted cell
+# --corner tt replaces each row's own corners, so rows written for ss (wmargin_cold, read_current_ss) are judged at tt here
 figures: gds
 	@for bench in $(BENCHES); do \
 		$(SIGNOFF) sim signoff/sram8t.toml $$bench --corner tt --samples 0 || exit 1; \

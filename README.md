@@ -19,6 +19,11 @@ make          # size and draw every cell, then print the bitcell's figures at tt
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
+`make` runs each bitcell bench with `signoff sim ... --corner tt`, which puts tt in place of each
+row's own corners. So the row wmargin_cold, written for ss at -40 degC, is judged at tt and
+-40 degC there, and read_current_ss is printed at tt. The sign-off in `make test` judges every row
+at its own corners.
+
 Three more targets make the documents from a finished sign-off run: `make record RUN=NAME` keeps
 the run's figures in `doc/runs/NAME.csv`, `make datasheet RUN=NAME` writes `doc/datasheet.rst` and
 its pictures from that run, and `make crossings RUN=NAME` runs the bitcell benches at the
