@@ -72,7 +72,7 @@ read-plot: $(PACKAGES) $(DOCS)
 	@test -n "$(RUN)" || { echo "name the run: make read-plot RUN=rf8x8-YYYY-MM-DD" >&2; exit 1; }
 	$(PYTHON) doc/read_plot.py $(RUN)
 
-# the bitcell benches at ss -40 degC and ff 125 degC 1.62 V, outside CI: make crossings RUN=crossings-YYYY-MM-DD
+# the bitcell benches and the array's write bench at the crossings, outside CI: make crossings RUN=crossings-YYYY-MM-DD
 crossings: gds
 	@test -n "$(RUN)" || { echo "name the run: make crossings RUN=crossings-YYYY-MM-DD" >&2; exit 1; }
 	$(PYTHON) design/crossings.py $(RUN)

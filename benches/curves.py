@@ -100,13 +100,19 @@ def bisect(holds, low, high, steps):
         raise MeasureError(f"does not hold at the upper end, {high:g}")
     if holds(low):
         raise MeasureError(f"still holds at the lower end, {low:g}")
+    return narrow(holds, low, high, steps)[1]
+
+
+def narrow(holds, low, high, steps):
+    """The last interval (low, high) of steps halvings of [low, high], at whose ends holds() is
+    false and true."""
     for _ in range(steps):
         middle = (low + high) / 2
         if holds(middle):
             high = middle
         else:
             low = middle
-    return high
+    return low, high
 
 
 @dataclass

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from benches.curves import MeasureError, bisect, last_held
-from benches.report import main, write_table
+from benches.report import main, study_value, write_table
 from benches.session import Session, forced_butterfly, signoff_circuit
 
 DECK = Path(__file__).with_suffix(".sp")
@@ -51,14 +51,8 @@ def with_gmin(circuit, gmin):
 
 def with_study_gmin(circuit, environment):
     """The circuit with gmin from SIGNOFF_GMIN (set with --at gmin=VALUE for a study), if it is set."""
-    study = environment.get("SIGNOFF_GMIN")
-    if not study:
-        return circuit
-    try:
-        gmin = float(study)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_GMIN = {study!r} is not a conductance") from None
-    return with_gmin(circuit, gmin)
+    gmin = study_value(environment, "SIGNOFF_GMIN", "a conductance")
+    return circuit if gmin is None else with_gmin(circuit, gmin)
 
 
 def bisection_steps(supply):

@@ -91,6 +91,17 @@ def main(measure, argv=None):
     return 0
 
 
+def study_value(environment, variable, what):
+    """The number that a study sets in environment[variable] (signoff sim --at), or None."""
+    text = environment.get(variable)
+    if not text:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{variable} = {text!r} is not {what}") from None
+
+
 def format_table(columns):
     """Columns in the layout that read_table reads: a header of names, then one row a point."""
     names = list(columns)

@@ -1,4 +1,4 @@
-# Bitcell benches at the temperature and supply crossings
+# Bitcell and array-write benches at the temperature and supply crossings
 
 import argparse
 import os
@@ -23,6 +23,14 @@ NOMINAL = ("27 degC, 1.8 V", [])
 RETENTION = [("cold", COLD), ("hot", HOT), ("nominal", NOMINAL)]
 # every bitcell bench at the crossings nearest the cell's worst corners
 CROSSINGS = [("ss", COLD), ("ff", HOT)]
+# the array's write bench at the slow and cold, fast and hot, slow and hot, and cold, low-supply
+# crossings, with the inputs of its hand estimate
+COLD_LOW = ("-40 degC, 1.62 V", ["--at", "temp=-40", "--at", "vdd=1.62"])
+WRITE_CROSSINGS = [("ss", COLD), ("ff", HOT), ("ss", HOT), ("fs", COLD_LOW)]
+WRITE_CONFIG = "signoff/rf8x8.toml"
+WRITE_LIMIT = 0.5       # ns, the project's row write_pulse
+WRITE_FIGURES = ["write_pulse_ns", "write1_pulse_ns", "write0_pulse_ns", "w0_release_ns", "qb_fall_ns"]
+HAND_FIGURES = ["access_level_v", "qb_current_ua", "qb_fall_hand_ns"]
 # the retention voltage of this table comes from the retention runs below
 BENCHES = ["butterfly", "write_trip", "leakage", "read_current"]
 STUDY_GMIN = "1e-16"    # S, a decade under the benches' own
@@ -61,11 +69,10 @@ def parse(bench, corner, output):
     return {name: float(value) for name, value in figures.items()}
 
 
-def run_bench(run_name, bench, corner, options, tag):
+def run_bench(run_name, bench, corner, options, tag, config="signoff/sram8t.toml"):
     """The figures of one bench at one crossing, each in a run folder of its own."""
     out = ROOT / "build" / "crossings" / run_name / f"{bench}_{corner}_{tag}"
-    command = ["signoff", "sim", "signoff/sram8t.toml", bench, "--corner", corner, "--samples", "0",
-               *options, "--out", str(out)]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", *options, "--out", str(out)]
     print("crossings: " + " ".join(command), flush=True)
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return parse(bench, corner, run.stdout + run.stderr)
@@ -144,6 +151,70 @@ def retention_runs(run_name, workers):
     return results
 
 
+def crossing_tag(options):
+    return "_".join(option.replace("=", "").replace(".", "p") for option in options if option != "--at")
+
+
+def write_runs(run_name, workers):
+    """The write bench and its hand estimate at every crossing of WRITE_CROSSINGS."""
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for corner, (name, options) in WRITE_CROSSINGS:
+            tag = crossing_tag(options)
+            for bench in ("write", "write_hand"):
+                jobs[(corner, name, bench)] = pool.submit(run_bench, run_name, bench, corner, options, tag, WRITE_CONFIG)
+    writes = {}
+    for (corner, name, bench), job in jobs.items():
+        try:
+            writes.setdefault((corner, name), {}).update(job.result())
+        except CrossingError as error:
+            # a hand estimate that has no meaning at a crossing is reported; the write bench must give figures
+            if bench == "write":
+                raise
+            reason = re.sub(r"; see \S+$", "", str(error).split(": ", 1)[1])
+            writes.setdefault((corner, name), {})["hand"] = reason.split("error: ", 1)[-1]
+    return writes
+
+
+def write_section(writes, misses):
+    """The array-write part of the report; appends a miss for each crossing over WRITE_LIMIT."""
+    lines = ["Array write", "-----------", "",
+             "The write bench of the project's row write_pulse ran on the extracted rf8x8 at four crossings.",
+             "It finds by bisection the shortest WWL pulse after which the far cell holds the value written,",
+             "judged on Q and QB at 90 % and 10 % of that crossing's supply 2.5 ns after WWL falls, for a",
+             "write of 1 and a write of 0. The row's limit of 0.5 ns at 27 degC and 1.8 V is applied here",
+             "too. The last three columns are the inputs and the result of the hand estimate of the QB",
+             "fall at the same crossing: Q at the supply less the access's threshold, and the net current",
+             "that the QB inverter draws from QB at 70 % of the supply with Q at that level.", ""]
+    header = ["Crossing", "write_pulse (ns)", "write of 1 (ns)", "write of 0 (ns)", "W0 release (ns)",
+              "QB fall (ns)", "Q level (V)", "QB current (uA)", "QB fall by hand (ns)"]
+    rows, unestimated = [], []
+    for corner, (name, _) in WRITE_CROSSINGS:
+        figures = writes.get((corner, name))
+        if figures is None:
+            raise CrossingError(f"write at {corner}, {name}: no run")
+        expected = WRITE_FIGURES + ([] if "hand" in figures else HAND_FIGURES)
+        missing = [figure for figure in expected if figure not in figures]
+        if missing:
+            raise CrossingError(f"write at {corner}, {name}: no {', '.join(missing)}")
+        pulse = figures["write_pulse_ns"]
+        verdict = judge(pulse, f"at most {WRITE_LIMIT}")
+        if verdict == "missed":
+            misses.append(f"write_pulse at {corner}, {name}: {pulse:.4f} ns, limit {WRITE_LIMIT} ns")
+        if "hand" in figures:
+            hand = ["none (see below)"] * 3
+            unestimated.append(f"- {corner}, {name}: {figures['hand']}")
+        else:
+            hand = [f"{figures['access_level_v']:.3f}", f"{figures['qb_current_ua']:.2f}",
+                    f"{figures['qb_fall_hand_ns']:.4f}"]
+        rows.append([f"{corner}, {name}", f"{pulse:.4f} ({verdict})"]
+                    + [f"{figures[figure]:.4f}" for figure in WRITE_FIGURES[1:]] + hand)
+    lines += table(header, rows)
+    if unestimated:
+        lines += ["The hand estimate gives no figure at these crossings:", ""] + unestimated + [""]
+    return lines
+
+
 def table(header, rows, widths=None):
     lines = [".. list-table::", "   :header-rows: 1"] + ([f"   :widths: {widths}"] if widths else []) + [""]
     for row in [header] + rows:
@@ -199,13 +270,14 @@ def hold_section(retention, misses):
     return lines
 
 
-def report(run_name, benches, retention):
+def report(run_name, benches, retention, writes):
     """The text of doc/crossings.rst, and the misses to list in signoff/pending."""
     misses = []
     lines = [f".. generated by design/crossings.py as run {run_name}; do not edit", "",
-             "Bitcell at the temperature and supply crossings", "=" * 47, "",
+             "Bitcell and array write at the temperature and supply crossings", "=" * 63, "",
              "The specification fixes 1.8 V and 27 degC. The bitcell benches were run again on the",
-             "extracted cell away from that point, to show that the cell still works there. These runs",
+             "extracted cell away from that point, and the array's write bench on the extracted rf8x8, to",
+             "show that the cell and the write still work there. These runs",
              "gate nothing. Every bitcell bench but the hold transient solves DC operating points or DC",
              "sweeps, so its figures do not depend on the extraction's capacitances. The bitcell holds transistors only and no",
              "passive device, so the crossing of the passive corners against the transistor corners does",
@@ -281,11 +353,12 @@ def report(run_name, benches, retention):
                    for process, name, figure, result, _ in warm]
 
     lines += hold_section(retention, misses)
+    lines += [""] + write_section(writes, misses)
     return "\n".join(lines).rstrip() + "\n", misses
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the bitcell benches at the crossings and write the report.")
+    parser = argparse.ArgumentParser(description="Run the bitcell and array-write benches at the crossings and write the report.")
     parser.add_argument("run", help="the name of this run, such as crossings-2026-12-24")
     parser.add_argument("--report", default=REPORT)
     parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
@@ -297,6 +370,7 @@ def main(argv=None):
             for bench in BENCHES:
                 benches[corner].update(run_bench(args.run, bench, corner, options, "every"))
         retention = retention_runs(args.run, args.workers)
+        writes = write_runs(args.run, args.workers)
         for corner, crossing in CROSSINGS:
             tag = next(tag for tag, condition in RETENTION if condition is crossing)
             benches[corner]["drv_v"] = retention[(corner, tag, "bench")]["drv_v"]
@@ -307,7 +381,7 @@ def main(argv=None):
     if missing:
         print(f"crossings: figures missing: {missing}", file=sys.stderr)
         return 1
-    text, misses = report(args.run, benches, retention)
+    text, misses = report(args.run, benches, retention, writes)
     Path(args.report).write_text(text)
     print(f"crossings: wrote {args.report}")
     for miss in misses:

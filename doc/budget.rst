@@ -3,8 +3,8 @@ Budget
 
 CI must finish within 60 minutes on a machine with 2 cores, so the whole suite is planned at
 about 100 core-minutes, the planted faults included. The planned shares are 3 core-minutes for
-sram8t, 5 for the rf8x8 extraction and periphery, 5 for the read path, 25 for the calibration, 25
-for the pattern test and 15 for the views. Each step adds its benches to the tables below from a
+sram8t, 5 for the rf8x8 extraction and periphery, 5 for the read path, 8 for the write, 25 for the
+calibration, 25 for the pattern test and 15 for the views, 86 in all. Each step adds its benches to the tables below from a
 named run on 2 cores, and a step closes only when that run is within its share.
 
 The figures below come from run rf8x8-2026-12-24b: ``signoff run signoff/rf8x8.toml`` restricted
@@ -99,6 +99,51 @@ with ngspice's ``rusage``.
      - 3.89
      - 5
 
+Write
+-----
+
+The write bench and its hand estimate run on the extracted rf8x8, the bench at five corners and
+the hand estimate at ss. The figures come from run rf8x8-2026-12-24e, made again after it was
+recorded with ``signoff run signoff/rf8x8.toml`` under ``taskset -c 6,7`` on an otherwise idle
+machine and timed with ``/usr/bin/time``; its figures are the recorded ones to the last digit. The
+whole run took 431 s of wall time and 13.85 core-minutes. The seconds per corner are measured as
+for the read path, with two runs at a time on the two cores. The read bench's third transient, with
+50 fF on every Q, comes from the same run and is in the table too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 20 10 10
+
+   * - Bench
+     - Simulated per corner
+     - Seconds at tt, ss, ff, sf, fs
+     - Seconds per ns at tt
+     - Core-minutes
+     - Share
+   * - write
+     - 21 transients of 2.8 to 3.8 ns (ten trials for each value and one to time the QB fall),
+       10 ps maximum step, about 64 ns
+     - 94, 92, 80, 88, 92
+     - 1.5, with two runs on two cores
+     - 7.43
+     - 8
+   * - write_hand, at ss only
+     - three operating points and one AC point
+     - 7 at ss
+     -
+     - 0.12
+     -
+   * - read, now three transients of 3.5 ns (10.5 ns)
+     - 10.5 ns
+     - 42, 38, 41, 39, 42
+     -
+     - 3.37
+     - within the read path's 5
+
+The bisection's 21 transients make the write bench the largest of the array so far. Each halving
+fewer would save two transients a corner, about 0.7 core-minutes in all, at the price of a last
+interval twice as wide.
+
 Generation
 ----------
 
@@ -180,7 +225,10 @@ gmin a decade lower). It gates nothing and runs outside CI. The run crossings-20
 whose figures ``doc/crossings.rst`` gives, was made on all 8 cores with 4 workers: 4 minutes
 18 seconds of wall time and 15.2 minutes of user time. For this table it was made again as run
 crossings-2026-12-24e on a clean clone with ``taskset -c 6,7``, still with 4 workers; its report
-is the same as that of run crossings-2026-12-24d in every figure.
+is the same as that of run crossings-2026-12-24d in every figure. The run crossings-2026-12-24f,
+which adds the array's write bench and its hand estimate at four crossings and whose report
+``doc/crossings.rst`` now is, was made on all 8 cores with 4 workers: 7 minutes 19 seconds of wall
+time and 25.2 core-minutes. Its bitcell figures are those of run crossings-2026-12-24d.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,8 @@ Design review
 
 The findings below come from the design review of the first-release plan, from a second set
 of cases read from the plan and the specification, and from a third review of the array,
-calibration and budget plan, and from a fourth review of what had landed. Each is a concrete case that the plan would
+calibration and budget plan, from a fourth review of what had landed, and from probes of the
+write and the read load on the extracted array. Each is a concrete case that the plan would
 have got wrong, with the fix that the plan now carries and the test or run that covers it. Where
 the part is not built yet, the last column names the step of the order of work that adds the
 cover, and the finding stands as a row of ``signoff/pending`` until then.
@@ -348,3 +349,55 @@ the extracted sram8t.
        checks the judgement (a restore closer than VDD/4 fails, a flipped value fails, a missing
        or garbled log fails, the lower of two survivors in either order) and
        ``tests/test_crossings.py`` the verdicts.
+
+Fifth review: the write pulse and the Q load
+--------------------------------------------
+
+These findings come from probes of the write and the read on the extracted rf8x8, with the write
+judged on the latch after WWL falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A write of 1 into the far cell (D high at its pin, 10 fF on Q) is lost when WWL is short.
+       Q rises only to VDD less the lvt access threshold, QB falls slowly through XPD2, and as WWL
+       falls row_w0 raises W0, XTWA turns on and XPD1, whose gate QB is still high, pulls Q back.
+       A 0.20 ns pulse failed at tt, 0.50 ns at fs, 1.0 ns at ss with 1.62 V, and 2 ns at fs,
+       -40 degC, 1.62 V.
+     - high
+     - The project's row write_pulse: the shortest WWL pulse after which the far cell holds the
+       value written, both values, at most 0.5 ns at every corner. row_w0 now keeps W0 low for
+       about 0.9 ns after WWL falls (a wide nfet and a weak long pfet), so QB can finish
+       falling before XTWA turns on. The calibration fill and the pattern vectors must use at
+       least twice the worst figure.
+     - The write bench at five corners, run rf8x8-2026-12-24e (worst 0.395 ns at fs, 0.510 ns
+       before the change in run write-before-2026-12-24), and at four crossings in run
+       crossings-2026-12-24f. ``tests/test_write_pulse.py`` checks the judgement, the bisection and
+       the hand estimate. The fill and the pattern vectors come with the calibration and pattern
+       steps.
+   * - W2
+     - The stretch rows write0_time and write1_time (0.04 to 0.11 ns) timed Q crossing half the
+       supply while the access still drove it, before the latch flipped, so they read 3 to 5
+       times shorter than the real shortest pulse, and the write-driver bench's 2 ns pulse at
+       27 degC hid W1.
+     - medium
+     - Both rows are gone. Write times are judged on the latch after WWL falls, as the rows
+       write1_pulse and write0_pulse of the write bench.
+     - The write bench, run rf8x8-2026-12-24e.
+   * - W3
+     - A read of 0 at ss, 125 degC, 1.62 V, code 3 takes 1.345 ns with 10 fF on every Q and
+       1.727 ns with 50 fF, against the limit of 1.5 ns written for 10 fF.
+     - low
+     - The read bench prints the delay with 50 fF on every Q and REP too (row read_delay_q50),
+       and the README states the load of each figure. The datasheet states the characterised
+       load and the Liberty carries load tables.
+     - The read bench at five corners, run rf8x8-2026-12-24e (1.286 ns at ss with 50 fF). The
+       datasheet and the Liberty come with the views step, and the read at the crossings with
+       the array's crossings.

@@ -10,7 +10,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches.curves import MeasureError  # noqa: E402
-from benches.read_delay import COLUMNS, read_waves  # noqa: E402
+from benches.rf8x8.read_delay import COLUMNS, read_waves  # noqa: E402
 from benches.report import read_table  # noqa: E402
 from benches.rf8x8.decks import Q, RBL, RWL, SENSE_N  # noqa: E402
 

@@ -1,8 +1,22 @@
 # Shared test helpers
 
+import csv
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
 
 def pin_ports(cell, layer="met1", height=200):
     """Give each port of cell a pin, side by side along the bottom edge."""
     for k, net in enumerate(cell.ports):
         cell.pin(net, layer, k * 400, 0, k * 400 + 200, height)
     return cell
+
+
+def recorded(run, row, where):
+    """The one value of row at where (a corner) in the recorded run doc/runs/RUN.csv."""
+    path = ROOT / "doc" / "runs" / f"{run}.csv"
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    values = [float(r["value"]) for r in csv.DictReader(lines) if r["row"] == row and r["where"] == where]
+    assert len(values) == 1, f"{run} holds {len(values)} values of {row} at {where}"
+    return values[0]

@@ -64,7 +64,21 @@ def results(cold_sf=0.4636, study_hot_ss=0.2401, gap=1.4, hold=None, hold_lower=
         retention[("ss", "hold", "bench")] = hold
     if hold_lower is not None:
         retention[("ss", "hold", "study")] = hold_lower
-    return benches, retention
+    return benches, retention, write_results()
+
+
+def write_results(pulse=None, drop=None):
+    """Write figures at every crossing; pulse maps a crossing's corner to its write_pulse."""
+    writes = {}
+    for corner, (name, _) in crossings.WRITE_CROSSINGS:
+        figures = {figure: 0.2 for figure in crossings.WRITE_FIGURES}
+        figures.update(access_level_v=1.0, qb_current_ua=20.0, qb_fall_hand_ns=0.15)
+        if pulse and (corner, name) in pulse:
+            figures["write_pulse_ns"] = pulse[(corner, name)]
+        if drop:
+            figures.pop(drop)
+        writes[(corner, name)] = figures
+    return writes
 
 
 def test_the_report_names_its_run_and_every_crossing():
@@ -140,3 +154,81 @@ def test_the_hold_result_line_is_read():
     figures = parse("drv_hold", "ss", line)
     assert figures["drv_hold_v"] == 0.279 and figures["drv_hold_s"] == 10000
     assert settle(0.3508, figures, figures) == (True, "the DC figure stands, 71.8 mV above the hold transient")
+
+
+# the array write
+
+FS_COLD = ("fs", "-40 degC, 1.62 V")
+SS_HOT = ("ss", "125 degC, 1.62 V")
+
+
+@pytest.mark.parametrize("pulse, listed", [(0.5, False), (0.5001, True)])
+def test_a_write_pulse_just_inside_and_just_past_the_limit(pulse, listed):
+    benches, retention, _ = results()
+    text, misses = report("crossings-test", benches, retention, write_results({FS_COLD: pulse}))
+    assert "Array write" in text and "fs, -40 degC, 1.62 V" in text
+    assert misses == (["write_pulse at fs, -40 degC, 1.62 V: 0.5001 ns, limit 0.5 ns"] if listed else [])
+
+
+def test_every_crossing_over_the_limit_is_listed_in_order():
+    benches, retention, _ = results()
+    _, misses = report("crossings-test", benches, retention, write_results({FS_COLD: 3.6, SS_HOT: 0.6}))
+    assert [miss.split(":")[0] for miss in misses] == ["write_pulse at ss, 125 degC, 1.62 V",
+                                                      "write_pulse at fs, -40 degC, 1.62 V"]
+
+
+@pytest.mark.parametrize("drop", ["write_pulse_ns", "qb_fall_hand_ns"])
+def test_a_write_run_missing_a_figure_fails(drop):
+    benches, retention, _ = results()
+    with pytest.raises(CrossingError, match=f"no {drop}"):
+        report("crossings-test", benches, retention, write_results(drop=drop))
+
+
+def test_a_crossing_without_a_write_run_fails():
+    benches, retention, writes = results()
+    del writes[FS_COLD]
+    with pytest.raises(CrossingError, match="no run"):
+        report("crossings-test", benches, retention, writes)
+
+
+def test_the_write_result_line_at_a_crossing_is_read():
+    line = ("write fs temp=-40.0 vdd=1.62: write_pulse_ns=3.6484, write1_pulse_ns=3.6484, write0_pulse_ns=0.098242, "
+            "write_interval_ps=7.8125, w0_release_ns=1.0762, qb_fall_ns=2.5251, write_step_ps=10\n")
+    assert parse("write", "fs", line)["write_pulse_ns"] == 3.6484
+
+
+def test_the_crossing_tags_differ():
+    tags = [crossings.crossing_tag(options) for _, (_, options) in crossings.WRITE_CROSSINGS]
+    assert tags == ["temp-40", "temp125_vdd1p62", "temp125_vdd1p62", "temp-40_vdd1p62"]
+
+
+def test_a_crossing_without_a_hand_estimate_is_reported_with_its_reason():
+    benches, retention, writes = results()
+    for figure in crossings.HAND_FIGURES:
+        del writes[FS_COLD][figure]
+    writes[FS_COLD]["hand"] = "the current from QB is -0.629 uA with Q at 0.776 V: the pull-down does not win"
+    text, misses = report("crossings-test", benches, retention, writes)
+    assert "none (see below)" in text and "- fs, -40 degC, 1.62 V: the current from QB is -0.629 uA" in text
+    assert misses == []
+
+
+def test_a_failed_write_bench_at_a_crossing_fails(monkeypatch):
+    def run(run_name, bench, corner, options, tag, config):
+        if bench == "write" and corner == "fs":
+            raise CrossingError("write at fs: the command of bench write exited with 1: error: no pulse writes")
+        return {"write_pulse_ns": 0.2} if bench == "write" else {"qb_fall_hand_ns": 0.1}
+    monkeypatch.setattr(crossings, "run_bench", run)
+    with pytest.raises(CrossingError, match="no pulse writes"):
+        crossings.write_runs("crossings-test", 2)
+
+
+def test_a_failed_hand_estimate_at_a_crossing_keeps_its_reason(monkeypatch):
+    def run(run_name, bench, corner, options, tag, config):
+        if bench == "write_hand" and corner == "fs":
+            raise CrossingError("write_hand at fs: the post of bench write_hand exited with 1: error: the current "
+                                "from QB is -0.629 uA; see build/x/post.log")
+        return {"write_pulse_ns": 0.2} if bench == "write" else {"qb_fall_hand_ns": 0.1}
+    monkeypatch.setattr(crossings, "run_bench", run)
+    writes = crossings.write_runs("crossings-test", 2)
+    assert writes[FS_COLD]["hand"] == "the current from QB is -0.629 uA"
+    assert writes[FS_COLD]["write_pulse_ns"] == 0.2

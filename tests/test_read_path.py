@@ -1,16 +1,16 @@
 # rf8x8 read path: delay measurement, hand estimate, long hold and read disturb
 
-import csv
 import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import long_hold, read_delay, read_disturb
+from benches.rf8x8 import long_hold, read_delay, read_disturb
 from benches.curves import MeasureError, crossing, edge_delay
 from benches.report import write_table
 from benches.rf8x8 import decks
+from conftest import recorded
 
 ROOT = Path(__file__).resolve().parents[1]
 SUPPLY = 1.8
@@ -108,17 +108,43 @@ sense_trip_v = 0.99
 """
 
 
-def write_read_run(folder, code3=None, code0=None, log=LOG):
+def write_read_run(folder, code3=None, code0=None, heavy=None, log=LOG):
     write_table(folder / "read_code3.txt", code3 or read_waves())
     write_table(folder / "read_code0.txt", code0 or read_waves(delay=0.9e-9))
+    write_table(folder / "read_q50.txt", heavy or read_waves(delay=1.2e-9))
     (folder / "run.log").write_text(log)
 
 
-def test_the_read_bench_prints_both_delays(tmp_path):
+def test_the_read_bench_prints_the_three_delays(tmp_path):
     write_read_run(tmp_path)
     figures = dict(read_delay.measure(tmp_path, ENVIRONMENT))
     assert figures["read_delay_ns"] == pytest.approx(0.95, abs=1e-6)
     assert figures["read_delay_code0_ns"] == pytest.approx(0.90, abs=1e-6)
+    assert figures["read_delay_q50_ns"] == pytest.approx(1.20, abs=1e-6)
+
+
+def test_the_heavy_load_delay_is_read_from_its_own_file(tmp_path):
+    # the files hold unequal delays in both orders, so a swapped file shows
+    write_read_run(tmp_path, code3=read_waves(delay=1.2e-9), heavy=read_waves(delay=0.95e-9))
+    figures = dict(read_delay.measure(tmp_path, ENVIRONMENT))
+    assert figures["read_delay_ns"] == pytest.approx(1.20, abs=1e-6)
+    assert figures["read_delay_q50_ns"] == pytest.approx(0.95, abs=1e-6)
+
+
+def test_a_missing_heavy_load_transient_fails(tmp_path):
+    write_read_run(tmp_path)
+    (tmp_path / "read_q50.txt").unlink()
+    with pytest.raises(MeasureError, match="read_q50.txt is missing"):
+        read_delay.measure(tmp_path, ENVIRONMENT)
+
+
+def test_the_read_deck_puts_50_ff_on_every_q_and_rep_before_its_third_transient():
+    lines = decks.read_deck()
+    third = lines.index("wrdata read_q50.txt " + " ".join(decks.READ_SAVED))
+    before = lines[lines.index("wrdata read_code0.txt " + " ".join(decks.READ_SAVED)):third]
+    loads = {line.split()[1] for line in before if line.startswith("alter c") and line.endswith("capacitance = 5e-14")}
+    assert loads == {f"cq{k}" for k in range(decks.ROWS)} | {"crep"}
+    assert "alter vkt0 dc = $supply" in before and "alter vkt1 dc = $supply" in before
 
 
 def test_rbl_is_read_where_sense_n_crosses_half_the_supply(tmp_path):
@@ -198,14 +224,6 @@ def test_the_hand_estimate_scales_with_the_capacitance_and_the_net_current():
 def test_a_hand_estimate_without_a_discharge_fails(arguments):
     with pytest.raises(MeasureError):
         read_delay.hand_estimate(*arguments, 0.3, 0.1)
-
-
-def recorded(run, row, where):
-    path = ROOT / "doc" / "runs" / f"{run}.csv"
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    values = [float(r["value"]) for r in csv.DictReader(lines) if r["row"] == row and r["where"] == where]
-    assert len(values) == 1, f"{run} holds {len(values)} values of {row} at {where}"
-    return values[0]
 
 
 def test_the_hand_estimate_agrees_with_the_bench_at_ss():

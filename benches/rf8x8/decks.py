@@ -1,6 +1,7 @@
-# rf8x8 read-path deck writer
+# rf8x8 deck writer
 
 from pathlib import Path
+
 
 HERE = Path(__file__).resolve().parent
 ROWS = 8
@@ -13,10 +14,14 @@ DATA = [c for c in range(COLUMNS) if c != REPLICA]
 FAR_ROW = 7
 FAR_COLUMN = 8
 FAR_BIT = 7
+# A write's far row is the bottom one, farthest along WBL from col_wdrv at the column's top.
+WRITE_FAR_ROW = 0
 # the row written in the second case of the read disturb, next to the row being read
 WRITE_ROW = 6
 
 Q_LOAD = "10f"
+# the heavier load of the read bench's third transient, on every Q and REP
+Q_HEAVY = 50e-15
 EDGE = 0.1
 
 # wrdata writes at most this many vectors a file, so long lists are split over several
@@ -116,8 +121,9 @@ def read_deck():
         "with the other rows of every data column holding 1 and the replica holding 1.",
         f"The precharge runs from 0 to {pre_rise:g} ns, PRE_N rises in {EDGE * 1000:g} ps and RWL rises in "
         f"{EDGE * 1000:g} ps at {rwl_rise:g} ns.",
-        f"Every Q and REP carries {Q_LOAD}F. Two transients of {stop:g} ns each with a 5 ps maximum step, keeper at",
-        f"code 3 and then code 0, so {2 * stop:g} ns are simulated. The hand estimate's inputs come from the same session:",
+        f"Every Q and REP carries {Q_LOAD}F. Three transients of {stop:g} ns each with a 5 ps maximum step: keeper at",
+        f"code 3, at code 0, and at code 3 again with {Q_HEAVY * 1e15:g} fF on every Q and REP, so {3 * stop:g} ns are simulated.",
+        "The hand estimate's inputs come from the same session:",
         "RBL, SENSE_N and Q capacitance at 1 GHz in the read state, and extracted copies of col_keeper,",
         "sram8t and col_sense for the keeper and read-stack currents, the sense trip and the two inverter",
         "delays on a stated RBL ramp."])
@@ -208,6 +214,13 @@ def read_deck():
         "alter vkt1 dc = 0",
         f"tran 5p {stop:g}n 0 5p",
         "wrdata read_code0.txt " + " ".join(READ_SAVED),
+        f"* the read at code 3 with {Q_HEAVY * 1e15:g} fF on every Q and REP",
+        "alter vkt0 dc = $supply",
+        "alter vkt1 dc = $supply"]
+    lines += [f"alter cq{k} capacitance = {Q_HEAVY:g}" for k in range(ROWS)] + [f"alter crep capacitance = {Q_HEAVY:g}"]
+    lines += [
+        f"tran 5p {stop:g}n 0 5p",
+        "wrdata read_q50.txt " + " ".join(READ_SAVED),
         ".endc",
         ".end"]
     return lines
@@ -278,7 +291,126 @@ def read_disturb_deck():
     return lines
 
 
-DECKS = {"read": read_deck, "long_hold": long_hold_deck, "read_disturb": read_disturb_deck}
+# write pulse: WWL of the far row rises at WRITE_START and its edges take WRITE_EDGE (ns); the
+# width at 50 % is set for each trial through the pulse vector of its source
+WRITE_START = 0.1
+WRITE_EDGE = 0.05
+WRITE_Q = f"v({node(FAR_COLUMN, f'xr{WRITE_FAR_ROW}_q')})"
+WRITE_QB = f"v({node(FAR_COLUMN, f'xr{WRITE_FAR_ROW}_qb')})"
+WRITE_W0 = f"v(xrf.w0_{WRITE_FAR_ROW})"
+WRITE_SAVED = [f"v(wwl{WRITE_FAR_ROW})", WRITE_Q, WRITE_QB, WRITE_W0]
+# the middle of QB's fall from 90 % to 50 %, and the bitcell's schematic, which names the access
+QB_MIDDLE = 0.7
+BITCELL = HERE.parents[1] / "cells" / "sram8t" / "sram8t.spice"
+
+
+def write_sources(stored):
+    """The macro's sources for a write into row WRITE_FAR_ROW: D at the value not stored, WWL pulsed."""
+    lines = [f"Vrwl{k} rwl{k} 0 0" for k in range(ROWS)]
+    for k in range(ROWS):
+        if k == WRITE_FAR_ROW:
+            lines.append(f"Vwwl{k} wwl{k} 0 pulse(0 {{vdd}} {WRITE_START:g}n {WRITE_EDGE:g}n {WRITE_EDGE:g}n "
+                         f"{1 - WRITE_EDGE:g}n 100n)")
+        else:
+            lines.append(f"Vwwl{k} wwl{k} 0 0")
+    lines += ["Vpre_n pre_n 0 0", "Vkt0 kt0 0 0", "Vkt1 kt1 0 0"]
+    level = "{vdd}" if stored == 0 else f"{{vdd*(1-{stored})}}"
+    lines += [f"Vd{k} d{k} 0 {level}" for k in range(ROWS)]
+    return lines + loads()
+
+
+def write_states(cards, stored):
+    """Every data cell holding stored and the replica holding 1."""
+    pairs = []
+    for column in range(COLUMNS):
+        if column == REPLICA:
+            q, qb = "{vdd}", "0"
+        else:
+            q, qb = ("0", "{vdd}") if stored == 0 else (f"{{vdd*{stored}}}", f"{{vdd*(1-{stored})}}")
+        for row in range(ROWS):
+            pairs.append(f"v({node(column, f'xr{row}_q')})={q} v({node(column, f'xr{row}_qb')})={qb}")
+    lines = []
+    for card in cards:
+        lines += [f"{card} " + " ".join(pairs[k:k + 4]) for k in range(0, len(pairs), 4)]
+    return lines
+
+
+def access_device(schematic=BITCELL):
+    """The model, width and length of the bitcell's write access XAX, from its schematic."""
+    for line in Path(schematic).read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper() == "XAX":
+            model = words[5]
+            sizes = dict(word.lower().split("=") for word in words[6:])
+            return model, sizes["w"], sizes["l"]
+    raise ValueError(f"{schematic} has no XAX")
+
+
+def write_deck():
+    lines = title("write", [
+        f"Writes into the far cell (row {WRITE_FAR_ROW}, farthest from col_wdrv along WBL, in column {FAR_COLUMN}, farthest from",
+        "the word-line pins) through D at its pin, col_wdrv and the write access, with W0 from row_w0.",
+        "Every data cell holds the value of the parameter stored and every D carries the other value, so all",
+        f"of row {WRITE_FAR_ROW} is written and the other rows hold the opposite of the value written. The replica",
+        f"holds 1. WWL{WRITE_FAR_ROW} rises at {WRITE_START:g} ns and each edge takes {WRITE_EDGE * 1000:g} ps from rail to rail; "
+        "benches/rf8x8/write_pulse.py",
+        f"sets stored and the pulse width of each trial. Every Q and REP carries {Q_LOAD}F."])
+    lines += [".param stored=0", MACRO, "Vdd vdd 0 {vdd}"]
+    lines += write_sources("stored") + write_states([".ic"], "stored")
+    lines += [".save " + " ".join(WRITE_SAVED), "* KLU is the faster solver for the macro", ".options klu", ".end"]
+    return lines
+
+
+def write_hand_deck():
+    model, width, length = access_device()
+    lines = title("write_hand", [
+        "The inputs of the hand estimate of QB's fall in a write of 1 into the far cell: QB's capacitance at",
+        "1 GHz in the extracted rf8x8 with every data cell holding 0, the level of Q at the supply less the",
+        "access's threshold (the model's vth of a copy of XAX with WBL and WWL at the supply and its source at",
+        "that level, found by repetition), and the net current that a copy of sram8t draws from QB held at",
+        f"{QB_MIDDLE:g} of the supply with Q held at that level. The post script benches/rf8x8/write_hand.py makes the",
+        "estimate."])
+    lines += [MACRO, "Vdd vdd 0 {vdd}"]
+    lines += write_sources(0) + write_states([".nodeset"], 0)
+    lines += [
+        "* a small-signal probe of QB's capacitance, silent until the AC analysis",
+        f"Iprobe_qb 0 {node(FAR_COLUMN, f'xr{WRITE_FAR_ROW}_qb')} dc 0 ac 0",
+        "* the access with WBL and WWL at the supply and its source held",
+        f"Xacc vdd vdd acc_q 0 {model} w={width} l={length}",
+        "Vacc_q acc_q 0 {vdd/2}",
+        "* the current from QB, with Q held at the access's level",
+        "Xfall 0 vdd 0 0 vdd vdd 0 sram8t",
+        "Vfallq xfall.q 0 0",
+        f"Vfallqb xfall.qb 0 {{{QB_MIDDLE:g}*vdd}}",
+        ".options klu",
+        "",
+        ".control",
+        "* the supply less the threshold, whose body effect depends on the level itself",
+        "op",
+        "repeat 8",
+        f"let level = v(vdd) - @m.xacc.m{model}[vth]",
+        "alter vacc_q dc = $&level",
+        "op",
+        "end",
+        f"let threshold = @m.xacc.m{model}[vth]",
+        "let level = v(acc_q)",
+        "echo \"access_vt_v = $&threshold\"",
+        "echo \"access_level_v = $&level\"",
+        "alter vfallq dc = $&level",
+        "op",
+        "let current = -i(vfallqb) * 1e6",
+        "echo \"qb_current_ua = $&current\"",
+        "alter iprobe_qb ac = 1",
+        "ac lin 1 1g 1g",
+        f"let cap = imag(1 / {WRITE_QB}) / (2 * pi * real(frequency)) * 1e15",
+        "echo \"qb_cap_ff = $&cap\"",
+        ".endc",
+        ".end"]
+    return lines
+
+
+DECKS = {"read": read_deck, "long_hold": long_hold_deck, "read_disturb": read_disturb_deck, "write": write_deck,
+         "write_hand": write_hand_deck}
 
 
 def text(name):

@@ -1,4 +1,4 @@
-# Read-delay post: RWL to Q at codes 3 and 0, the RBL swing at the sense trip, and the hand estimate
+# Read-delay post: RWL to Q at codes 3 and 0 and with 50 fF on Q, the RBL swing at the sense trip, and the hand estimate
 
 import os
 import re
@@ -88,15 +88,18 @@ def measure(folder, environment=None):
     supply = supply_of(environment)
     code3 = read_table(folder / "read_code3.txt", COLUMNS)
     code0 = read_table(folder / "read_code0.txt", COLUMNS)
+    heavy = read_table(folder / "read_q50.txt", COLUMNS)
     values = printed(folder / "run.log", PRINTED)
 
     delay3, rbl_at_trip, sense_at_pre = read_waves(code3, supply)
     delay0, _, sense_at_pre0 = read_waves(code0, supply)
+    delay_heavy, _, sense_at_pre_heavy = read_waves(heavy, supply)
     sense_ns, output_ns = (d * 1e9 for d in inverter_delays(code3, supply, values["sense_trip_v"]))
     hand = hand_estimate(values["rbl_cap_ff"], values["read_stack_ua"], values["keeper_code3_ua"], supply,
                          values["sense_trip_v"], sense_ns, output_ns)
     return [("read_delay_ns", delay3 * 1e9), ("read_delay_code0_ns", delay0 * 1e9),
-            ("rbl_at_trip_v", rbl_at_trip), ("sense_n_at_pre_v", max(sense_at_pre, sense_at_pre0)),
+            ("read_delay_q50_ns", delay_heavy * 1e9),
+            ("rbl_at_trip_v", rbl_at_trip), ("sense_n_at_pre_v", max(sense_at_pre, sense_at_pre0, sense_at_pre_heavy)),
             ("sense_delay_ns", sense_ns), ("output_delay_ns", output_ns), ("read_hand_ns", hand)]
 
 

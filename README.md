@@ -28,7 +28,8 @@ Three more targets make the documents from a finished sign-off run: `make record
 the run's figures in `doc/runs/NAME.csv`, `make datasheet RUN=NAME` writes `doc/datasheet.rst` and
 its pictures from that run, and `make crossings RUN=NAME` runs the bitcell benches at the
 temperature and supply crossings, the retention bench at every process with gmin a decade lower as
-well, the hold transient at every process at -40 degC, and writes `doc/crossings.rst`.
+well, the hold transient at every process at -40 degC and the array's write bench at four
+crossings, and writes `doc/crossings.rst`.
 
 `bash .ci/run` does the same on a fresh machine. It installs the Debian packages, runs `make` and
 then `make test`, fails if either fails, and prints each configuration's wall time and
@@ -62,9 +63,9 @@ pictures) is served by PyPI, so no substitute is used.
 | `design/periphery.json` | the periphery's device sizes, set by hand |
 | `design/sizing.py` | the hand equations that write `design/sizes.json` |
 | `design/model_scan.py` | the scan of the device models that writes `agotile/model_windows.tsv` |
-| `design/crossings.py` | the bitcell benches at -40 degC and at 125 degC with 1.62 V, the retention bench at every process there, the hold transient at -40 degC, and their report |
+| `design/crossings.py` | the bitcell benches at -40 degC and at 125 degC with 1.62 V, the retention bench at every process there, the hold transient at -40 degC, the array's write bench at four crossings, and their report |
 | `benches/` | the bitcell benches: ngspice decks and their Python post scripts or commands |
-| `benches/rf8x8/` | the periphery benches, hand-written, and the read-path decks typed out by `decks.py` beside them |
+| `benches/rf8x8/` | the periphery benches, hand-written, the read-path and write decks typed out by `decks.py` beside them, their post scripts, and the write bench |
 | `doc/runs/` | the figures of named sign-off runs, which the documents quote |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written for the tests and the fault patches, and `tests/misses.md` lists the tests that fail today, marked as expected failures |
@@ -224,7 +225,7 @@ the periphery. The sizes are set by hand in `design/periphery.json` and checked 
 | col_keeper | pfet legs from VDD to RBL gated by SENSE_N: a weak leg on at every code, and legs of weight 1 and 2 enabled by KT0 and KT1 | 3.220 x 8.165 | KT0, KT1 (met3), SENSE_N, RBL, VDD, VSS |
 | col_sense | sense inverter from RBL to SENSE_N with a high trip point, and an output inverter to Q | 3.220 x 4.630 | RBL, SENSE_N, Q, VDD, VSS |
 | col_wdrv | two inverters from D to WBL | 3.220 x 3.080 | D, WBL, VDD, VSS |
-| row_w0 | W0 = not WWL for its row | 2.465 x 2.365 | WWL, W0 (met3), VDD, VSS |
+| row_w0 | W0 = not WWL for its row: a wide nfet pulls W0 down as WWL rises, and a weak long pfet lets it rise about 0.9 ns after WWL falls | 2.885 x 2.365 | WWL, W0 (met3), VDD, VSS |
 
 The column cells are exactly one bitcell wide, and row_w0 exactly one bitcell high. Bit lines,
 supplies, SENSE_N, Q and D run on met2 at the bitcell's track positions, and the shared controls
@@ -232,7 +233,7 @@ on met3 from edge to edge. col_pre's gate contact stands under the bitcell's WBL
 col_pre does not carry, so that the column can run its VSS strip through it.
 
 The benches run on the extracted cells at every corner. The figures are from run
-rf8x8-2026-12-24b (`doc/runs/rf8x8-2026-12-24b.csv`), and the keeper currents from the keeper
+rf8x8-2026-12-24e (`doc/runs/rf8x8-2026-12-24e.csv`), and the keeper currents from the keeper
 bench of run rf8x8-2026-12-24.
 
 | row | bound | worst | where |
@@ -241,8 +242,8 @@ bench of run rf8x8-2026-12-24.
 | keeper current at code 3 over the read-stack current, RBL at half the supply | at most 0.3 | 0.173 | fs |
 | least rise of the keeper current from one code to the next (uA) | at least 0.5 | 1.75 | sf |
 | RBL held by the weak leg alone against eight cells storing 0, in DC (V) | at least 1.62 | 1.80 | every corner |
-| Q of an sram8t after col_wdrv writes 0, then 1 (V) | at most 0.18, at least 1.62 | 1e-7, 1.80 | every corner |
-| W0 with WWL low, and high (V) | at least 1.62, at most 0.18 | 1.80, 4e-6 | every corner |
+| Q of an sram8t after col_wdrv writes 0, then 1, in 2 ns WWL pulses (V) | at most 0.18, at least 1.62 | 4e-7, 1.80 | every corner |
+| W0 with WWL low, and high (V) | at least 1.62, at most 0.18 | 1.80, 2e-9 | every corner |
 | precharge of RBL loaded by eight cells to 90 % (ns) | at most 1.0 | 0.19 | ss |
 
 | code | 0 | 1 | 2 | 3 | read stack |
@@ -285,9 +286,11 @@ The column's ports carry no brackets: RWL0 to RWL7, WWL0 to WWL7, W0_0 to W0_7 (
 assist gate, driven by its row_w0), PRE_N, KT0, KT1, D, Q, VDD and VSS. The macro keeps the W0
 lines inside. Bus names for the pins are the views' business.
 
-The macro is 33.285 um by 38.235 um, 1272.7 um2 or 19.9 um2 per bit, and the column 3.220 um by
-36.395 um (run rf8x8-2026-12-24b). The stretch goal of 1024 um2 is missed. The 72 bitcells take
-548 um2 and the periphery of the nine columns 506 um2, of which the keeper takes 237 um2.
+The macro is 33.705 um by 38.235 um, 1288.7 um2 or 20.1 um2 per bit, and the column 3.220 um by
+36.395 um (run rf8x8-2026-12-24e). The stretch goal of 1024 um2 is missed. The 72 bitcells take
+548 um2 and the periphery of the nine columns 506 um2, of which the keeper takes 237 um2. The
+row_w0 column is 2.885 um wide, 0.42 um wider than before the write repair (see Write), which
+costs 16.1 um2.
 
 ![rf8x8 layout](doc/img/rf8x8_layout.png)
 
@@ -304,27 +307,31 @@ these checks on 2 cores.
 
 ### Read path
 
-The read bench (`benches/rf8x8/read.sp`, post script `benches/read_delay.py`) runs on the extracted
+The read bench (`benches/rf8x8/read.sp`, post script `benches/rf8x8/read_delay.py`) runs on the extracted
 macro. The delay runs from RWL7 at 50 % at its pin to Q7 at 50 % at its pin, reading a 0 from row 7
 of column 8. Row 7 is the top row, farthest from col_sense along RBL, and column 8 is the rightmost,
 farthest from the word-line pins. The other rows of every data column hold 1, and the replica holds
 1. The keeper is at code 3, the strongest, so the figure bounds the delay at whatever code the
 calibration picks. The bench starts from the precharged operating point, raises PRE_N in 100 ps at
-0.5 ns and RWL7 in 100 ps at 1.0 ns, and loads every Q and REP with 10 fF. It simulates two
-transients of 3.5 ns, at code 3 and then at code 0, with a 5 ps maximum step, and fails if SENSE_N
-is above 10 % of the supply when PRE_N rises. On the ss deck of the run below, a 0.5 ps step moves
-the delay by 0.2 ps and a 50 ps step by 2 ps.
+0.5 ns and RWL7 in 100 ps at 1.0 ns, and loads every Q and REP with 10 fF. It simulates three
+transients of 3.5 ns with a 5 ps maximum step: at code 3, at code 0, and at code 3 again with
+50 fF on every Q and REP. It fails if SENSE_N is above 10 % of the supply when PRE_N rises. On the
+ss deck of run rf8x8-2026-12-24c, a 0.5 ps step moved the delay by 0.2 ps and a 50 ps step by 2 ps.
 
-| corner | code 3 (ns) | code 0 (ns) | RBL when SENSE_N crosses 0.9 V, code 3 (V) |
-|---|---|---|---|
-| tt | 0.759 | 0.745 | 0.359 |
-| ss | 0.994 | 0.974 | 0.351 |
-| ff | 0.602 | 0.590 | 0.366 |
-| sf | 0.671 | 0.659 | 0.276 |
-| fs | 0.890 | 0.871 | 0.461 |
+| corner | code 3, 10 fF (ns) | code 0, 10 fF (ns) | code 3, 50 fF (ns) | RBL when SENSE_N crosses 0.9 V, code 3 (V) |
+|---|---|---|---|---|
+| tt | 0.759 | 0.745 | 0.991 | 0.359 |
+| ss | 0.994 | 0.974 | 1.286 | 0.351 |
+| ff | 0.602 | 0.590 | 0.791 | 0.366 |
+| sf | 0.671 | 0.659 | 0.878 | 0.276 |
+| fs | 0.890 | 0.871 | 1.157 | 0.461 |
 
-The figures are from run rf8x8-2026-12-24c (`doc/runs/rf8x8-2026-12-24c.csv`). The specification's
-limit of 1.5 ns at ss is met with 0.994 ns, and the stretch goal of 0.5 ns at ss is missed.
+The figures are from run rf8x8-2026-12-24e (`doc/runs/rf8x8-2026-12-24e.csv`), and differ from those
+of run rf8x8-2026-12-24c, made before the write repair, by at most 0.1 ps. The specification's
+limit of 1.5 ns at ss holds for the 10 fF load of the rows read_delay and read_delay_all, with
+0.994 ns, and the stretch goal of 0.5 ns at ss is missed. The 50 fF column is the printed row
+read_delay_q50. The 40 fF more on Q adds 0.29 ns at ss, through the output inverter that drives Q,
+so a design that loads Q more heavily must allow for it.
 
 ![rf8x8 read at ss](doc/img/rf8x8_read_ss.png)
 
@@ -356,6 +363,66 @@ write of 0 over a 1 in the next row. Each read is held for 50 ns after D falls, 
 checks that the write happened. The least Q of the eight data columns is 1.7998 V at every corner
 (row read_disturb), and the least RBL of column 8 in the held reads is 1.795 V.
 
+### Write
+
+A write must leave the latch holding the new value once WWL has fallen, so the write bench times
+the shortest WWL pulse that does, rather than Q crossing half the supply while the access still
+drives it. The bench (`benches/rf8x8/write_pulse.py`, deck `benches/rf8x8/write.sp`) writes into
+the far cell of the extracted macro: row 0, the bottom row, farthest along WBL from col_wdrv at the
+top of the column, in column 8, farthest from the word-line pins. D is driven at its pin through
+col_wdrv, and W0 comes from row_w0. Every data cell starts with the old value and every D carries
+the new one, so the other rows hold the opposite of the value written, and every Q and REP carries
+10 fF. WWL0 rises at 0.1 ns with 50 ps edges. The latch is judged 2.5 ns after WWL falls through
+half the supply: Q and QB must be at 90 % and 10 % of the supply with the new value's sign, a latch
+between the levels counts as not written, and W0 must by then be above 90 % of the supply again.
+The pulse width at half the supply is found by bisection. A 0.05 ns triangle, the shortest the
+edges allow, must not write, the upper end starts at 1 ns and doubles at most four times, and eight
+halvings follow, so the last interval is 3.7 ps below 1 ns. The transient step is at most 10 ps.
+The row write_pulse takes the worse of a write of 1 into a column of zeros and a write of 0 into a
+column of ones, at most 0.5 ns at every corner. With a maximum step of 1 ps (`--at step_ps=1`, run
+write-step1-2026-12-24 on the build of run rf8x8-2026-12-24e), write_pulse at tt and fs is the same
+to the last digit, and the write of 0 at tt moves by one last interval.
+
+A write of 1 is the slow one. Q rises only to the supply less the lvt access threshold, about
+1.1 V at tt, and QB falls through XPD2. Before the change, row_w0 raised W0 about 0.15 ns after
+WWL fell, XTWA turned on, and XPD1, whose gate QB was still high, pulled Q back to 0. row_w0 now
+keeps W0 low for about 0.9 ns after WWL falls, with a wide nfet (1.26/0.15 um) that pulls W0 down
+as WWL rises and a weak long pfet (0.42/0.50 um) that lets it rise slowly, so QB can finish
+falling before the Q pull-down returns. This was chosen over a lower QB trip (a wider XPD2), which
+would change the bitcell and its write margin, retention and area rows, and over a NOR of WWL and
+a delayed WWL, which would need eight devices a row for the same delay. The cost is 0.42 um of
+width in the row_w0 column, 16.1 um2 of the macro (1.3 %), and nothing in the bitcell, whose rows
+are unchanged. Note that for the W0 delay after a write the written cell's Q pull-down stays off,
+so a stored 0 is held on Q's own capacitance until W0 rises.
+
+| corner | write_pulse before (ns) | write_pulse after (ns) | write of 0 after (ns) | W0 release before, after (ns) | QB fall 90 % to 50 % after (ns) |
+|---|---|---|---|---|---|
+| tt | 0.250 | 0.154 | 0.080 | 0.147, 0.924 | 0.079 |
+| ss | 0.425 | 0.284 | 0.098 | 0.174, 1.066 | 0.164 |
+| ff | 0.176 | 0.109 | 0.065 | 0.131, 0.801 | 0.046 |
+| sf | 0.180 | 0.106 | 0.072 | 0.173, 1.093 | 0.042 |
+| fs | 0.510 | 0.395 | 0.087 | 0.129, 0.777 | 0.250 |
+
+The figures after the change are from run rf8x8-2026-12-24e and those before from run
+write-before-2026-12-24 (`doc/runs/`), the same bench on the build with the earlier row_w0 (pfet
+0.84/0.15 um, nfet 0.42/0.15 um). The limit is now met at every corner, with 0.395 ns at fs. The
+calibration's fill and the pattern test must use a WWL pulse of at least twice the worst figure.
+
+A hand estimate checks the bench's QB fall at ss (bench write_hand, row write_estimate). QB has
+3.84 fF at 1 GHz in the extracted macro. With Q held at the supply less the access's threshold
+(the model's vth of a copy of XAX at its own source level, 1.024 V at ss), a copy of the bitcell
+draws 18.9 uA from QB held at 70 % of the supply, so QB falls from 90 % to 50 % in
+3.84 fF x 0.72 V / 18.9 uA = 0.146 ns, against 0.164 ns from the bench. A test holds the two
+within a third of each other.
+
+At the crossings (`make crossings`, run crossings-2026-12-24f in `doc/crossings.rst`) the write
+takes 0.417 ns at ss, -40 degC, 1.8 V (0.544 ns before the change), 0.135 ns at ff, 125 degC,
+1.62 V (0.221 ns), 0.406 ns at ss, 125 degC, 1.62 V (0.603 ns), and 3.66 ns at fs, -40 degC,
+1.62 V (3.84 ns). The last is the cell's own limit. There Q reaches only 0.776 V, the supply less a
+threshold of 0.844 V, and at that level the QB inverter's pfet still outruns XPD2, so QB falls only
+as Q creeps up below threshold. A longer W0 delay can't help, and a lower QB trip, which changes
+the bitcell, was not tried. The case stands in `signoff/pending`.
+
 `make bench` prints the time to write rf8x8 (GDS and SPICE) and a 64x64 mirrored tiling of sram8t,
 each as a whole process, with the cell counts and the ratio to an 8x8 tiling. The plan asks for
 under 2 s and under 10 s, growing linearly. It is a benchmark and fails nothing.
@@ -377,6 +444,7 @@ is the second method there. It gives 0.241 V at tt and 0.276 V at ss, below the 
 differences from the bisection at -40 degC at tt (13.1 mV) and fs (67.0 mV), above the 10 mV that
 the row drv_methods allows at 27 degC. The sign-off of rf8x8 passes
 drc, lvs and pex of every cell including the column and the macro, every periphery row, the read
-delay at ss, long_hold and read_disturb at every corner and both array faults, and ends SIGNOFF
-OPEN, because the calibration and the pattern test are not written yet.
+delay at ss, long_hold, read_disturb and write_pulse at every corner and both array faults, and ends
+SIGNOFF OPEN, because the calibration and the pattern test are not written yet. The write at fs,
+-40 degC, 1.62 V takes 3.66 ns, over the 0.5 ns of write_pulse, and stands in `signoff/pending`.
 `doc/design_review.rst` lists the review findings with the test or run that covers each.
