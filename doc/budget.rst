@@ -182,13 +182,12 @@ The README's commands and CI
 ----------------------------
 
 The ``make`` row comes from a run on a clean clone of the commit before the read path, restricted
-to cores 4 and 5 under ``env -i`` with only HOME (empty), PATH and PDK_ROOT set; the read path
-added nothing to what ``make`` runs. The other rows come from ``.ci/run`` on a clean clone of the
-read path, restricted to cores 6 and 7 with an empty HOME, timed with the shell's
-``time``; CI prints each configuration's time itself. In this run the sign-off of sram8t, whose
-design did not change, took 2.15 core-minutes against 1.49 in the run before the read path, so
-the machine ran about 45 % slower than then, and the rf8x8 sign-off took 5.27 core-minutes
-against 4.50 in run rf8x8-2026-12-24c.
+to cores 4 and 5 under ``env -i`` with only HOME (empty), PATH and PDK_ROOT set; neither the read
+path nor the write added anything to what ``make`` runs. The other rows come from ``.ci/run`` on a
+clean clone of the write repair's commit, restricted to cores 6 and 7 with an empty HOME and timed
+with the shell's ``time``; CI prints each configuration's time itself. The whole run took 440 s
+of wall time against 246 s before the write bench, and the rf8x8 sign-off 10.92 core-minutes
+against 3.65.
 
 .. list-table::
    :header-rows: 1
@@ -203,16 +202,17 @@ against 4.50 in run rf8x8-2026-12-24c.
      - 0.43
      - the drv bench runs its continuation sweep at every corner, so drv_methods is judged at tt
    * - ``signoff run signoff/sram8t.toml`` inside CI
-     - 68
-     - 2.15
+     - 46
+     - 1.44
      - the share for sram8t is 3 core-minutes
    * - ``signoff run signoff/rf8x8.toml`` inside CI
-     - 173
-     - 5.27
-     - the shares for the extraction and periphery and for the read path are 5 core-minutes each
+     - 334
+     - 10.92
+     - the shares for the extraction and periphery, the read path and the write are 18
+       core-minutes together
    * - whole ``.ci/run``: packages, ``make``, ``make test`` with pytest and both sign-offs
-     - 313
-     - 8.67
+     - 440
+     - 13.41
      - the limit is 60 minutes on 2 cores
 
 Crossings, outside CI
