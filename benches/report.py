@@ -1,6 +1,7 @@
 # Reading ngspice tables and printing figures
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -89,6 +90,32 @@ def main(measure, argv=None):
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+# a figure that a deck prints with echo, NAME = VALUE
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+
+
+def printed(path, names):
+    """The last value printed under each name in an ngspice log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2).rstrip(","))
+            except ValueError:
+                raise MeasureError(f"{path.name}: {match.group(1)} is not a number: {match.group(2)}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path.name} prints no {', '.join(missing)}")
+    bad = [name for name in names if not np.isfinite(values[name])]
+    if bad:
+        raise MeasureError(f"{path.name}: {', '.join(bad)} not finite")
+    return values
 
 
 def study_value(environment, variable, what):

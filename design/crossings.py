@@ -69,6 +69,12 @@ def parse(bench, corner, output):
     return {name: float(value) for name, value in figures.items()}
 
 
+def reason(error):
+    """The words of a failed run's error, without the bench, the corner and the log's path."""
+    words = re.sub(r"; see \S+$", "", str(error).split(": ", 1)[1])
+    return words.split("error: ", 1)[-1]
+
+
 def run_bench(run_name, bench, corner, options, tag, config="signoff/sram8t.toml"):
     """The figures of one bench at one crossing, each in a run folder of its own."""
     out = ROOT / "build" / "crossings" / run_name / f"{bench}_{corner}_{tag}"
@@ -146,8 +152,7 @@ def retention_runs(run_name, workers):
         except CrossingError as error:
             if key[2] == "bench":
                 raise
-            reason = re.sub(r"; see \S+$", "", str(error).split(": ", 1)[1])
-            results[key] = reason.split("error: ", 1)[-1]
+            results[key] = reason(error)
     return results
 
 
@@ -171,8 +176,7 @@ def write_runs(run_name, workers):
             # a hand estimate that has no meaning at a crossing is reported; the write bench must give figures
             if bench == "write":
                 raise
-            reason = re.sub(r"; see \S+$", "", str(error).split(": ", 1)[1])
-            writes.setdefault((corner, name), {})["hand"] = reason.split("error: ", 1)[-1]
+            writes.setdefault((corner, name), {})["hand"] = reason(error)
     return writes
 
 

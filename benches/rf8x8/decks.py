@@ -2,7 +2,6 @@
 
 from pathlib import Path
 
-
 HERE = Path(__file__).resolve().parent
 ROWS = 8
 COLUMNS = 9
@@ -63,8 +62,9 @@ def pulse_points(start, end, high="vdd", low=0.0, edge=EDGE):
 
 
 def sources(fixed, waves, dc=()):
-    """The macro's input sources: fixed levels, and waves given as PWL point lists. A wave named in
-    dc is at the supply in an operating point of its own and at its PWL start in a transient."""
+    """The macro's input sources: fixed levels, and waves given as PWL point lists. A fixed level is
+    a number of volts, 'vdd', or the text of a source's value. A wave named in dc is at the supply
+    in an operating point of its own and at its PWL start in a transient."""
     lines = []
     names = ([f"rwl{k}" for k in range(ROWS)] + [f"wwl{k}" for k in range(ROWS)] + ["pre_n", "kt0", "kt1"]
              + [f"d{k}" for k in range(ROWS)])
@@ -74,7 +74,8 @@ def sources(fixed, waves, dc=()):
             lines.append(f"V{name} {name} 0{level} {pwl(waves[name])}")
         else:
             level = fixed.get(name, 0)
-            lines.append(f"V{name} {name} 0 {{vdd}}" if level == "vdd" else f"V{name} {name} 0 {level:g}")
+            text = "{vdd}" if level == "vdd" else level if isinstance(level, str) else f"{level:g}"
+            lines.append(f"V{name} {name} 0 {text}")
     return lines
 
 
@@ -299,24 +300,20 @@ WRITE_Q = f"v({node(FAR_COLUMN, f'xr{WRITE_FAR_ROW}_q')})"
 WRITE_QB = f"v({node(FAR_COLUMN, f'xr{WRITE_FAR_ROW}_qb')})"
 WRITE_W0 = f"v(xrf.w0_{WRITE_FAR_ROW})"
 WRITE_SAVED = [f"v(wwl{WRITE_FAR_ROW})", WRITE_Q, WRITE_QB, WRITE_W0]
-# the middle of QB's fall from 90 % to 50 %, and the bitcell's schematic, which names the access
-QB_MIDDLE = 0.7
+# QB's fall in a write of 1, in fractions of the supply, and the bitcell's schematic, which names
+# the access
+QB_FROM, QB_TO = 0.9, 0.5
+QB_MIDDLE = (QB_FROM + QB_TO) / 2
 BITCELL = HERE.parents[1] / "cells" / "sram8t" / "sram8t.spice"
 
 
 def write_sources(stored):
     """The macro's sources for a write into row WRITE_FAR_ROW: D at the value not stored, WWL pulsed."""
-    lines = [f"Vrwl{k} rwl{k} 0 0" for k in range(ROWS)]
-    for k in range(ROWS):
-        if k == WRITE_FAR_ROW:
-            lines.append(f"Vwwl{k} wwl{k} 0 pulse(0 {{vdd}} {WRITE_START:g}n {WRITE_EDGE:g}n {WRITE_EDGE:g}n "
-                         f"{1 - WRITE_EDGE:g}n 100n)")
-        else:
-            lines.append(f"Vwwl{k} wwl{k} 0 0")
-    lines += ["Vpre_n pre_n 0 0", "Vkt0 kt0 0 0", "Vkt1 kt1 0 0"]
-    level = "{vdd}" if stored == 0 else f"{{vdd*(1-{stored})}}"
-    lines += [f"Vd{k} d{k} 0 {level}" for k in range(ROWS)]
-    return lines + loads()
+    pulse = (f"pulse(0 {{vdd}} {WRITE_START:g}n {WRITE_EDGE:g}n {WRITE_EDGE:g}n {1 - WRITE_EDGE:g}n 100n)")
+    level = "vdd" if stored == 0 else f"{{vdd*(1-{stored})}}"
+    fixed = {f"d{k}": level for k in range(ROWS)}
+    fixed[f"wwl{WRITE_FAR_ROW}"] = pulse
+    return sources(fixed, {}) + loads()
 
 
 def write_states(cards, stored):

@@ -1,43 +1,19 @@
 # Read-delay post: RWL to Q at codes 3 and 0 and with 50 fF on Q, the RBL swing at the sense trip, and the hand estimate
 
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches.curves import MeasureError, crossing, edge_delay
-from benches.report import main, read_table, supply_of
+from benches.report import main, printed, read_table, supply_of
 from benches.rf8x8.decks import Q, RBL, READ_SAVED, RWL, SENSE_N
 
 COLUMNS = ["time"] + READ_SAVED
 # figures the deck prints, which the hand estimate reads back from its log
 PRINTED = ["rbl_cap_ff", "sense_n_cap_ff", "q_cap_ff", "read_stack_ua", "keeper_code3_ua", "sense_trip_v"]
 PRECHARGED = 0.1        # SENSE_N at the end of the precharge, at most this fraction of VDD
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
-
-
-def printed(path, names):
-    """The last value printed under each name in an ngspice log."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path.name} is missing")
-    values = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                values[match.group(1)] = float(match.group(2).rstrip(","))
-            except ValueError:
-                raise MeasureError(f"{path.name}: {match.group(1)} is not a number: {match.group(2)}") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{path.name} prints no {', '.join(missing)}")
-    bad = [name for name in names if not np.isfinite(values[name])]
-    if bad:
-        raise MeasureError(f"{path.name}: {', '.join(bad)} not finite")
-    return values
 
 
 def read_waves(table, supply):

@@ -5,16 +5,12 @@ import sys
 from pathlib import Path
 
 from benches.curves import MeasureError
-from benches.rf8x8.read_delay import printed
-from benches.report import main, supply_of
-from benches.rf8x8.decks import QB_MIDDLE
+from benches.report import main, printed, supply_of
+from benches.rf8x8.decks import QB_FROM, QB_TO
 
 PRINTED = ["qb_cap_ff", "access_vt_v", "access_level_v", "qb_current_ua"]
 # the access's level and its threshold add up to the supply once the repetition has settled
 SETTLED = 1e-3  # V
-QB_FROM, QB_TO = 0.9, 0.5   # of the supply, the span of the fall
-if abs((QB_FROM + QB_TO) / 2 - QB_MIDDLE) > 1e-9:
-    raise MeasureError("the deck holds QB at another level than the middle of the fall")
 
 
 def hand_fall(qb_cap_ff, net_ua, supply):

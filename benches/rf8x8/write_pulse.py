@@ -10,8 +10,7 @@ import numpy as np
 
 from benches.curves import MeasureError, crossing, narrow
 from benches.report import main, study_value, supply_of, write_table
-from benches.rf8x8.decks import WRITE_EDGE, WRITE_FAR_ROW, WRITE_Q, WRITE_QB, WRITE_START, WRITE_W0
-from benches.rf8x8.write_hand import QB_FROM, QB_TO
+from benches.rf8x8.decks import QB_FROM, QB_TO, WRITE_EDGE, WRITE_FAR_ROW, WRITE_Q, WRITE_QB, WRITE_START, WRITE_W0
 from benches.session import Session, signoff_circuit
 
 DECK = Path(__file__).with_name("write.sp")
