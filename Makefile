@@ -26,7 +26,18 @@ RELEASE := $(firstword $(shell cksum < pyproject.toml))
 PACKAGES := $(VENV)/agotile-test-$(RELEASE).stamp
 DOCS := $(VENV)/agotile-docs-$(RELEASE).stamp
 
-.PHONY: all packages gds netlists figures test pytest bench signoff record datasheet read-plot crossings clean
+.PHONY: all packages gds netlists sizing figures test pytest bench signoff record datasheet read-plot pictures crossings clean
+
+# The benches, the sizing and signoff read the models under $(PDK_ROOT)/sky130A. Check it before any
+# tool runs, because a missing kit otherwise shows up as a failed include deep in a bench's log.
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK_GOALS := all figures test pytest signoff sizing crossings
+ifneq ($(filter $(PDK_GOALS),$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/.),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no sky130A kit (no $(PDK_ROOT)/sky130A/libs.tech/combined); set PDK_ROOT to the folder that holds sky130A)
+endif
+endif
 
 all: figures
 
@@ -41,12 +52,18 @@ $(PACKAGES): | $(VENV)/pyvenv.cfg
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
 	touch $@
 
-gds: $(PACKAGES) $(CELLS:%=build/gds/%.gds)
+gds: $(PACKAGES) $(CELLS:%=build/gds/%.gds) cells/sram8t/sram8t.spice
 
 netlists: gds
 
-design/sizes.json: design/sizing.py design/model_scan.py signoff/sram8t.limits.toml | $(PACKAGES)
-	$(PYTHON) design/sizing.py
+# The committed sizes stand until you ask for a new sizing. KEEP names devices whose sizes in
+# design/sizes.json stay as they are: make sizing KEEP="XRA XRWA"
+sizing: $(PACKAGES)
+	$(PYTHON) design/sizing.py $(KEEP:%=--keep %)
+
+# the bitcell's schematic follows its sizes
+cells/sram8t/sram8t.spice: design/sizes.json cells/sram8t/schematic.py | $(PACKAGES)
+	$(PYTHON) cells/sram8t/schematic.py
 
 # the periphery reads the bitcell's generator for its pitch
 build/gds/%.gds build/netlist/%.spice: cells/%/layout.py cells/sram8t/layout.py cells/periphery.py design/sizes.json \
@@ -72,6 +89,10 @@ read-plot: $(PACKAGES) $(DOCS)
 	@test -n "$(RUN)" || { echo "name the run: make read-plot RUN=rf8x8-YYYY-MM-DD" >&2; exit 1; }
 	$(PYTHON) doc/read_plot.py $(RUN)
 
+# the layout pictures that no run is tied to
+pictures: $(DOCS) build/gds/rf8x8.gds
+	$(PYTHON) doc/layout_picture.py
+
 # the bitcell benches and the array's write bench at the crossings, outside CI: make crossings RUN=crossings-YYYY-MM-DD
 crossings: gds
 	@test -n "$(RUN)" || { echo "name the run: make crossings RUN=crossings-YYYY-MM-DD" >&2; exit 1; }
@@ -94,27 +115,19 @@ pytest: gds $(DOCS)
 bench: $(PACKAGES) build/gds/sram8t.gds
 	$(PYTHON) tools/generation_bench.py
 
-# Each configuration's wall time and core-minutes (user plus system time of all its processes).
+# Each configuration's wall time and core-minutes (user plus system time of all its processes), and at
+# the end one verdict line per configuration.
 signoff: gds
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		bash -c 'TIMEFORMAT="%R %U %S"; { time $(SIGNOFF) run '"$$config"' >&3 2>&3; } 2>build/signoff-time 3>&1'; \
-		status=$$?; \
-		read wall user sys < build/signoff-time; \
-		awk -v c="$$config" -v w="$$wall" -v u="$$user" -v s="$$sys" \
-			'BEGIN { printf "time %s: wall %.0f s, %.2f core-minutes\n", c, w, (u + s) / 60 }'; \
-		[ $$status -eq 0 ] || exit $$status; \
-	done
+	SIGNOFF=$(SIGNOFF) bash tools/signoff_all.sh $(CONFIGS)
 
-# keep the figures of the last sign-off run of a configuration for the documents:
-# make record RUN=sram8t-YYYY-MM-DD (CONFIG=sram8t by default)
+# keep the figures of the last sign-off run of a configuration for the documents, with a digest of
+# its sizes, schematics and GDS: make record RUN=sram8t-YYYY-MM-DD (CONFIG=sram8t by default)
 CONFIG ?= sram8t
-record:
+record: $(PACKAGES)
 	@test -n "$(RUN)" || { echo "name the run: make record RUN=$(CONFIG)-YYYY-MM-DD" >&2; exit 1; }
-	@test -s build/signoff/$(CONFIG)/spec/values.csv || { echo "no sign-off run of $(CONFIG) to record" >&2; exit 1; }
-	@mkdir -p doc/runs
-	{ echo "# $(RUN): spec/values.csv of signoff run signoff/$(CONFIG).toml, copied by make record"; \
-	  cat build/signoff/$(CONFIG)/spec/values.csv; } > doc/runs/$(RUN).csv
+	@$(MAKE) -s -q $(CELLS:%=build/gds/%.gds) cells/sram8t/sram8t.spice || { \
+		echo "record: error: the build is older than its sources: run make gds and signoff again" >&2; exit 1; }
+	$(PYTHON) doc/record.py $(CONFIG) $(RUN)
 
 clean:
 	rm -rf build

@@ -67,6 +67,19 @@ def stack(cell, x, y_top, items, bulk, li="x"):
     if len(polarities) > 1:
         raise ValueError("a stack can't mix n and p devices")
     polarity = polarities.pop()
+
+    # devices first, because a generator that centres on a width passes an x off the grid for an odd one
+    names = [gate.name for gate in gates]
+    for k, gate in enumerate(gates):
+        if gate.name in names[:k]:
+            raise ValueError(f"device {gate.name} appears twice in the stack")
+        cell.check_device(gate.name, gate.model, gate.w, gate.l, (items[2 * k].net, gate.net, items[2 * k + 2].net, bulk))
+        tech.at_least(gate.w, "difftap.1", f"{gate.name} width")
+        if gate.w % (2 * tech.GRID):
+            raise ValueError(f"{gate.name}: width {gate.w} nm can't be centred on the {tech.GRID} nm grid")
+        if gate.w < rule("licon.1") + 2 * rule("licon.5c"):
+            raise ValueError(f"{gate.name}: width {gate.w} nm leaves no room for licon.5c")
+
     x = tech.on_grid(x, "stack x")
     y = tech.on_grid(y_top, "stack top")
 
@@ -81,16 +94,6 @@ def stack(cell, x, y_top, items, bulk, li="x"):
         if length < least:
             raise ValueError(f"node {items[i].net}: length {length} nm is under {name} ({least} nm)")
         lengths.append(length)
-    names = [gate.name for gate in gates]
-    for k, gate in enumerate(gates):
-        if gate.name in names[:k]:
-            raise ValueError(f"device {gate.name} appears twice in the stack")
-        cell.check_device(gate.name, gate.model, gate.w, gate.l, (items[2 * k].net, gate.net, items[2 * k + 2].net, bulk))
-        tech.at_least(gate.w, "difftap.1", f"{gate.name} width")
-        if gate.w % (2 * tech.GRID):
-            raise ValueError(f"{gate.name}: width {gate.w} nm can't be centred on the {tech.GRID} nm grid")
-        if gate.w < rule("licon.1") + 2 * rule("licon.5c"):
-            raise ValueError(f"{gate.name}: width {gate.w} nm leaves no room for licon.5c")
 
     # records, which also check the models and sizes
     result = Stack(polarity=polarity)

@@ -1,5 +1,6 @@
 # SPICE netlister for drawn cells
 
+import os
 from pathlib import Path
 
 from . import tech
@@ -46,3 +47,24 @@ def write_spice(cell, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def write_gds_and_spice(cell, gds_path, spice_path):
+    """Write both files beside their targets and rename them into place only once both are whole."""
+    text = spice(cell)
+    targets = [Path(gds_path), Path(spice_path)]
+    partial = [path.with_name(f".{os.getpid()}.{path.name}") for path in targets]
+    try:
+        for path in targets:
+            path.parent.mkdir(parents=True, exist_ok=True)
+        cell.write_gds(partial[0])
+        partial[1].write_text(text)
+
+        # rename the netlist first, so that a run stopped between the renames leaves the GDS,
+        # whose time make goes by, as it was
+        os.replace(partial[1], targets[1])
+        os.replace(partial[0], targets[0])
+    finally:
+        for path in partial:
+            path.unlink(missing_ok=True)
+    return targets

@@ -189,16 +189,60 @@ def snap(value):
     return -(-value // GRID) * GRID
 
 
-def read_sizes(path, cell):
-    """Width and length in nm of each device of one cell in a sizes file, which gives them in um."""
+def read_sizes(path, cell, devices=None):
+    """Width and length in nm of each device of one cell in a sizes file, which gives them in um.
+    With devices given, the file must size exactly those."""
+    path = Path(path)
+    shown = path.relative_to(Path.cwd()) if path.is_absolute() and path.is_relative_to(Path.cwd()) else path
+
+    # parse the whole file
     try:
-        sizes = json.loads(Path(path).read_text())[cell]
-    except KeyError:
-        raise ValueError(f"{path} has no sizes for {cell}") from None
+        sizes = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{shown}: bad JSON at line {error.lineno} column {error.colno}: {error.msg}") from None
+    except UnicodeDecodeError as error:
+        raise ValueError(f"{shown}: not UTF-8 text at byte {error.start}") from None
+    if not isinstance(sizes, dict):
+        raise ValueError(f"{shown} is not a JSON object of cells")
+    if cell not in sizes:
+        raise ValueError(f"{shown} has no sizes for {cell}")
+    if not isinstance(sizes[cell], dict):
+        raise ValueError(f"{shown}: {cell} is {sizes[cell]!r}, not an object of devices")
+
+    # check the device names against the cell's
+    if devices is not None:
+        missing = [name for name in devices if name not in sizes[cell]]
+        extra = [name for name in sizes[cell] if name not in devices]
+        if missing:
+            raise ValueError(f"{shown}: {cell} has no size for {', '.join(missing)}")
+        if extra:
+            raise ValueError(f"{shown}: {cell} has no device {', '.join(extra)} (it has {', '.join(devices)})")
+
+    # check each size before it is scaled to nm
     out = {}
-    for device, size in sizes.items():
-        w, l = round(size["w"] * 1000, 3), round(size["l"] * 1000, 3)
-        out[device] = (on_grid(w, f"{device} width"), on_grid(l, f"{device} length"))
+    for device, size in sizes[cell].items():
+        where = f"{shown}: {cell} {device}"
+        if not isinstance(size, dict):
+            raise ValueError(f"{where} is {size!r}, not an object with w and l")
+        nm = {}
+        for key in ("w", "l"):
+            if key not in size:
+                raise ValueError(f"{where} has no {key}")
+            value = size[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ValueError(f"{where} {key} is {value!r}, not a number of um")
+            try:
+                finite = math.isfinite(value)
+            except OverflowError:
+                finite = False
+            if not finite:
+                shown_value = repr(value) if len(repr(value)) <= 20 else f"{repr(value)[:12]}... ({len(repr(value))} digits)"
+                raise ValueError(f"{where} {key} is {shown_value}, not a finite number of um")
+            if value <= 0:
+                raise ValueError(f"{where} {key} is {value!r}, not a positive number of um")
+            nm[key] = round(value * 1000, 3)
+        out[device] = (on_grid(nm["w"], f"{shown}: {cell} {device} width"),
+                       on_grid(nm["l"], f"{shown}: {cell} {device} length"))
     return out
 
 

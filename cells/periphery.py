@@ -82,7 +82,11 @@ def bitcell_frame(sizes=BITCELL_SIZES, cell=None):
 
 
 def load_sizes(name, path=SIZES):
-    return tech.read_sizes(path, name)
+    """The cell's sizes, which must name the devices of its hand-written schematic."""
+    schematic = ROOT / "cells" / name / f"{name}.spice"
+    devices = [line.split()[0] for line in schematic.read_text().splitlines()
+               if line[:1].upper() == "X" and "sky130_fd_pr__" in line]
+    return tech.read_sizes(path, name, devices)
 
 
 def down(value):
@@ -196,8 +200,7 @@ def devices(cell):
 
 
 def write(cell, gds, spice):
-    cell.write_gds(gds)
-    netlist.write_spice(cell, spice)
+    netlist.write_gds_and_spice(cell, gds, spice)
     print(f"{cell.name}: {cell.width / 1000:.3f} x {cell.height / 1000:.3f} um, {devices(cell)} devices; "
           f"wrote {Path(gds).relative_to(ROOT) if Path(gds).is_relative_to(ROOT) else gds} and the netlist")
 
@@ -208,7 +211,10 @@ def main(name, draw):
     parser.add_argument("--gds", default=ROOT / "build" / "gds" / f"{name}.gds")
     parser.add_argument("--spice", default=ROOT / "build" / "netlist" / f"{name}.spice")
     args = parser.parse_args()
-    print(f"{name}: reading the bitcell frame from cells/sram8t/layout.py")
-    frame = bitcell_frame()
-    cell = draw(load_sizes(name, args.sizes), frame)
-    write(cell, args.gds, args.spice)
+    try:
+        sizes = load_sizes(name, args.sizes)
+        print(f"{name}: reading the bitcell frame from cells/sram8t/layout.py")
+        frame = bitcell_frame()
+        write(draw(sizes, frame), args.gds, args.spice)
+    except (ValueError, OSError) as error:
+        parser.exit(1, f"{name}: error: {' '.join(str(error).split())}\n")

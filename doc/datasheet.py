@@ -21,6 +21,7 @@ except ModuleNotFoundError:
 
 from benches.curves import MeasureError, lobes, write_trip  # noqa: E402
 from benches.report import read_table  # noqa: E402
+from doc.record import RecordError, check_build  # noqa: E402
 
 CELL = "sram8t"
 CONFIG = Path("signoff/sram8t.toml")
@@ -667,6 +668,12 @@ def build(run, root=ROOT):
     root = Path(root)
     print(f"datasheet: run {run}")
 
+    # tie the build to the named run
+    if not run.startswith(f"{CELL}-"):
+        raise DatasheetError(f"run {run} is not a run of {CELL}: its name must start with {CELL}-")
+    check_build(root, run)
+    print(f"datasheet: the sizes, schematic and GDS are those of run {run}")
+
     # tie the sign-off folder to the named run
     recorded = read_figures(root / "doc" / "runs" / f"{run}.csv")
     if not (root / SPEC / "values.csv").is_file():
@@ -708,7 +715,7 @@ def main(argv=None, root=ROOT):
         return 2
     try:
         build(argv[0], root)
-    except (DatasheetError, MeasureError) as error:
+    except (DatasheetError, MeasureError, RecordError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,8 +3,9 @@ Design review
 
 The findings below come from the design review of the first-release plan, from a second set
 of cases read from the plan and the specification, and from a third review of the array,
-calibration and budget plan, from a fourth review of what had landed, and from probes of the
-write and the read load on the extracted array. Each is a concrete case that the plan would
+calibration and budget plan, from a fourth review of what had landed, from probes of the
+write and the read load on the extracted array, and from a size change made as a new user would
+make it. Each is a concrete case that the plan would
 have got wrong, with the fix that the plan now carries and the test or run that covers it. Where
 the part is not built yet, the last column names the step of the order of work that adds the
 cover, and the finding stands as a row of ``signoff/pending`` until then.
@@ -401,3 +402,56 @@ judged on the latch after WWL falls.
      - The read bench at five corners, run rf8x8-2026-12-24e (1.286 ns at ss with 50 fF). The
        datasheet and the Liberty come with the views step, and the read at the crossings with
        the array's crossings.
+
+Fifth review: a size change as a new user makes it
+---------------------------------------------------
+
+These findings come from following the README on a clean clone with an empty HOME, changing the
+width of XRA to 0.50 um in ``design/sizes.json``, and making the documents of a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - After the size change, ``make datasheet RUN=sram8t-2026-12-24d`` exited 0 and wrote the
+       old run's figures beside the new cell's dimensions and layout picture. It compared only
+       the run's figures with the sign-off folder, never the build that it draws.
+     - high
+     - ``make record`` keeps ``doc/runs/RUN.sha256``, the sha256 of the sizes files and of each
+       schematic and GDS that the sign-off run read (taken from the run's report and checked
+       against the build). ``make datasheet`` and ``make read-plot`` refuse a build that
+       differs, naming each file, and a run recorded without a digest.
+     - ``tests/test_record.py`` (a changed sizes file, GDS or schematic is named, every changed
+       file is named, a missing or garbled digest fails), ``tests/test_datasheet.py`` (a
+       changed size is refused before anything is written, a redrawn cell, a run of rf8x8) and
+       ``tests/test_read_path.py`` (a redrawn macro).
+   * - N2
+     - ``make record RUN=sram8t-2026-12-24b`` overwrote the committed run that the README
+       quotes, and ``make record CONFIG=rf8x8 RUN=sram8t-test`` kept rf8x8 figures under a
+       sram8t name.
+     - medium
+     - ``make record`` refuses a name already in ``doc/runs``, a name that does not start with
+       the configuration's name and a hyphen, a report of another configuration, a build that
+       has changed since the run, and a build older than its sources.
+     - ``tests/test_record.py``, including ``make record`` on a committed run, which must leave
+       the file as it was.
+   * - N3
+     - A size edited by hand in ``design/sizes.json`` was dropped whenever ``design/sizing.py``,
+       ``design/model_scan.py`` or the limits file was newer, and a fresh clone ran the sizing
+       again because git checks files out in no set order. The hand-written bitcell schematic
+       kept fixed sizes, so LVS failed after any size change.
+     - medium
+     - The committed sizes stand until ``make sizing`` (with ``KEEP`` for sizes to keep).
+       ``cells/sram8t/sram8t.spice`` is typed out from the sizes by
+       ``cells/sram8t/schematic.py``, and make writes it again when the sizes change. The
+       README has a section on changing a size.
+     - ``tests/test_sram8t.py`` (the committed schematic is the writer's output, XRA at 0.50 um
+       drawn and typed out matches in netgen and fails against the old schematic, the size
+       patches of the faults keep the schematic typed out). A copy of the checkout with XRA at
+       0.50 um passed ``make`` and the drc and lvs of ``signoff run signoff/sram8t.toml``.

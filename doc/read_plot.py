@@ -13,6 +13,7 @@ from benches.curves import MeasureError  # noqa: E402
 from benches.rf8x8.read_delay import COLUMNS, read_waves  # noqa: E402
 from benches.report import read_table  # noqa: E402
 from benches.rf8x8.decks import Q, RBL, RWL, SENSE_N  # noqa: E402
+from doc.record import RecordError, check_build  # noqa: E402
 
 CORNER = "ss"
 SUPPLY = 1.8
@@ -34,9 +35,13 @@ def recorded_delay(root, run):
 
 
 def plot(root, run):
+    if not run.startswith("rf8x8-"):
+        raise MeasureError(f"run {run} is not a run of rf8x8: its name must start with rf8x8-")
+    figure_ns = recorded_delay(root, run)
+    check_build(root, run)
+    print(f"read plot: the sizes, schematics and GDS are those of run {run}")
     table = read_table(root / WAVES, COLUMNS)
     delay, rbl_at_trip, _ = read_waves(table, SUPPLY)
-    figure_ns = recorded_delay(root, run)
 
     # the waveforms must be the run's: values.csv keeps six digits
     if abs(delay * 1e9 - figure_ns) > 1e-5 * figure_ns:
@@ -76,7 +81,7 @@ def main(argv=None, root=ROOT):
         return 2
     try:
         plot(Path(root), argv[0])
-    except MeasureError as error:
+    except (MeasureError, RecordError) as error:
         print(f"read plot: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,5 +1,6 @@
 # Datasheet checks: the run, the rows and the bench tables
 
+import hashlib
 import importlib.util
 from pathlib import Path
 
@@ -111,6 +112,14 @@ read_current_ss,sf,58.2,uA,layout
 """
 
 
+# the build that the run was made from
+BUILD = {
+    "design/sizes.json": '{"sram8t": {"XRA": {"w": 0.42, "l": 0.15}}}\n',
+    "cells/sram8t/sram8t.spice": ".subckt sram8t WBL RBL WWL RWL W0 VDD VSS\n.ends\n",
+    "build/gds/sram8t.gds": "the run's drawing",
+}
+
+
 @pytest.fixture
 def tree(tmp_path):
     """A project tree whose sign-off folder holds the figures of the recorded run and no bench output."""
@@ -119,10 +128,14 @@ def tree(tmp_path):
         "signoff/sram8t.limits.toml": LIMITS,
         f"doc/runs/{RUN}.csv": f"# {RUN}: spec/values.csv of signoff run signoff/sram8t.toml\n" + VALUES,
         str(datasheet.SPEC / "values.csv"): VALUES,
+        **BUILD,
     }
     for name, text in files.items():
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / name).write_text(text)
+    (tmp_path / "doc" / "runs" / f"{RUN}.sha256").write_text(
+        f"# {RUN}: the build of the run\n"
+        + "".join(f"{hashlib.sha256(text.encode()).hexdigest()}  {name}\n" for name, text in BUILD.items()))
     return tmp_path
 
 
@@ -234,3 +247,29 @@ def test_garbled_run_is_refused(tree, capsys):
     edit(tree / "doc" / "runs" / f"{RUN}.csv", "wmargin,sf,0.593171", "wmargin,sf,0.5931x1")
     message = refusal(tree, capsys)
     assert "wmargin at sf" in message and "not a finite number" in message
+
+
+# the build of the run
+
+def test_a_changed_size_is_refused_before_anything_is_written(tree, capsys):
+    edit(tree / "design" / "sizes.json", '"w": 0.42', '"w": 0.5')
+    message = refusal(tree, capsys)
+    assert f"this build differs from that of run {RUN} in design/sizes.json:" in message
+    assert not (tree / "doc" / "datasheet.rst").exists() and not (tree / "doc" / "img").exists()
+
+
+def test_a_redrawn_cell_is_refused(tree, capsys):
+    (tree / "build" / "gds" / "sram8t.gds").write_text("a wider drawing")
+    assert f"differs from that of run {RUN} in build/gds/sram8t.gds:" in refusal(tree, capsys)
+
+
+def test_a_run_without_a_digest_is_refused(tree, capsys):
+    (tree / "doc" / "runs" / f"{RUN}.sha256").unlink()
+    assert "keeps no digest of its build" in refusal(tree, capsys)
+
+
+def test_a_run_of_another_configuration_is_refused(tree, capsys):
+    for suffix in ("csv", "sha256"):
+        (tree / "doc" / "runs" / f"{RUN}.{suffix}").rename(tree / "doc" / "runs" / f"rf8x8-x.{suffix}")
+    assert datasheet.main(["rf8x8-x"], root=tree) == 1
+    assert "run rf8x8-x is not a run of sram8t" in capsys.readouterr().err

@@ -1,4 +1,4 @@
-# make figures on a bitcell that misses a row at tt
+# make on a bitcell that misses a row at tt, a missing kit and the verdict lines
 
 import os
 import re
@@ -13,6 +13,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "cases" / "make_fails_at_tt.patch"
 MISSED = re.compile(r"^row wmargin, missed: [-+.\deE]+ V \(at least 0\.25\) at tt$", re.MULTILINE)
+
+
+def outer_make_removed(environment):
+    """The environment without the variables that an outer make (make test) passes down, which would
+    carry its command-line variables into this make and add the "Entering directory" lines."""
+    return {name: value for name, value in environment.items()
+            if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
 
 
 def tracked_files():
@@ -53,16 +60,17 @@ def test_a_row_missed_at_tt_fails_make(tmp_path):
 
     # apply the deliberate bug
     # Stop git at the copy, so that it never takes a repository above tmp_path for the copy's own.
-    environment = dict(os.environ, GIT_CEILING_DIRECTORIES=str(tmp_path))
+    environment = dict(outer_make_removed(os.environ), GIT_CEILING_DIRECTORIES=str(tmp_path))
     print(f"applying {PATCH.name}")
     applied = subprocess.run(["git", "apply", "--verbose", str(PATCH)], cwd=copy, env=environment,
                              capture_output=True, text=True)
     print(applied.stdout + applied.stderr, end="")
-    assert applied.returncode == 0, f"{PATCH.name} does not apply to the working tree"
+    assert applied.returncode == 0, (
+        f"{PATCH.name} does not apply to the working tree. It changes the XAX line of design/sizes.json and of "
+        "cells/sram8t/sram8t.spice as committed, and needs the lines around it unchanged, so a size edited "
+        f"there stops it. git apply said: {' '.join(applied.stderr.split())}")
 
     # run the write-trip figures in this interpreter's environment
-    # The patch leaves design/sizes.json newer than design/sizing.py, so make draws the patched
-    # sizes and does not generate them again.
     environment["VIRTUAL_ENV"] = sys.prefix
     environment["PATH"] = os.pathsep.join([str(Path(sys.prefix) / "bin"), os.environ.get("PATH", "")])
     print(f"running make figures BENCHES=write_trip with VIRTUAL_ENV={sys.prefix}")
@@ -76,3 +84,87 @@ def test_a_row_missed_at_tt_fails_make(tmp_path):
     print("\n".join(rows))
     assert run.returncode != 0, "make figures passed on the patched copy\n" + run.stdout
     assert MISSED.search(run.stdout), "make failed without missing the wmargin row at tt\n" + run.stdout
+
+
+# a missing kit
+
+@pytest.mark.parametrize("goal", [[], ["test"], ["sizing"], ["crossings", "RUN=crossings-test"]])
+def test_a_pdk_root_without_sky130a_stops_make_before_any_tool(goal, tmp_path):
+    nokit = tmp_path / "nokit"
+    (nokit / "sky130B").mkdir(parents=True)
+    print(f"running make {' '.join(goal)} with PDK_ROOT={nokit}")
+    environment = dict(outer_make_removed(os.environ), PDK_ROOT=str(nokit))
+    run = subprocess.run(["make", *goal], cwd=ROOT, env=environment, capture_output=True, text=True)
+    print(run.stdout + run.stderr)
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert run.stderr.count("\n") == 1
+    assert f"PDK_ROOT={nokit} holds no sky130A kit" in run.stderr
+
+
+# the verdict lines of make signoff
+
+FAKE_SIGNOFF = """#!/usr/bin/env bash
+config=$(basename "$2" .toml)
+echo "signoff: checking $config"
+case "$config" in
+    pass*) echo "SIGNOFF PASS $config: 7 passed" ;;
+    open*) echo "SIGNOFF OPEN $config (not signed off): 5 passed; open: spec"; echo "        note: a note after the verdict" ;;
+    fail*) echo "SIGNOFF FAIL"; exit 1 ;;
+    crash*) echo "Traceback"; exit 3 ;;
+esac
+"""
+
+
+def signoff_all(tmp_path, configs):
+    fake = tmp_path / "signoff"
+    fake.write_text(FAKE_SIGNOFF)
+    fake.chmod(0o755)
+    work = tmp_path / "work"
+    work.mkdir(exist_ok=True)
+    run = subprocess.run(["bash", str(ROOT / "tools" / "signoff_all.sh"), *[f"signoff/{name}.toml" for name in configs]],
+                         cwd=work, env=dict(os.environ, SIGNOFF=str(fake)), capture_output=True, text=True)
+    print(run.stdout + run.stderr)
+    return run.returncode, run.stdout.splitlines()
+
+
+@pytest.mark.parametrize("configs", [["open", "pass"], ["pass", "open"]])
+def test_every_configuration_ends_with_its_verdict_line(tmp_path, configs):
+    status, lines = signoff_all(tmp_path, configs)
+    assert status == 0
+    verdicts = {"open": "SIGNOFF OPEN, not signed off, every failing item is listed in signoff/pending",
+                "pass": "SIGNOFF PASS, signed off"}
+    assert lines[-3:] == ["== verdicts"] + [f"verdict of signoff/{name}.toml: {verdicts[name]}" for name in configs]
+    assert sum(line.startswith("time signoff/") for line in lines) == 2
+
+
+@pytest.mark.parametrize("configs, verdict", [(["fail", "pass"], "SIGNOFF FAIL, not signed off, signoff exited with "
+                                                                 "status 1"),
+                                              (["pass", "crash"], "no verdict, signoff exited with status 3")])
+def test_a_failed_configuration_fails_after_every_verdict(tmp_path, configs, verdict):
+    status, lines = signoff_all(tmp_path, configs)
+    assert status == 1
+    bad = next(name for name in configs if name != "pass")
+    assert f"verdict of signoff/{bad}.toml: {verdict}" in lines[-2:]
+    assert "verdict of signoff/pass.toml: SIGNOFF PASS, signed off" in lines[-2:]
+
+
+# the committed sizes
+
+def test_newer_sizing_inputs_never_rerun_the_sizing():
+    inputs = ["design/sizing.py", "design/model_scan.py", "signoff/sram8t.limits.toml", "agotile/model_windows.tsv"]
+    print(f"make -n with {', '.join(inputs)} taken as new")
+    run = subprocess.run(["make", "-n", *[f"-W{path}" for path in inputs], "all", "gds"], cwd=ROOT,
+                         env=outer_make_removed(os.environ), capture_output=True, text=True)
+    print(run.stdout[-2000:] + run.stderr)
+    assert run.returncode == 0
+    assert "design/sizing.py" not in run.stdout
+    assert "cells/sram8t/layout.py" in run.stdout, "make -n planned no drawing, so it tested nothing"
+
+
+def test_make_sizing_is_the_one_target_that_sizes():
+    run = subprocess.run(["make", "-n", "sizing", "KEEP=XRA XRWA"], cwd=ROOT, env=outer_make_removed(os.environ),
+                         capture_output=True, text=True)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0
+    assert "design/sizing.py --keep XRA --keep XRWA" in run.stdout

@@ -1,5 +1,6 @@
 # rf8x8 read path: delay measurement, hand estimate, long hold and read disturb
 
+import hashlib
 import importlib.util
 from pathlib import Path
 
@@ -439,6 +440,11 @@ def plot_root(tmp_path, figure_ns):
     (tmp_path / "doc" / "runs" / "rf8x8-test.csv").write_text(
         "# rf8x8-test: spec/values.csv\nrow,where,value,unit,netlist\n"
         f"read_delay,ss,{figure_ns},ns,layout\n")
+    (tmp_path / "build" / "gds" / "rf8x8.gds").parent.mkdir(parents=True)
+    (tmp_path / "build" / "gds" / "rf8x8.gds").write_text("the run's drawing")
+    digest = hashlib.sha256(b"the run's drawing").hexdigest()
+    (tmp_path / "doc" / "runs" / "rf8x8-test.sha256").write_text(
+        f"# rf8x8-test: the build of the run\n{digest}  build/gds/rf8x8.gds\n")
     return tmp_path
 
 
@@ -465,6 +471,14 @@ def test_the_read_plot_refuses_an_unrecorded_run(tmp_path, capsys):
     root = plot_root(tmp_path, 0.95)
     assert load_plot().main(["rf8x8-other"], root) == 1
     assert "not recorded" in capsys.readouterr().err
+
+
+def test_the_read_plot_refuses_another_build(tmp_path, capsys):
+    root = plot_root(tmp_path, 0.95)
+    (root / "build" / "gds" / "rf8x8.gds").write_text("a redrawn macro")
+    assert load_plot().main(["rf8x8-test"], root) == 1
+    assert "differs from that of run rf8x8-test in build/gds/rf8x8.gds" in capsys.readouterr().err
+    assert not (root / "doc" / "img").exists()
 
 
 def test_files_of_one_transient_with_other_time_axes_fail(tmp_path):

@@ -140,8 +140,11 @@ def main():
     parser.add_argument("--gds", default=ROOT / "build" / "gds" / "rf8x8.gds")
     parser.add_argument("--spice", default=ROOT / "build" / "netlist" / "rf8x8.spice")
     args = parser.parse_args()
-    cell = draw_all()
-    periphery.write(cell, args.gds, args.spice)
+    try:
+        cell = draw_all()
+        periphery.write(cell, args.gds, args.spice)
+    except (ValueError, OSError) as error:
+        parser.exit(1, f"rf8x8: error: {' '.join(str(error).split())}\n")
     bits = ROWS * (COLUMNS - 1)
     area = cell.width * cell.height / 1e6
     print(f"rf8x8: {area:.1f} um2, {area / bits:.2f} um2 per bit")

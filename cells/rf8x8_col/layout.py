@@ -84,8 +84,11 @@ def main():
     parser.add_argument("--gds", default=ROOT / "build" / "gds" / "rf8x8_col.gds")
     parser.add_argument("--spice", default=ROOT / "build" / "netlist" / "rf8x8_col.spice")
     args = parser.parse_args()
-    cell, _ = draw_all()
-    periphery.write(cell, args.gds, args.spice)
+    try:
+        cell, _ = draw_all()
+        periphery.write(cell, args.gds, args.spice)
+    except (ValueError, OSError) as error:
+        parser.exit(1, f"rf8x8_col: error: {' '.join(str(error).split())}\n")
 
 
 if __name__ == "__main__":

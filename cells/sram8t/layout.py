@@ -14,8 +14,11 @@ ROOT = Path(__file__).resolve().parents[2]
 PORTS = ["WBL", "RBL", "WWL", "RWL", "W0", "VDD", "VSS"]
 
 
+DEVICES = ("XPU1", "XPU2", "XPD1", "XPD2", "XTWA", "XAX", "XRA", "XRWA")
+
+
 def load_sizes(path=ROOT / "design" / "sizes.json"):
-    return tech.read_sizes(path, "sram8t")
+    return tech.read_sizes(path, "sram8t", DEVICES)
 
 
 def draw(sizes):
@@ -259,9 +262,11 @@ def main():
     parser.add_argument("--gds", default=ROOT / "build" / "gds" / "sram8t.gds")
     parser.add_argument("--spice", default=ROOT / "build" / "netlist" / "sram8t.spice")
     args = parser.parse_args()
-    cell = draw(load_sizes(args.sizes))
-    cell.write_gds(args.gds)
-    netlist.write_spice(cell, args.spice)
+    try:
+        cell = draw(load_sizes(args.sizes))
+        netlist.write_gds_and_spice(cell, args.gds, args.spice)
+    except (ValueError, OSError) as error:
+        parser.exit(1, f"sram8t: error: {' '.join(str(error).split())}\n")
     print(f"sram8t: {cell.width / 1000:.3f} x {cell.height / 1000:.3f} um = "
           f"{cell.width * cell.height / 1e6:.3f} um2, {len(cell.devices)} devices")
 

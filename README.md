@@ -15,21 +15,43 @@ already. `make test` puts that environment first on PATH before it calls `signof
 benches import the same packages:
 
 ```
-make          # size and draw every cell, then print the bitcell's figures at tt on the extracted cell
+make          # draw every cell, then print the bitcell's figures at tt on the extracted cell
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
 `make` runs each bitcell bench with `signoff sim ... --corner tt`, which puts tt in place of each
 row's own corners. So the row wmargin_cold, written for ss at -40 degC, is judged at tt and
 -40 degC there, and read_current_ss is printed at tt. The sign-off in `make test` judges every row
-at its own corners.
+at its own corners, and `make test` ends with one verdict line for each configuration, for example:
 
-Three more targets make the documents from a finished sign-off run: `make record RUN=NAME` keeps
-the run's figures in `doc/runs/NAME.csv`, `make datasheet RUN=NAME` writes `doc/datasheet.rst` and
-its pictures from that run, and `make crossings RUN=NAME` runs the bitcell benches at the
-temperature and supply crossings, the retention bench at every process with gmin a decade lower as
-well, the hold transient at every process at -40 degC and the array's write bench at four
-crossings, and writes `doc/crossings.rst`.
+```
+== verdicts
+verdict of signoff/rf8x8.toml: SIGNOFF OPEN, not signed off, every failing item is listed in signoff/pending
+verdict of signoff/sram8t.toml: SIGNOFF PASS, signed off
+```
+
+Both commands stop at once, before any tool runs, if `$PDK_ROOT` holds no `sky130A`.
+
+To run one of the project's scripts by hand, use the environment's interpreter from the project's
+root, for example `PYTHONPATH=. .venv/bin/python3 doc/layout_picture.py`, or activate it first with
+`. .venv/bin/activate`. The system's `python3` lacks the klayout module and the other packages.
+
+More targets make the documents from a finished sign-off run:
+
+| command | what it does |
+|---|---|
+| `make record RUN=sram8t-NAME` (`CONFIG=rf8x8 RUN=rf8x8-NAME` for the array) | keeps the last sign-off run's figures in `doc/runs/RUN.csv` and the sha256 of the sizes, schematics and GDS that it was made from in `doc/runs/RUN.sha256` |
+| `make datasheet RUN=sram8t-NAME` | writes `doc/datasheet.rst` and its pictures from a recorded run of sram8t |
+| `make read-plot RUN=rf8x8-NAME` | draws `doc/img/rf8x8_read_ss.png` from a recorded run of rf8x8 |
+| `make pictures` | redraws the layout picture of rf8x8, `doc/img/rf8x8_layout.png`, from `build/gds/rf8x8.gds` |
+| `make crossings RUN=crossings-NAME` | runs the bitcell benches at the temperature and supply crossings, the retention bench at every process with gmin a decade lower as well, the hold transient at every process at -40 degC and the array's write bench at four crossings, and writes `doc/crossings.rst` |
+
+`make record` keeps every recorded run: it refuses a name that is already in `doc/runs`, a name
+that does not start with the configuration's name and a hyphen, a sign-off folder whose schematics
+or GDS are no longer those of the build, and a build that is older than its sources.
+`make datasheet` and `make read-plot` refuse a build whose sizes, schematics or GDS differ from
+those of the named run, and name the files that differ. Runs recorded before the digest was kept
+have no `.sha256` file and are refused too.
 
 `bash .ci/run` does the same on a fresh machine. It installs the Debian packages, runs `make` and
 then `make test`, fails if either fails, and prints each configuration's wall time and
@@ -52,21 +74,50 @@ files, and each configuration includes its own.
 Every Python package that the project imports (klayout, numpy, pytest, and matplotlib for the
 pictures) is served by PyPI, so no substitute is used.
 
+## Changing a size
+
+The bitcell's sizes are in `design/sizes.json` and the periphery's in `design/periphery.json`,
+each device's width `w` and length `l` in um on the 5 nm grid. To change one, edit its number and
+run `make`. Make draws again every cell that reads the file, and for the bitcell it also types out
+`cells/sram8t/sram8t.spice` again from the sizes (`cells/sram8t/schematic.py`), so the schematic
+that LVS compares with follows the drawing. The periphery schematics are hand-written, so a change
+in `design/periphery.json` must be made in `cells/NAME/NAME.spice` as well. Then run `make test`
+to sign the changed design off, and `make record` a new run before you make documents from it.
+
+The committed sizes stand until you ask for a new sizing. `make sizing` runs `design/sizing.py`,
+which characterises the models and overwrites every bitcell size with the hand sizing. A device
+named in KEEP keeps the size that the file gives it, and the other sizes are chosen around it,
+for example `make sizing KEEP="XRA"`. Neither `make` nor a fresh clone runs the sizing by itself,
+so another release of the PDK never changes a signed-off size without notice.
+
+A size that can't be drawn or simulated stops make with one line that names the device and the
+rule or the model window, and leaves the cell's GDS and netlist as they were. A garbled file, or a
+size that is not a positive number, is named with its file and key. For XRA at 0.40 um:
+
+```
+sram8t: error: XRA: nfet_01v8 W 0.400 um L 0.150 um is in a model window (W 0.360 to 0.420 um, L 0.150 to 2.000 um) that fails at tt, ss, ff, sf, fs, tt_mm1, tt_mm2, tt_mm3: no model bin: ngspice could not find a valid modelname
+```
+
+The planted faults and the test of `make figures` patch the committed sizes of XAX and the lines
+around it in `design/sizes.json` and in the bitcell's schematic. After a change to one of those
+lines the patches no longer apply. The sign-off then fails on the fault, and the test names the
+patch and what git said.
+
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `agotile/` | technology table, cell, MOS stack and pair, tap rows, netlister, netgen comparison |
-| `cells/NAME/` | the schematic `NAME.spice` and the generator `layout.py`; the schematics of rf8x8 and rf8x8_col are typed out by `schematic.py` beside them, the others are hand-written; `cells/periphery.py` holds what the periphery generators share |
-| `tools/` | the project's guard-ring check, and the generation benchmark with its tiling of sram8t |
-| `design/sizes.json` | the bitcell's device sizes, which the generators read |
+| `cells/NAME/` | the schematic `NAME.spice` and the generator `layout.py`; the schematics of sram8t, rf8x8 and rf8x8_col are typed out by `schematic.py` beside them, the others are hand-written; `cells/periphery.py` holds what the periphery generators share |
+| `tools/` | the project's guard-ring check, the generation benchmark with its tiling of sram8t, and `signoff_all.sh`, which `make test` uses to run every configuration |
+| `design/sizes.json` | the bitcell's device sizes, which the generators and the bitcell's schematic writer read |
 | `design/periphery.json` | the periphery's device sizes, set by hand |
-| `design/sizing.py` | the hand equations that write `design/sizes.json` |
+| `design/sizing.py` | the hand equations that write `design/sizes.json` when you run `make sizing` |
 | `design/model_scan.py` | the scan of the device models that writes `agotile/model_windows.tsv` |
 | `design/crossings.py` | the bitcell benches at -40 degC and at 125 degC with 1.62 V, the retention bench at every process there, the hold transient at -40 degC, the array's write bench at four crossings, and their report |
 | `benches/` | the bitcell benches: ngspice decks and their Python post scripts or commands |
 | `benches/rf8x8/` | the periphery benches, hand-written, the read-path and write decks typed out by `decks.py` beside them, their post scripts, and the write bench |
-| `doc/runs/` | the figures of named sign-off runs, which the documents quote |
+| `doc/runs/` | the figures of named sign-off runs, which the documents quote, and the digest of each run's build |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs written for the tests and the fault patches, and `tests/misses.md` lists the tests that fail today, marked as expected failures |
 | `doc/` | the datasheet and its generator, the crossings report, the design review table, the budget, the layout pictures and the read plot with its generator |
@@ -131,7 +182,7 @@ without a final result raises instead of passing.
 Q and QB are labelled on met1, so a bench can reach them after extraction. The devices follow the
 architecture's device table.
 
-`design/sizing.py` writes `design/sizes.json`, and `make` runs it again when it changes. It
+`design/sizing.py` writes `design/sizes.json` when you run `make sizing` (see Changing a size). It
 characterises one device of each model at every corner at 27 degC, at four operating points: two
 saturated points at half the supply give a threshold and a transconductance for the inverters'
 trip points, and a full-gate saturated point and a triode point give the transconductances of a
@@ -163,9 +214,10 @@ tap stands above the pull-ups. The tile is 3.220 um by 2.365 um (7.62 um2).
 
 ### Figures
 
-The table gives the figures of the run sram8t-2026-12-24d (`doc/runs/sram8t-2026-12-24d.csv`),
+The table gives the figures of the run sram8t-2026-12-24e (`doc/runs/sram8t-2026-12-24e.csv`),
 made by `signoff run signoff/sram8t.toml` on the extracted cell at 1.8 V and 27 degC. The leakage
-rows are judged at tt only, and the retention voltage over 40 mismatch samples at tt.
+rows are judged at tt only, and the retention voltage over 40 mismatch samples at tt. The figures
+equal those of run sram8t-2026-12-24d, which was recorded before runs kept a digest of their build.
 
 | row | limit | stretch goal | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
@@ -294,7 +346,7 @@ costs 16.1 um2.
 
 ![rf8x8 layout](doc/img/rf8x8_layout.png)
 
-The picture is made by `doc/layout_picture.py` from `build/gds/rf8x8.gds`.
+The picture is made by `make pictures` (`doc/layout_picture.py`) from `build/gds/rf8x8.gds`.
 
 Both schematics are typed out by `schematic.py` beside them. A test writes each again and finds
 it unchanged, and another compares the netlister's output with each in netgen. In
@@ -335,7 +387,7 @@ so a design that loads Q more heavily must allow for it.
 
 ![rf8x8 read at ss](doc/img/rf8x8_read_ss.png)
 
-The picture is made by `make read-plot RUN=rf8x8-2026-12-24c` from the run's waveforms at ss,
+The picture is made by `make read-plot RUN=rf8x8-2026-12-24f` from the run's waveforms at ss,
 after it checks that they give the run's delay.
 
 The same session gives a hand estimate. RBL has 28.9 fF at 1 GHz in the read state (the imaginary
@@ -434,7 +486,7 @@ corner, the project's own rows, the read-current goal and the four planted fault
 goals of the hold noise margin (0.65 V, 0.624 V at sf), the write margin (0.65 V, 0.618 V at sf and
 fs) and the area (7.0 um2, 7.62 um2) are missed, and they stand in `signoff/pending`, which holds
 every row, cell, view and fault that is not built or not met yet. `doc/datasheet.rst` is the user's
-datasheet of run sram8t-2026-12-24d. `doc/crossings.rst` gives the bitcell's figures at -40 degC and
+datasheet of run sram8t-2026-12-24e. `doc/crossings.rst` gives the bitcell's figures at -40 degC and
 at 125 degC with 1.62 V, and the retention voltage at every process at both, whose worst case is
 0.464 V at sf and -40 degC. At -40 degC the DC figure moves with gmin at tt, ss and fs, so a hold
 transient (bench drv_hold, 10,000 s at the reduced supply, gmin 1e-18 S, run crossings-2026-12-24d)
