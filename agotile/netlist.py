@@ -6,7 +6,7 @@ from pathlib import Path
 from . import tech
 
 
-def _um(value):
+def um(value):
     return f"{value / 1000:.3f}".rstrip("0").rstrip(".")
 
 
@@ -24,7 +24,7 @@ def subckt(cell):
     for device in cell.devices:
         recipe = tech.recipe(device.model)
         lines.append(f"X{device.name.removeprefix('X')} {device.d} {device.g} {device.s} {device.b} "
-                     f"{recipe.spice_name} w={_um(device.w)} l={_um(device.l)}")
+                     f"{recipe.spice_name} w={um(device.w)} l={um(device.l)}")
     for placement in cell.placements:
         nets = " ".join(placement.nets[port] for port in placement.cell.ports)
         lines.append(f"X{placement.name} {nets} {placement.cell.name}")

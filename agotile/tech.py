@@ -234,10 +234,9 @@ def read_sizes(path, cell, devices=None):
             try:
                 finite = math.isfinite(value)
             except OverflowError:
-                finite = False
+                raise ValueError(f"{where} {key} has {len(str(value))} digits, not a size in um") from None
             if not finite:
-                shown_value = repr(value) if len(repr(value)) <= 20 else f"{repr(value)[:12]}... ({len(repr(value))} digits)"
-                raise ValueError(f"{where} {key} is {shown_value}, not a finite number of um")
+                raise ValueError(f"{where} {key} is {value!r}, not a finite number of um")
             if value <= 0:
                 raise ValueError(f"{where} {key} is {value!r}, not a positive number of um")
             nm[key] = round(value * 1000, 3)

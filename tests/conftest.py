@@ -1,6 +1,7 @@
 # Shared test helpers
 
 import csv
+import json
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,3 +21,12 @@ def recorded(run, row, where):
     values = [float(r["value"]) for r in csv.DictReader(lines) if r["row"] == row and r["where"] == where]
     assert len(values) == 1, f"{run} holds {len(values)} values of {row} at {where}"
     return values[0]
+
+
+def sizes_with(tmp_path, device, w, l):
+    """A copy of design/sizes.json in tmp_path with one bitcell device at w by l um."""
+    sizes = json.loads((ROOT / "design" / "sizes.json").read_text())
+    sizes["sram8t"][device] = {"w": w, "l": l}
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(sizes))
+    return path

@@ -98,11 +98,15 @@ def test_file_that_is_not_text(tmp_path):
     ("l", float("inf"), "inf, not a finite number of um"),
     ("w", 0, "0, not a positive number of um"),
     ("l", -0.15, "-0.15, not a positive number of um"),
-    ("w", 10 ** 400, "100000000000... (401 digits), not a finite number of um"),
 ])
 def test_bad_size_names_the_file_and_the_key(tmp_path, key, value, reason):
     path = changed(SIZES, tmp_path, "sram8t", "XRA", key, value)
     assert refused(path, "sram8t") == f"{path}: sram8t XRA {key} is {reason}"
+
+
+def test_a_size_too_large_for_a_float_is_named(tmp_path):
+    path = changed(SIZES, tmp_path, "sram8t", "XRA", "w", 10 ** 400)
+    assert refused(path, "sram8t") == f"{path}: sram8t XRA w has 401 digits, not a size in um"
 
 
 def test_string_size_in_the_periphery_file(tmp_path):
@@ -166,6 +170,12 @@ def generate(name, tmp_path, *options):
     return result, gds, spice
 
 
+def wrote(result, gds, spice):
+    """The netlist of a run that passed, after checking that it wrote both outputs."""
+    assert result.returncode == 0 and gds.stat().st_size > 0 and spice.stat().st_size > 0
+    return spice.read_text()
+
+
 def failed(result, name, *outputs):
     """The one error line of a failed run, after checking that it wrote nothing."""
     assert result.returncode == 1
@@ -189,8 +199,7 @@ def test_sram8t_at_and_one_step_under_the_least_width(tmp_path, width, passes):
     sizes = changed(SIZES, tmp_path, "sram8t", "XAX", "w", width)
     result, gds, spice = generate("sram8t", tmp_path, "--sizes", str(sizes))
     if passes:
-        assert result.returncode == 0 and gds.stat().st_size > 0 and spice.stat().st_size > 0
-        assert "XAX WBL WWL Q VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=" in spice.read_text()
+        assert "XAX WBL WWL Q VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=" in wrote(result, gds, spice)
     else:
         line = failed(result, "sram8t", gds, spice)
         assert line == "sram8t: error: XAX: width 415 nm is under the least width of nfet_01v8_lvt (420 nm)"
@@ -220,8 +229,7 @@ def test_col_pre_at_and_one_step_under_the_least_length(tmp_path, length, passes
     sizes = changed(PERIPHERY, tmp_path, "col_pre", "XPRE", "l", length)
     result, gds, spice = generate("col_pre", tmp_path, "--sizes", str(sizes))
     if passes:
-        assert result.returncode == 0 and gds.stat().st_size > 0 and spice.stat().st_size > 0
-        line = next(line for line in spice.read_text().splitlines() if line.startswith("XPRE "))
+        line = next(line for line in wrote(result, gds, spice).splitlines() if line.startswith("XPRE "))
         assert line.endswith(" l=0.15")
     else:
         line = failed(result, "col_pre", gds, spice)
@@ -247,8 +255,7 @@ def test_col_pre_garbled_file(tmp_path):
 def test_good_files_write_both_outputs(tmp_path):
     for name, sizes in (("sram8t", SIZES), ("col_pre", PERIPHERY)):
         result, gds, spice = generate(name, tmp_path, "--sizes", str(sizes))
-        assert result.returncode == 0 and result.stderr == ""
-        assert gds.stat().st_size > 0 and spice.read_text().startswith(f"* {name}: written by")
+        assert wrote(result, gds, spice).startswith(f"* {name}: written by") and result.stderr == ""
     assert sorted(path.name for path in (tmp_path / "out").iterdir()) == [
         "col_pre.gds", "col_pre.spice", "sram8t.gds", "sram8t.spice"]
 

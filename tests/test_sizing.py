@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import sizes_with
 from design import sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -128,16 +129,8 @@ def test_hand_read_current_against_simulation_at_ss():
 
 # kept sizes
 
-def changed_sizes(tmp_path, device, w, l):
-    sizes = json.loads((ROOT / "design" / "sizes.json").read_text())
-    sizes["sram8t"][device] = {"w": w, "l": l}
-    path = tmp_path / "sizes.json"
-    path.write_text(json.dumps(sizes))
-    return path
-
-
 def test_a_kept_size_stands_and_the_others_are_sized_around_it(tmp_path):
-    path = changed_sizes(tmp_path, "XRA", 0.5, 0.15)
+    path = sizes_with(tmp_path, "XRA", 0.5, 0.15)
     print("running design/sizing.py --keep XRA")
     assert sizing.main(["--sizes", str(path), "--keep", "XRA"]) == 0
     written = json.loads(path.read_text())["sram8t"]
@@ -148,14 +141,14 @@ def test_a_kept_size_stands_and_the_others_are_sized_around_it(tmp_path):
 
 
 def test_a_kept_access_is_not_widened(tmp_path, capsys):
-    path = changed_sizes(tmp_path, "XAX", 0.42, 0.15)
+    path = sizes_with(tmp_path, "XAX", 0.42, 0.15)
     assert sizing.main(["--sizes", str(path), "--keep", "XAX"]) == 0
     assert json.loads(path.read_text())["sram8t"]["XAX"] == {"w": 0.42, "l": 0.15}
     assert "the kept sizes miss the hand V0 targets" in capsys.readouterr().out
 
 
 def test_without_keep_a_hand_size_is_overwritten(tmp_path):
-    path = changed_sizes(tmp_path, "XRA", 0.5, 0.15)
+    path = sizes_with(tmp_path, "XRA", 0.5, 0.15)
     assert sizing.main(["--sizes", str(path)]) == 0
     assert json.loads(path.read_text())["sram8t"] == SIZES["sram8t"]
 
@@ -166,7 +159,7 @@ def test_without_keep_a_hand_size_is_overwritten(tmp_path):
     ("XRA", '{"sram8t": {"XRA": {"w": "0.5", "l": 0.15}}}', "XRA w is '0.5', not a number of um"),
 ])
 def test_a_wrong_keep_or_sizes_file_is_refused_before_the_characterisation(tmp_path, capsys, keep, text, expected):
-    path = changed_sizes(tmp_path, "XRA", 0.5, 0.15)
+    path = sizes_with(tmp_path, "XRA", 0.5, 0.15)
     if text is not None:
         path.write_text(text)
     before = path.read_text()

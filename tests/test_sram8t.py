@@ -1,7 +1,6 @@
 # sram8t generator and the netlister against the schematic
 
 import importlib.util
-import json
 import os
 import subprocess
 import sys
@@ -11,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from agotile import netcompare
+from conftest import sizes_with
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -33,14 +33,6 @@ def generator():
 @pytest.fixture(scope="module")
 def cell(generator):
     return generator.draw(generator.load_sizes())
-
-
-def write_sizes(tmp_path, device, w, l):
-    sizes = json.loads((ROOT / "design" / "sizes.json").read_text())
-    sizes["sram8t"][device] = {"w": w, "l": l}
-    path = tmp_path / "sizes.json"
-    path.write_text(json.dumps(sizes))
-    return path
 
 
 def test_devices_follow_the_device_table(cell):
@@ -72,18 +64,18 @@ def test_gds_has_ports_and_q_qb_on_metal(cell, tmp_path):
 
 
 def test_lvt_under_its_least_width_writes_nothing(generator, tmp_path):
-    sizes = generator.load_sizes(write_sizes(tmp_path, "XAX", 0.36, 0.15))
+    sizes = generator.load_sizes(sizes_with(tmp_path, "XAX", 0.36, 0.15))
     with pytest.raises(ValueError, match="XAX: width 360 nm is under the least width of nfet_01v8_lvt"):
         generator.draw(sizes)
 
 
 def test_size_off_the_grid(generator, tmp_path):
     with pytest.raises(ValueError, match="XRA width = 422.5 nm is off the 5 nm grid"):
-        generator.load_sizes(write_sizes(tmp_path, "XRA", 0.4225, 0.15))
+        generator.load_sizes(sizes_with(tmp_path, "XRA", 0.4225, 0.15))
 
 
 def test_unequal_pull_ups_are_refused(generator, tmp_path):
-    sizes = generator.load_sizes(write_sizes(tmp_path, "XPU2", 0.52, 0.15))
+    sizes = generator.load_sizes(sizes_with(tmp_path, "XPU2", 0.52, 0.15))
     with pytest.raises(ValueError, match="pull-ups"):
         generator.draw(sizes)
 
@@ -142,7 +134,7 @@ def test_committed_schematic_is_what_its_writer_gives_for_the_committed_sizes(ge
 
 
 def test_a_size_change_reaches_the_schematic_and_matches_the_drawing(generator, tmp_path):
-    sizes = generator.load_sizes(write_sizes(tmp_path, "XRA", 0.5, 0.15))
+    sizes = generator.load_sizes(sizes_with(tmp_path, "XRA", 0.5, 0.15))
     schematic = tmp_path / "sram8t.spice"
     schematic.write_text(load_schematic_writer().text(sizes))
     assert "XRA RBL RWL N2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15" in schematic.read_text()

@@ -9,6 +9,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from agotile import tech  # noqa: E402
+from agotile.netlist import um  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 SIZES = ROOT / "design" / "sizes.json"
@@ -26,10 +27,6 @@ DEVICES = [
     ("read port", [("XRA", "RBL", "RWL", "N2", "VSS", "n"),
                    ("XRWA", "N2", "QB", "VSS", "VSS", "n")]),
 ]
-
-
-def um(nm):
-    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
 
 
 def text(sizes):
