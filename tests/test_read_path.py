@@ -306,11 +306,14 @@ def test_a_damaged_long_hold_output_fails(tmp_path, damage, message):
 
 # read disturb
 
-def disturb_waves(dips=None, write_happens=True, hold_after=50.5e-9, d_fall_2=63.5e-9):
-    """The deck's sequence with Q high throughout, and dips given as {(column bit, time): level}."""
+def disturb_waves(dips=None, write_happens=True, hold_after=50.5e-9, d_fall_2=63.5e-9, rbl_dips=None,
+                  step=50e-12):
+    """The deck's sequence with Q and RBL high throughout, RWL with the deck's edges, Q dips given
+    as {(column bit, time): level} and RBL dips as {time: level}."""
     stop = d_fall_2 + hold_after
-    time = np.arange(0, stop + 1e-12, 50e-12)
+    time = np.arange(0, stop + 1e-12, step)
     t = decks.DISTURB
+    edge = decks.EDGE
 
     def steps(points):
         levels = np.zeros_like(time)
@@ -319,8 +322,10 @@ def disturb_waves(dips=None, write_happens=True, hold_after=50.5e-9, d_fall_2=63
         return levels
 
     waves = {"v(pre_n)": steps([(t["pre_rise_1"], SUPPLY), (t["pre_fall"], 0), (t["pre_rise_2"], SUPPLY)]),
-             f"v(rwl{decks.FAR_ROW})": steps([(t["rwl_rise_1"], SUPPLY), (t["rwl_fall_1"], 0),
-                                              (t["rwl_rise_2"], SUPPLY)]),
+             f"v(rwl{decks.FAR_ROW})": np.interp(time * 1e9, [0, t["rwl_rise_1"], t["rwl_rise_1"] + edge,
+                                                               t["rwl_fall_1"], t["rwl_fall_1"] + edge,
+                                                               t["rwl_rise_2"], t["rwl_rise_2"] + edge],
+                                                 [0, 0, SUPPLY, SUPPLY, 0, 0, SUPPLY]),
              f"v(wwl{decks.WRITE_ROW})": steps([(t["write1"][0], SUPPLY), (t["write1"][1], 0),
                                                 (t["write0"][0], SUPPLY), (t["write0"][1], 0)]),
              "v(d0)": steps([(0, SUPPLY), (t["d_fall_1"], 0), (t["d_rise"], SUPPLY), (d_fall_2 * 1e9, 0)])}
@@ -335,6 +340,9 @@ def disturb_waves(dips=None, write_happens=True, hold_after=50.5e-9, d_fall_2=63
     for (bit, at), level in (dips or {}).items():
         k = int(np.argmin(abs(time - at)))
         waves[f"v(q{bit})"][k] = level
+    for at, level in (rbl_dips or {}).items():
+        k = int(np.argmin(abs(time - at)))
+        waves[decks.RBL][k] = level
     return time, waves
 
 
@@ -351,6 +359,26 @@ def test_read_disturb_keeps_each_case_and_the_least_in_both_orders(tmp_path, fir
     assert figures["q_least_alone_v"] == pytest.approx(first)
     assert figures["q_least_write_v"] == pytest.approx(second)
     assert figures["q_least_v"] == pytest.approx(1.65)
+
+
+@pytest.mark.parametrize("first, second", [(1.75, 1.78), (1.78, 1.75)])
+def test_read_disturb_takes_the_least_rbl_of_both_reads_in_both_orders(tmp_path, first, second):
+    time, waves = disturb_waves(rbl_dips={20e-9: first, 80e-9: second})
+    write_disturb_run(tmp_path, time, waves)
+    assert dict(read_disturb.measure(tmp_path, ENVIRONMENT))["rbl_least_v"] == pytest.approx(1.75)
+
+
+# RWL falls from the supply at rwl_fall_1 in one edge, so it passes 90 % of the supply a tenth of
+# the edge later: a dip 5 ps before that is inside the held read and one 5 ps after it is not
+@pytest.mark.parametrize("offset, counted", [(-5e-12, True), (5e-12, False)])
+def test_a_dip_while_rwl_falls_counts_only_above_90_percent_of_rwl(tmp_path, offset, counted):
+    t = decks.DISTURB
+    at = (t["rwl_fall_1"] + 0.1 * decks.EDGE) * 1e-9 + offset
+    time, waves = disturb_waves(dips={(2, at): 1.7}, rbl_dips={at: 1.75}, step=5e-12)
+    write_disturb_run(tmp_path, time, waves)
+    figures = dict(read_disturb.measure(tmp_path, ENVIRONMENT))
+    assert figures["q_least_alone_v"] == pytest.approx(1.7 if counted else SUPPLY)
+    assert figures["rbl_least_v"] == pytest.approx(1.75 if counted else SUPPLY)
 
 
 @pytest.mark.parametrize("hold, fails", [(50.2e-9, False), (49.8e-9, True)])

@@ -10,6 +10,7 @@ from benches.report import main, read_groups, supply_of
 from benches.rf8x8.decks import DATA, DISTURB_SAVED, FAR_ROW, RBL, ROWS, RWL, WRITE_ROW, groups, node
 
 WINDOW = 50e-9      # s that each read is held after D falls, at least
+HELD = 0.9          # a read is held while RWL is above this fraction of the supply
 
 
 def waveforms(folder):
@@ -30,12 +31,15 @@ def level_at(time, wave, at):
 
 def judge(time, waves, supply):
     """Least Q in each held read, once the sequence is shown to be the one asked for: D falls at
-    least WINDOW before each read ends, and the second D fall writes a 0 over a 1 in WRITE_ROW."""
+    least WINDOW before each read ends, and the second D fall writes a 0 over a 1 in WRITE_ROW.
+    A read is held while RWL is above HELD of the supply, so the coupling of RWL's own edges into
+    RBL, which comes with the start and end of a read and not with its hold, is left out."""
     half = supply / 2
+    held = HELD * supply
     rwl = waves[RWL]
-    first = crossing(time, rwl, half, rising=True)
-    first_end = crossing(time, rwl, half, rising=False, after=first)
-    second = crossing(time, rwl, half, rising=True, after=first_end)
+    first = crossing(time, rwl, held, rising=True)
+    first_end = crossing(time, rwl, held, rising=False, after=first)
+    second = crossing(time, rwl, held, rising=True, after=first_end)
     second_end = float(time[-1])
 
     data = waves["v(d0)"]
