@@ -56,12 +56,13 @@ Read path
 ---------
 
 The three read-path benches run on the extracted rf8x8 at five corners. Their figures come from
-run rf8x8-2026-12-24c: ``signoff run signoff/rf8x8.toml`` with ``taskset -c 6,7``, 145 s of wall
-time and 4.50 core-minutes in all, of which the layout checks, the periphery benches and the faults
-took 0.44 in run rf8x8-2026-12-24b. The seconds per corner are the time from the writing of each
-run's deck to the end of its log, in the run's own folders, with two runs at a time on the two
-cores. The seconds per simulated ns come from the run's ss decks run once more alone on one core
-with ngspice's ``rusage``.
+run rf8x8-2026-12-24g: ``signoff run signoff/rf8x8.toml`` with ``taskset -c 6,7`` on an otherwise
+idle machine, timed with ``/usr/bin/time``: 289 s of wall time and 9.35 core-minutes for the whole
+run, the layout checks, the periphery benches, the write bench and the faults included. The
+seconds per corner are the time from the writing of each run's deck to the end of its post
+script, in the run's own folders, with two runs at a time on the two cores, so each second is
+about a core-second. The seconds per simulated ns divide the time at ss by the simulated time,
+loading, operating points and post script included.
 
 .. list-table::
    :header-rows: 1
@@ -74,30 +75,38 @@ with ngspice's ``rusage``.
      - Core-minutes
      - Share
    * - read
-     - two transients of 3.5 ns, 5 ps maximum step, so 7 ns
-     - 22.2, 24.4, 18.5, 20.8, 24.3
-     - 2.1 (14.6 s for 7 ns, after 3.4 s of loading and 3.3 s of operating points, three AC points
-       and the 12-step trip bisection)
-     - 1.84
+     - three transients of 3.5 ns, 5 ps maximum step, so 10.5 ns, after three AC points and the
+       12-step trip bisection
+     - 33.4, 23.8, 20.3, 31.8, 22.8
+     - 2.3
+     - 2.20
      -
    * - long_hold
      - one operating point, no transient
-     - 3.0, 2.7, 3.0, 2.6, 3.2
+     - 3.2, 2.9, 2.5, 2.6, 2.7
      - none
-     - 0.24
+     - 0.23
      -
    * - read_disturb
      - one transient of 114 ns, 50 ps maximum step
-     - 17.2, 19.4, 21.5, 27.1, 23.5
-     - 0.17 (18.9 s for 114 ns, after 2.5 s of loading)
-     - 1.81
+     - 15.0, 13.9, 17.4, 17.9, 16.7
+     - 0.12
+     - 1.35
      -
    * - the three benches
-     - 121 ns
+     - 124.5 ns
      -
      -
-     - 3.89
+     - 3.78
      - 5
+
+Run rf8x8-2026-12-24c, before the read bench's third transient (50 fF on every Q), gave 3.89
+core-minutes for the three benches on the same two cores, and run rf8x8-2026-12-24e 3.37 for the
+read bench alone with its third transient. The seconds of one bench on the same deck differ
+between runs by up to about half (read at tt: 22.2 s in run c with two transients, 42 s in run e
+and 33.4 s here with three), and the whole run took 431 s in run e against 289 s here on the same
+build and cores. The read path's 3.78 core-minutes here are within its 5; a run as much slower
+as run e was than this one would take about 5.6.
 
 Write
 -----
@@ -138,7 +147,7 @@ for the read path, with two runs at a time on the two cores. The read bench's th
      - 42, 38, 41, 39, 42
      -
      - 3.37
-     - within the read path's 5
+     - the read path's; its three benches took 3.78 of its 5 in run rf8x8-2026-12-24g
 
 The bisection's 21 transients make the write bench the largest of the array so far. Each halving
 fewer would save two transients a corner, about 0.7 core-minutes in all, at the price of a last

@@ -211,9 +211,10 @@ method changed. R12 was found on the extracted cell. D1 to D4 belong to later st
      - low
      - A transistor-level row at every corner in which a column holds a read of 1 while its D
        falls, alone and with a write to another row.
-     - rf8x8 row read_disturb: the least Q is 1.7998 V at every corner and the least RBL 1.795 V,
-       with D falling alone and during a write of 0 over a 1 in the next row (run
-       rf8x8-2026-12-24c). The views' vectors come with step 7 (pending).
+     - rf8x8 row read_disturb: the least Q is 1.7998 V at every corner and the least RBL 1.7967 V
+       (row read_disturb_rbl, at sf), with D falling alone and during a write of 0 over a 1 in the
+       next row (run rf8x8-2026-12-24g; see P1 for the held-read window). The views' vectors come
+       with step 7 (pending).
    * - D4
      - The Verilog's RBL state is never compared with the transistors in the case it models, a
        second read without a precharge.
@@ -455,3 +456,33 @@ width of XRA to 0.50 um in ``design/sizes.json``, and making the documents of a 
        drawn and typed out matches in netgen and fails against the old schematic, the size
        patches of the faults keep the schematic typed out). A copy of the checkout with XRA at
        0.50 um passed ``make`` and the drc and lvs of ``signoff run signoff/sram8t.toml``.
+
+Closing review of the read path
+-------------------------------
+
+These findings come from running the read-path benches again, before the read path was closed,
+with one simulator aid at a time changed by a decade in a copy of each deck (run
+readpath-aids-2026-12-24): gmin and reltol for read, the maximum step and reltol for
+read_disturb, and gmin for long_hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - read_disturb took a held read up to RWL7's 50 % point on its fall, so its least RBL was
+       RWL7's own falling edge pulling RBL down at the window's end, not a disturb of the held
+       read. The figure moved with the maximum step: 1.795 V at 50 ps (run rf8x8-2026-12-24c, as
+       printed) and 1.7929 to 1.7933 V at 5 ps. The least Q, which the row judges, did not move.
+     - low
+     - A read counts as held while RWL7 is above 90 % of the supply. The least RBL is printed as
+       the row read_disturb_rbl, so a run records it.
+     - ``tests/test_read_path.py`` (a dip in Q and in RBL 5 ps before and 5 ps after RWL7 passes
+       90 % on its fall; the least RBL of the two reads in both orders). Run
+       readpath-aids-2026-12-24: at 5 ps and 500 ps the least RBL is the same as at 50 ps to
+       0.2 mV at every corner, and the least Q to 0.05 mV.

@@ -369,6 +369,8 @@ calibration picks. The bench starts from the precharged operating point, raises 
 transients of 3.5 ns with a 5 ps maximum step: at code 3, at code 0, and at code 3 again with
 50 fF on every Q and REP. It fails if SENSE_N is above 10 % of the supply when PRE_N rises. On the
 ss deck of run rf8x8-2026-12-24c, a 0.5 ps step moved the delay by 0.2 ps and a 50 ps step by 2 ps.
+With gmin at 1e-13 S or at 1e-11 S, or reltol at 1e-4, in place of ngspice's defaults, each of the
+three delays at ss is the same to 0.01 ps (run readpath-aids-2026-12-24, `doc/runs/`).
 
 | corner | code 3, 10 fF (ns) | code 0, 10 fF (ns) | code 3, 50 fF (ns) | RBL when SENSE_N crosses 0.9 V, code 3 (V) |
 |---|---|---|---|---|
@@ -406,14 +408,24 @@ well below the trip, when SENSE_N reaches half the supply.
 A read of 1 may be held without a time limit. Bench long_hold finds the operating point of the
 macro with PRE_N and RWL7 high, row 7 storing 1 and the other rows storing 0 in every data column,
 the keeper at code 0, D at 0 and gmin at 1e-15 S. Its post script checks that every latch kept its
-value in the solution. Every Q and every RBL is at 1.80 V at every corner (row long_hold).
+value in the solution. Every Q and every RBL is at 1.80 V at every corner (row long_hold), and
+stays there with gmin at 1e-14 S and at 1e-16 S (run readpath-aids-2026-12-24).
 
 Bench read_disturb holds the same read of 1 at code 0 while every D falls, in two cycles of one
 114 ns transient with a 50 ps maximum step. In the first, D falls alone. Between the cycles row 6
 is written with 1, and in the second D falls while WWL6 is high, so the read is held through a
 write of 0 over a 1 in the next row. Each read is held for 50 ns after D falls, and the post script
-checks that the write happened. The least Q of the eight data columns is 1.7998 V at every corner
-(row read_disturb), and the least RBL of column 8 in the held reads is 1.795 V.
+checks that the write happened. A read counts as held while RWL7 is above 90 % of the supply, so
+the coupling of RWL7's own edges into RBL, which comes with the start and the end of a read, is
+left out. The least Q of the eight data columns is 1.7998 V at every corner (row read_disturb),
+and the least RBL of column 8 in the held reads is 1.7967 V at sf and 1.7968 to 1.7971 V at the
+other corners, about 3 mV below the supply just after D falls (printed row read_disturb_rbl, run
+rf8x8-2026-12-24g). With a maximum step of 5 ps and of 500 ps the least Q is the same to 0.05 mV
+and the least RBL to 0.2 mV at every corner, and with reltol at 1e-4 at ss too (run
+readpath-aids-2026-12-24). Up to run rf8x8-2026-12-24f a held read ran to RWL7's 50 % point on
+its fall, and the least RBL there, 1.795 V with the 50 ps step (run rf8x8-2026-12-24c, as printed),
+was RWL7's falling edge pulling RBL down at the window's end: with a 5 ps step the same window gives
+1.7929 to 1.7933 V (run readpath-aids-2026-12-24).
 
 ### Write
 
