@@ -482,7 +482,8 @@ read_disturb, and gmin for long_hold.
      - low
      - A read counts as held while RWL7 is above 90 % of the supply. The least RBL is printed as
        the row read_disturb_rbl, so a run records it.
-     - ``tests/test_read_path.py`` (a dip in Q and in RBL 5 ps before and 5 ps after RWL7 passes
-       90 % on its fall; the least RBL of the two reads in both orders). Run
+     - ``tests/test_read_path.py`` (a dip in Q and in RBL 5 ps inside and 5 ps outside the
+       points where RWL7 passes 90 % on its rise and on its fall; the least RBL of the two reads
+       in both orders). Run
        readpath-aids-2026-12-24: at 5 ps and 500 ps the least RBL is the same as at 50 ps to
        0.2 mV at every corner, and the least Q to 0.05 mV.

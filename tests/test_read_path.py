@@ -368,12 +368,16 @@ def test_read_disturb_takes_the_least_rbl_of_both_reads_in_both_orders(tmp_path,
     assert dict(read_disturb.measure(tmp_path, ENVIRONMENT))["rbl_least_v"] == pytest.approx(1.75)
 
 
-# RWL falls from the supply at rwl_fall_1 in one edge, so it passes 90 % of the supply a tenth of
-# the edge later: a dip 5 ps before that is inside the held read and one 5 ps after it is not
-@pytest.mark.parametrize("offset, counted", [(-5e-12, True), (5e-12, False)])
-def test_a_dip_while_rwl_falls_counts_only_above_90_percent_of_rwl(tmp_path, offset, counted):
-    t = decks.DISTURB
-    at = (t["rwl_fall_1"] + 0.1 * decks.EDGE) * 1e-9 + offset
+# RWL rises at rwl_rise_1 and falls at rwl_fall_1, each in one edge, so it is above 90 % of the
+# supply from nine tenths of the rise to a tenth of the fall: a dip 5 ps inside either point is in
+# the held read and one 5 ps outside is not
+@pytest.mark.parametrize("at_ns, offset, counted", [
+    (decks.DISTURB["rwl_fall_1"] + 0.1 * decks.EDGE, -5e-12, True),
+    (decks.DISTURB["rwl_fall_1"] + 0.1 * decks.EDGE, 5e-12, False),
+    (decks.DISTURB["rwl_rise_1"] + 0.9 * decks.EDGE, 5e-12, True),
+    (decks.DISTURB["rwl_rise_1"] + 0.9 * decks.EDGE, -5e-12, False)])
+def test_a_dip_on_an_rwl_edge_counts_only_above_90_percent_of_rwl(tmp_path, at_ns, offset, counted):
+    at = at_ns * 1e-9 + offset
     time, waves = disturb_waves(dips={(2, at): 1.7}, rbl_dips={at: 1.75}, step=5e-12)
     write_disturb_run(tmp_path, time, waves)
     figures = dict(read_disturb.measure(tmp_path, ENVIRONMENT))
