@@ -385,6 +385,18 @@ def test_a_dip_on_an_rwl_edge_counts_only_above_90_percent_of_rwl(tmp_path, at_n
     assert figures["rbl_least_v"] == pytest.approx(1.75 if counted else SUPPLY)
 
 
+@pytest.mark.parametrize("points, fails", [(3, False), (2, True)])
+def test_a_window_of_fewer_than_three_points_fails_for_q_and_rbl(points, fails):
+    time = np.arange(10) * 1e-9
+    waves = {"v(q0)": np.full(10, SUPPLY), decks.RBL: np.full(10, SUPPLY)}
+    for names in (["v(q0)"], [decks.RBL]):
+        if fails:
+            with pytest.raises(MeasureError, match="fewer than three points"):
+                read_disturb.least(time, waves, names, 2e-9, (1 + points) * 1e-9)
+        else:
+            assert read_disturb.least(time, waves, names, 2e-9, (1 + points) * 1e-9) == SUPPLY
+
+
 @pytest.mark.parametrize("hold, fails", [(50.2e-9, False), (49.8e-9, True)])
 def test_a_hold_just_inside_and_just_past_50_ns_after_d_falls(tmp_path, hold, fails):
     time, waves = disturb_waves(hold_after=hold)

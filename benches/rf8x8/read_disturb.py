@@ -18,11 +18,12 @@ def waveforms(folder):
     return table.pop("time"), table
 
 
-def least_q(time, waves, start, end):
+def least(time, waves, names, start, end):
+    """Least level of the named waves between start and end."""
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 3:
         raise MeasureError(f"fewer than three points between {start:.4g} s and {end:.4g} s")
-    return min(float(waves[f"v(q{k})"][inside].min()) for k in range(ROWS))
+    return min(float(waves[name][inside].min()) for name in names)
 
 
 def level_at(time, wave, at):
@@ -68,9 +69,9 @@ def judge(time, waves, supply):
         if float(read.min()) < 0.75 * supply:
             raise MeasureError(f"the cell being read in column {column} falls to {float(read.min()):.3f} V")
     windows = ((first, first_end), (second, second_end))
-    rbl = waves[RBL]
-    rbl_least = min(float(rbl[(time >= a) & (time <= b)].min()) for a, b in windows)
-    return [least_q(time, waves, a, b) for a, b in windows] + [rbl_least]
+    outputs = [f"v(q{k})" for k in range(ROWS)]
+    rbl_least = min(least(time, waves, [RBL], a, b) for a, b in windows)
+    return [least(time, waves, outputs, a, b) for a, b in windows] + [rbl_least]
 
 
 def measure(folder, environment=None):
