@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 CELLS := sram8t col_pre col_keeper col_sense col_wdrv row_w0 rf8x8_col rf8x8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := butterfly write_trip drv leakage read_current
+RF8X8_DECKS := $(patsubst %,benches/rf8x8/%.sp,read long_hold read_disturb write write_hand)
 
 export PYTHONPATH := $(CURDIR)
 
@@ -52,7 +53,7 @@ $(PACKAGES): | $(VENV)/pyvenv.cfg
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
 	touch $@
 
-gds: $(PACKAGES) $(CELLS:%=build/gds/%.gds) cells/sram8t/sram8t.spice
+gds: $(PACKAGES) $(CELLS:%=build/gds/%.gds) cells/sram8t/sram8t.spice $(RF8X8_DECKS)
 
 netlists: gds
 
@@ -61,9 +62,13 @@ netlists: gds
 sizing: $(PACKAGES)
 	$(PYTHON) design/sizing.py $(KEEP:%=--keep %)
 
-# the bitcell's schematic follows its sizes
-cells/sram8t/sram8t.spice: design/sizes.json cells/sram8t/schematic.py | $(PACKAGES)
+# the bitcell's schematic follows its sizes, as the layout generator reads them
+cells/sram8t/sram8t.spice: design/sizes.json cells/sram8t/schematic.py cells/sram8t/layout.py | $(PACKAGES)
 	$(PYTHON) cells/sram8t/schematic.py
+
+# the array's decks, typed out together; write_hand copies the bitcell's access from its schematic
+$(RF8X8_DECKS) &: benches/rf8x8/decks.py cells/sram8t/sram8t.spice | $(PACKAGES)
+	$(PYTHON) benches/rf8x8/decks.py
 
 # the periphery reads the bitcell's generator for its pitch
 build/gds/%.gds build/netlist/%.spice: cells/%/layout.py cells/sram8t/layout.py cells/periphery.py design/sizes.json \

@@ -11,6 +11,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from agotile.command import quiet_interrupt  # noqa: E402
+
+quiet_interrupt(__name__, "crossings")
+
 from benches.drv import RESOLUTION  # noqa: E402
 from benches.drv_hold import FINE_STEP, GMIN as HOLD_GMIN, MAX_STEP, RAMP, RESOLVED  # noqa: E402
 

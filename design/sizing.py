@@ -1,6 +1,7 @@
 # sram8t sizing from hand equations
 
 import argparse
+import importlib.util
 import json
 import math
 import subprocess
@@ -11,6 +12,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+
+from agotile.command import quiet_interrupt  # noqa: E402
+
+quiet_interrupt(__name__, "sizing")
 
 from agotile import tech  # noqa: E402
 from design.model_scan import Corner, header  # noqa: E402
@@ -30,7 +35,7 @@ TT_TARGET = 0.60                # V
 WIDTH_STEP = 10                 # nm
 WIDEST = 2000                   # nm, of the access and the pull-up in the searches
 READ_ASSIST_LENGTH = 300        # nm, to cut the read port's leakage into RBL
-GOAL_SHARE = 0.9                # of the hand read current, for the goal at ss
+GOAL_SHARE = 0.9                # least read current at ss over the hand value, the goal in signoff/sram8t.toml
 
 
 class SizingError(RuntimeError):
@@ -243,17 +248,60 @@ def pull_up_bound(corners, sizes, targets):
     return last / (sizes["XAX"][0] / sizes["XAX"][1])
 
 
-def hand_values(corners, sizes, targets):
+def hand_figures(corners, sizes):
+    """V0, V1 and the read current of the sizes at each corner."""
     ratios = ratios_of(sizes)
     return {
         "v0_v": {process: round(write_zero_trip(params, ratios), 4) for process, params in corners.items()},
         "v1_v": {process: round(write_one_trip(params, ratios), 4) for process, params in corners.items()},
         "read_current_ua": {process: round(read_current(params, ratios) * 1e6, 2) for process, params in corners.items()},
+    }
+
+
+def hand_values(corners, sizes, targets):
+    ratios = ratios_of(sizes)
+    return {
+        **hand_figures(corners, sizes),
         "pull_up_ratio": round(ratios["XPU1"] / ratios["XAX"], 3),
         "pull_up_ratio_bound": round(pull_up_bound(corners, sizes, targets), 3),
         "cell_ratio": round(ratios["XPD1"] / ratios["XAX"], 3),
         "v0_targets_v": {"every_corner": round(targets[0], 4), "tt": round(targets[1], 4)},
     }
+
+
+def kept_parameters(path=SIZES):
+    """The characterisation that make sizing kept in a sizes file, per process and model."""
+    path = Path(path)
+    try:
+        kept = json.loads(path.read_text())["parameters"]
+        params = {process: {model: {"vt": kept[process][model]["vt_v"],
+                                    **{key: kept[process][model][f"{key}_ua_per_v2"] * 1e-6
+                                       for key in ("kp", "kon", "kl")}}
+                            for model in MODELS} for process in PROCESSES}
+    except (OSError, json.JSONDecodeError) as error:
+        raise SizingError(f"{path} can't be read: {error}") from None
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"{path} keeps no characterisation parameter {error}: run make sizing") from None
+    for process, models in params.items():
+        for model, values in models.items():
+            if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                       and value > 0 for value in values.values()):
+                raise SizingError(f"{path} keeps characterisation parameters of {model} at {process} that are not "
+                                  f"positive numbers: run make sizing")
+    return params
+
+
+def bitcell_sizes(path=SIZES):
+    """The bitcell's sizes in nm as its generators read them from path."""
+    spec = importlib.util.spec_from_file_location("sram8t_layout", ROOT / "cells" / "sram8t" / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.load_sizes(path)
+
+
+def current_hand_figures(path=SIZES):
+    """Hand figures of the sizes that path holds now, which may differ from those make sizing wrote."""
+    return hand_figures(kept_parameters(path), bitcell_sizes(path))
 
 
 def um(nm):
@@ -271,7 +319,6 @@ def write_sizes(path, sizes, hand, corners):
             'sizes that design/sizing.py wrote.",\n'
             f' "sram8t": {{\n{devices}\n  }},\n'
             f' "hand": {json.dumps(hand, sort_keys=True)},\n'
-            f' "read_current_goal_ua": {round(hand["read_current_ua"]["ss"] * GOAL_SHARE, 2)},\n'
             f' "parameters": {json.dumps(parameters, sort_keys=True)}\n}}\n')
     json.loads(text)
     Path(path).write_text(text)

@@ -4,8 +4,8 @@ Design review
 The findings below come from the design review of the first-release plan, from a second set
 of cases read from the plan and the specification, and from a third review of the array,
 calibration and budget plan, from a fourth review of what had landed, from probes of the
-write and the read load on the extracted array, and from a size change made as a new user would
-make it. Each is a concrete case that the plan would
+write and the read load on the extracted array, from a size change made as a new user would
+make it, and from that size change followed through to a sign-off verdict. Each is a concrete case that the plan would
 have got wrong, with the fix that the plan now carries and the test or run that covers it. Where
 the part is not built yet, the last column names the step of the order of work that adds the
 cover, and the finding stands as a row of ``signoff/pending`` until then.
@@ -487,3 +487,60 @@ read_disturb, and gmin for long_hold.
        in both orders). Run
        readpath-aids-2026-12-24: at 5 ps and 500 ps the least RBL is the same as at 50 ps to
        0.2 mV at every corner, and the least Q to 0.05 mV.
+
+Sixth review: a size change through to a verdict, and the documents' runs
+-------------------------------------------------------------------------
+
+These findings come from following the README on a clean clone with an empty HOME, its own size
+change (XRA at 0.50 um) included. They keep the labels of the sixth round of the plan's design
+review, so S4 to S6 here are other cases than the second review's S1 to S4 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S4
+     - With XRA at 0.50 um, ``make test`` stopped in pytest with 7 failures, so no sign-off ran.
+       The two patches of XAX carried neighbouring sizes as context, tests held literal sizes
+       or expected the working file to equal the hand sizing, and one held the hand read current
+       of the committed sizes (54.35 uA) against the bench of the new ones (76.0 uA).
+       ``make signoff`` then failed sram8t because weak_write_access no longer applied.
+     - high
+     - The write-access fault and the test of ``make figures`` change XAX in ``load_sizes`` of
+       ``cells/sram8t/layout.py``, which both generators read through. Tests take sizes from the
+       current file or from the rules, and the hand figures are worked out from the current
+       sizes with the characterisation kept in ``design/sizes.json``. The read-current goal
+       bounds the read current over the hand value of the current sizes (row
+       read_current_hand). Make types out the array's decks again when the bitcell's schematic
+       changes.
+     - ``tests/test_sram8t.py`` (both patches apply after every bitcell size has moved by two
+       grid steps, and reach the drawing and the schematic alike), ``tests/test_sizing.py`` (the
+       hand figures of the current sizes against write_trip and read_current, the sizing without
+       KEEP independent of the file's sizes), ``tests/test_benches.py`` (the read-current post's
+       hand value). A copy of the checkout with XRA at 0.50 um through ``make test`` (closing
+       note of this repair).
+   * - S5
+     - ``make record`` and ``make datasheet`` accepted a run whose verdict was SIGNOFF FAIL, and
+       the datasheet said "signed off" and "Every row meets its limit".
+     - high
+     - ``make record`` keeps the verdict and the open items in ``doc/runs/RUN.verdict`` and
+       refuses FAIL, ERROR, PARTIAL and a report without a verdict. A document from an OPEN run
+       says so at its top and names each open item. A run without a verdict gives no document.
+     - ``tests/test_record.py`` (each verdict, a report without one, a garbled verdict file),
+       ``tests/test_datasheet.py`` (the notice of an OPEN run, the committed datasheet against
+       its run's verdict), ``tests/test_read_path.py`` (the read plot of an OPEN run).
+   * - S6
+     - ``make read-plot RUN=rf8x8-2026-12-24f``, the README's own command, failed on a fresh
+       clone with "read_code3.txt is missing; the simulation did not write it", and a mistyped
+       run name was answered "keeps no digest".
+     - low
+     - The README says that the documents read the run's sign-off folder in ``build/`` of the
+       same build, and in which order to run the commands. A missing file names the file and
+       the command to run first, and an unrecorded name is said to be unrecorded.
+     - ``tests/test_record.py``, ``tests/test_datasheet.py`` and ``tests/test_read_path.py``
+       (the messages for a missing GDS, a missing bench output and an unrecorded name).

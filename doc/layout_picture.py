@@ -11,6 +11,10 @@ for folder in (ROOT, DOC, ROOT / "cells"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
+from agotile.command import quiet_interrupt  # noqa: E402
+
+quiet_interrupt(__name__, "layout picture")
+
 import datasheet  # noqa: E402
 import periphery  # noqa: E402
 from agotile.tech import LABELS, LAYERS, PINS  # noqa: E402

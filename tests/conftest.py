@@ -4,6 +4,8 @@ import csv
 import json
 from pathlib import Path
 
+from agotile import tech
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -23,10 +25,23 @@ def recorded(run, row, where):
     return values[0]
 
 
-def sizes_with(tmp_path, device, w, l):
-    """A copy of design/sizes.json in tmp_path with one bitcell device at w by l um."""
+def bitcell_size(device, path=ROOT / "design" / "sizes.json"):
+    """(w, l) in um of one bitcell device in a sizes file, the current design/sizes.json by default."""
+    size = json.loads(Path(path).read_text())["sram8t"][device]
+    return size["w"], size["l"]
+
+
+def sizes_with(tmp_path, device, w=None, l=None):
+    """A copy of design/sizes.json in tmp_path with one bitcell device at w by l um; a size not
+    given keeps its current value."""
     sizes = json.loads((ROOT / "design" / "sizes.json").read_text())
-    sizes["sram8t"][device] = {"w": w, "l": l}
+    size = sizes["sram8t"][device]
+    sizes["sram8t"][device] = {"w": size["w"] if w is None else w, "l": size["l"] if l is None else l}
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps(sizes))
     return path
+
+
+def um_steps(value, steps):
+    """A size in um moved by a number of grid steps."""
+    return (round(value * 1000) + tech.GRID * steps) / 1000

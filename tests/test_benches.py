@@ -1,5 +1,6 @@
 # Bench post scripts, the bisection and the retention sweep
 
+import json
 import re
 import shutil
 import subprocess
@@ -13,6 +14,7 @@ from benches import butterfly, drv, leakage, read_current, write_trip
 from benches.curves import ConvergenceFailure, MeasureError, bisect, last_held, lobes
 from benches.report import main, read_table, write_table
 from benches.session import ConvergenceError, Session, signoff_circuit
+from design import sizing
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parents[1]
@@ -573,14 +575,37 @@ def write_read_point(folder, q, qb, current):
 
 def test_read_current_is_what_the_rbl_source_delivers(tmp_path):
     write_read_point(tmp_path, 0.0, VDD, -69e-6)
-    assert dict(read_current.measure(tmp_path))["iread_ua"] == pytest.approx(69.0)
+    figures = dict(read_current.measure(tmp_path, {"SIGNOFF_PROCESS": "ss"}))
+    hand = sizing.current_hand_figures()["read_current_ua"]["ss"]
+    print(f"69.0 uA into the stack at ss against a hand value of {hand} uA")
+    assert figures["iread_ua"] == pytest.approx(69.0)
+    assert figures["iread_hand_ua"] == hand
+    assert figures["iread_over_hand"] == pytest.approx(69.0 / hand)
+
+
+@pytest.mark.parametrize("environment, message", [
+    ({}, "SIGNOFF_PROCESS is not set"),
+    ({"SIGNOFF_PROCESS": "nokit"}, "no hand read current at process 'nokit'"),
+])
+def test_read_current_without_its_process_fails(tmp_path, environment, message):
+    write_read_point(tmp_path, 0.0, VDD, -69e-6)
+    with pytest.raises(MeasureError, match=message):
+        read_current.measure(tmp_path, environment)
+
+
+def test_read_current_without_a_characterisation_fails(tmp_path):
+    write_read_point(tmp_path, 0.0, VDD, -69e-6)
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text(json.dumps({"sram8t": json.loads(sizing.SIZES.read_text())["sram8t"]}))
+    with pytest.raises(MeasureError, match="keeps no characterisation parameter 'parameters'"):
+        read_current.measure(tmp_path, {"SIGNOFF_PROCESS": "ss"}, sizes)
 
 
 @pytest.mark.parametrize("q, qb, message", [(VDD, 0.0, "should hold 0"), (0.8, 0.9, "should hold 0")])
 def test_read_current_of_a_cell_not_holding_0_fails(tmp_path, q, qb, message):
     write_read_point(tmp_path, q, qb, -69e-6)
     with pytest.raises(MeasureError, match=message):
-        read_current.measure(tmp_path)
+        read_current.measure(tmp_path, {"SIGNOFF_PROCESS": "ss"})
 
 
 def test_missing_read_current_output_fails(tmp_path, capsys):

@@ -66,9 +66,8 @@ def test_a_row_missed_at_tt_fails_make(tmp_path):
                              capture_output=True, text=True)
     print(applied.stdout + applied.stderr, end="")
     assert applied.returncode == 0, (
-        f"{PATCH.name} does not apply to the working tree. It changes the XAX line of design/sizes.json and of "
-        "cells/sram8t/sram8t.spice as committed, and needs the lines around it unchanged, so a size edited "
-        f"there stops it. git apply said: {' '.join(applied.stderr.split())}")
+        f"{PATCH.name} does not apply to the working tree. It changes load_sizes in cells/sram8t/layout.py and "
+        f"needs the lines around it unchanged. git apply said: {' '.join(applied.stderr.split())}")
 
     # run the write-trip figures in this interpreter's environment
     environment["VIRTUAL_ENV"] = sys.prefix

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from agotile import netcompare, netlist
+from agotile import netcompare, netlist, tech
 from agotile.tech import rule
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -166,25 +166,27 @@ def test_gds_labels_every_port_on_metal(drawn, name, tmp_path):
 
 def test_size_off_the_grid_is_refused(tmp_path):
     sizes = json.loads(periphery.SIZES.read_text())
-    sizes["col_pre"]["XPRE"]["w"] = 0.8425
+    width = round(sizes["col_pre"]["XPRE"]["w"] * 1000) + tech.GRID / 2
+    sizes["col_pre"]["XPRE"]["w"] = width / 1000
     path = tmp_path / "periphery.json"
     path.write_text(json.dumps(sizes))
-    with pytest.raises(ValueError, match="XPRE width = 842.5 nm is off the 5 nm grid"):
+    with pytest.raises(ValueError, match=f"XPRE width = {width:g} nm is off the 5 nm grid"):
         periphery.load_sizes("col_pre", path)
 
 
 def test_wider_precharge_is_drawn_wider(frame, tmp_path):
     sizes = json.loads(periphery.SIZES.read_text())
-    sizes["col_pre"]["XPRE"]["w"] = 1.0
+    wider = round(sizes["col_pre"]["XPRE"]["w"] * 1000) + 20 * tech.GRID
+    sizes["col_pre"]["XPRE"]["w"] = wider / 1000
     path = tmp_path / "periphery.json"
     path.write_text(json.dumps(sizes))
     cell = load_generator("col_pre").draw(periphery.load_sizes("col_pre", path), frame)
-    assert [(d.name, d.w) for d in cell.devices] == [("XPRE", 1000)]
+    assert [(d.name, d.w) for d in cell.devices] == [("XPRE", wider)]
 
 
 def test_unequal_long_keeper_gates_are_refused(frame, tmp_path):
     sizes = json.loads(periphery.SIZES.read_text())
-    sizes["col_keeper"]["XKL2B"]["l"] = 1.5
+    sizes["col_keeper"]["XKL2B"]["l"] = (round(sizes["col_keeper"]["XKL2B"]["l"] * 1000) + 20 * tech.GRID) / 1000
     path = tmp_path / "periphery.json"
     path.write_text(json.dumps(sizes))
     with pytest.raises(ValueError, match="two poly plates"):

@@ -489,6 +489,8 @@ def plot_root(tmp_path, figure_ns):
     digest = hashlib.sha256(b"the run's drawing").hexdigest()
     (tmp_path / "doc" / "runs" / "rf8x8-test.sha256").write_text(
         f"# rf8x8-test: the build of the run\n{digest}  build/gds/rf8x8.gds\n")
+    (tmp_path / "doc" / "runs" / "rf8x8-test.verdict").write_text(
+        "# rf8x8-test: the verdict of the run\nSIGNOFF OPEN\nopen spec:pattern_errors\nopen spec:cal_match\n")
     return tmp_path
 
 
@@ -503,6 +505,24 @@ def test_the_read_plot_draws_the_waveforms_of_its_run(tmp_path):
     root = plot_root(tmp_path, 0.95)
     assert load_plot().main(["rf8x8-test"], root) == 0
     assert (root / "doc" / "img" / "rf8x8_read_ss.png").stat().st_size > 10000
+
+
+def test_the_read_plot_of_an_open_run_says_so(tmp_path, capsys):
+    root = plot_root(tmp_path, 0.95)
+    assert load_plot().main(["rf8x8-test"], root) == 0
+    assert "which ended SIGNOFF OPEN" in capsys.readouterr().out
+    from PIL import Image
+    description = Image.open(root / "doc" / "img" / "rf8x8_read_ss.png").info["Description"]
+    assert description.endswith("which ended SIGNOFF OPEN")
+
+
+def test_the_read_plot_names_the_command_to_run_first(tmp_path, capsys):
+    root = plot_root(tmp_path, 0.95)
+    (root / "build" / "signoff" / "rf8x8" / "spec" / "read" / "ss" / "read_code3.txt").unlink()
+    assert load_plot().main(["rf8x8-test"], root) == 1
+    message = capsys.readouterr().err
+    assert "read_code3.txt is missing: the document reads the sign-off folder of run rf8x8-test in build/" in message
+    assert "run make signoff (or signoff run signoff/rf8x8.toml) on this build first" in message
 
 
 def test_the_read_plot_refuses_waveforms_of_another_run(tmp_path, capsys):

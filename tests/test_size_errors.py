@@ -52,6 +52,17 @@ def garbled(source, tmp_path, device):
     return path, n + 2, len(after) - len(after.lstrip()) + 1
 
 
+def in_window(source, tmp_path, cell, device, model):
+    """A copy of a sizes file with one device at the least width and length of the model's first
+    window, and that size in um."""
+    window = next(row for row in tech.model_windows() if row.kind == "window" and row.model == model)
+    sizes = json.loads(source.read_text())
+    sizes[cell][device] = {"w": window.w_from / 1000, "l": window.l_from / 1000}
+    path = tmp_path / source.name
+    path.write_text(json.dumps(sizes, indent=1))
+    return path, (window.w_from / 1000, window.l_from / 1000)
+
+
 def refused(path, cell):
     with pytest.raises(ValueError) as caught:
         tech.read_sizes(path, cell)
@@ -139,8 +150,9 @@ def test_missing_cell_and_off_grid_keep_their_messages(tmp_path):
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps({"note": "none"}))
     assert refused(path, "sram8t") == f"{path} has no sizes for sram8t"
-    path = changed(SIZES, tmp_path, "sram8t", "XRA", "w", 0.4225)
-    assert refused(path, "sram8t") == f"{path}: sram8t XRA width = 422.5 nm is off the 5 nm grid"
+    width = round(json.loads(SIZES.read_text())["sram8t"]["XRA"]["w"] * 1000) + tech.GRID / 2
+    path = changed(SIZES, tmp_path, "sram8t", "XRA", "w", width / 1000)
+    assert refused(path, "sram8t") == f"{path}: sram8t XRA width = {width:g} nm is off the 5 nm grid"
 
 
 def test_file_in_the_working_folder_is_named_from_it(tmp_path, monkeypatch):
@@ -187,22 +199,24 @@ def failed(result, name, *outputs):
     return lines[0]
 
 
-def test_sram8t_width_under_its_model_window(tmp_path):
-    bad = changed(SIZES, tmp_path, "sram8t", "XRA", "w", 0.40)
+def test_sram8t_size_in_a_model_window(tmp_path):
+    bad, (width, length) = in_window(SIZES, tmp_path, "sram8t", "XRA", "nfet_01v8")
     result, gds, spice = generate("sram8t", tmp_path, "--sizes", str(bad))
     line = failed(result, "sram8t", gds, spice)
-    assert line.startswith("sram8t: error: XRA: nfet_01v8 W 0.400 um L ") and "is in a model window" in line
+    assert line.startswith(f"sram8t: error: XRA: nfet_01v8 W {width:.3f} um L {length:.3f} um is in a model window")
 
 
-@pytest.mark.parametrize("width, passes", [(0.42, True), (0.415, False)])
-def test_sram8t_at_and_one_step_under_the_least_width(tmp_path, width, passes):
-    sizes = changed(SIZES, tmp_path, "sram8t", "XAX", "w", width)
+@pytest.mark.parametrize("steps, passes", [(0, True), (-1, False)])
+def test_sram8t_at_and_one_step_under_the_least_width(tmp_path, steps, passes):
+    least = tech.RECIPES["nfet_01v8_lvt"].min_w
+    width = least + steps * tech.GRID
+    sizes = changed(SIZES, tmp_path, "sram8t", "XAX", "w", width / 1000)
     result, gds, spice = generate("sram8t", tmp_path, "--sizes", str(sizes))
     if passes:
-        assert "XAX WBL WWL Q VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=" in wrote(result, gds, spice)
+        assert f"XAX WBL WWL Q VSS sky130_fd_pr__nfet_01v8_lvt w={width / 1000:g} l=" in wrote(result, gds, spice)
     else:
         line = failed(result, "sram8t", gds, spice)
-        assert line == "sram8t: error: XAX: width 415 nm is under the least width of nfet_01v8_lvt (420 nm)"
+        assert line == f"sram8t: error: XAX: width {width} nm is under the least width of nfet_01v8_lvt ({least} nm)"
 
 
 def test_sram8t_garbled_file(tmp_path):
@@ -224,25 +238,28 @@ def test_sram8t_missing_sizes_file(tmp_path):
     assert str(missing) in failed(result, "sram8t", gds, spice)
 
 
-@pytest.mark.parametrize("length, passes", [(0.15, True), (0.145, False)])
-def test_col_pre_at_and_one_step_under_the_least_length(tmp_path, length, passes):
-    sizes = changed(PERIPHERY, tmp_path, "col_pre", "XPRE", "l", length)
+@pytest.mark.parametrize("steps, passes", [(0, True), (-1, False)])
+def test_col_pre_at_and_one_step_under_the_least_length(tmp_path, steps, passes):
+    least = tech.rule("poly.1a")
+    length = least + steps * tech.GRID
+    sizes = changed(PERIPHERY, tmp_path, "col_pre", "XPRE", "l", length / 1000)
     result, gds, spice = generate("col_pre", tmp_path, "--sizes", str(sizes))
     if passes:
         line = next(line for line in wrote(result, gds, spice).splitlines() if line.startswith("XPRE "))
-        assert line.endswith(" l=0.15")
+        assert line.endswith(f" l={length / 1000:g}")
     else:
         line = failed(result, "col_pre", gds, spice)
-        assert line == "col_pre: error: XPRE: length 145 nm is under poly.1a (150 nm)"
+        assert line == f"col_pre: error: XPRE: length {length} nm is under poly.1a ({least} nm)"
 
 
-@pytest.mark.parametrize("width", [0.41, 0.40])
-def test_col_pre_under_the_least_width(tmp_path, width):
-    sizes = changed(PERIPHERY, tmp_path, "col_pre", "XPRE", "w", width)
+@pytest.mark.parametrize("steps", [1, 2])
+def test_col_pre_under_the_least_width(tmp_path, steps):
+    least = tech.RECIPES["pfet_01v8"].min_w
+    sizes = changed(PERIPHERY, tmp_path, "col_pre", "XPRE", "w", (least - steps * tech.GRID) / 1000)
     result, gds, spice = generate("col_pre", tmp_path, "--sizes", str(sizes))
     line = failed(result, "col_pre", gds, spice)
-    nm = round(width * 1000)
-    assert line == f"col_pre: error: XPRE: width {nm} nm is under the least width of pfet_01v8 (420 nm)"
+    assert line == (f"col_pre: error: XPRE: width {least - steps * tech.GRID} nm is under the least width of "
+                    f"pfet_01v8 ({least} nm)")
 
 
 def test_col_pre_garbled_file(tmp_path):
@@ -266,7 +283,7 @@ def test_failed_run_leaves_earlier_outputs_alone(tmp_path):
     gds.write_text("earlier gds")
     spice.write_text("earlier netlist")
     os.utime(gds, ns=(10**18, 10**18))
-    bad = changed(SIZES, tmp_path, "sram8t", "XRA", "w", 0.40)
+    bad, _ = in_window(SIZES, tmp_path, "sram8t", "XRA", "nfet_01v8")
     result, _, _ = generate("sram8t", tmp_path, "--sizes", str(bad))
     failed(result, "sram8t")
     assert gds.read_text() == "earlier gds" and gds.stat().st_mtime_ns == 10**18
@@ -311,8 +328,10 @@ def test_a_renamed_periphery_device_is_named(tmp_path):
 
 
 def test_an_odd_periphery_width_is_named_before_the_stack_position(tmp_path):
-    path = changed(PERIPHERY, tmp_path, "col_pre", "XPRE", "w", 0.845)
+    width = round(json.loads(PERIPHERY.read_text())["col_pre"]["XPRE"]["w"] * 1000)
+    odd = width + tech.GRID * (1 if width // tech.GRID % 2 == 0 else 2)
+    path = changed(PERIPHERY, tmp_path, "col_pre", "XPRE", "w", odd / 1000)
     from cells import periphery
     frame = periphery.bitcell_frame()
-    with pytest.raises(ValueError, match="^XPRE: width 845 nm can't be centred on the 5 nm grid$"):
+    with pytest.raises(ValueError, match=f"^XPRE: width {odd} nm can't be centred on the 5 nm grid$"):
         periphery.generator("col_pre").draw(periphery.load_sizes("col_pre", path), frame)

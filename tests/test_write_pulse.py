@@ -9,7 +9,7 @@ from benches.curves import MeasureError
 from benches.report import read_table
 from benches.rf8x8 import decks, write_hand, write_pulse
 from benches.rf8x8.write_pulse import Trial, judge_latch, judge_trial, least_writing, shortest_pulse, worse
-from conftest import recorded
+from conftest import bitcell_size, recorded
 
 CASES = Path(__file__).resolve().parent / "cases"
 SUPPLY = 1.8
@@ -297,7 +297,7 @@ def test_a_hand_log_whose_pull_up_wins_fails_and_names_the_level(tmp_path):
 
 def test_the_hand_deck_takes_the_access_from_the_bitcell_schematic():
     model, width, length = decks.access_device()
-    assert (model, width, length) == ("sky130_fd_pr__nfet_01v8_lvt", "0.54", "0.15")
+    assert (model, float(width), float(length)) == ("sky130_fd_pr__nfet_01v8_lvt", *bitcell_size("XAX"))
     assert f"Xacc vdd vdd acc_q 0 {model} w={width} l={length}" in decks.write_hand_deck()
 
 

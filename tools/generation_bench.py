@@ -193,4 +193,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    from agotile.command import quiet_interrupt
+    quiet_interrupt(__name__, "generation bench")
     sys.exit(main())

@@ -3,6 +3,10 @@
 import sys
 from pathlib import Path
 
+from agotile.command import quiet_interrupt
+
+quiet_interrupt(__name__, "col_sense")
+
 from agotile.cell import Cell
 from agotile.mos import Gate, Node, stack
 from agotile.taps import TAP_HEIGHT, tap_row

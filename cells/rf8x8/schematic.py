@@ -37,4 +37,6 @@ def main():
 
 
 if __name__ == "__main__":
+    from agotile.command import quiet_interrupt
+    quiet_interrupt(__name__, "rf8x8 schematic")
     main()

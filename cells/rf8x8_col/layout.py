@@ -4,6 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
+from agotile.command import quiet_interrupt
+
+quiet_interrupt(__name__, "rf8x8_col")
+
 from agotile.cell import Cell
 from agotile.tiling import Tile, placed_box, stack
 

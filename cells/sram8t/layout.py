@@ -4,6 +4,10 @@ import argparse
 import math
 from pathlib import Path
 
+from agotile.command import quiet_interrupt
+
+quiet_interrupt(__name__, "sram8t")
+
 from agotile import netlist, tech
 from agotile.cell import Cell
 from agotile.mos import Gate, Node, cross_pair, stack

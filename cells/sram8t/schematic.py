@@ -1,6 +1,7 @@
 # sram8t schematic writer
 
 import argparse
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -8,7 +9,10 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from agotile import tech  # noqa: E402
+from agotile.command import quiet_interrupt  # noqa: E402
+
+quiet_interrupt(__name__, "sram8t schematic")
+
 from agotile.netlist import um  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -27,6 +31,14 @@ DEVICES = [
     ("read port", [("XRA", "RBL", "RWL", "N2", "VSS", "n"),
                    ("XRWA", "N2", "QB", "VSS", "VSS", "n")]),
 ]
+
+
+def load_sizes(path=SIZES):
+    """The sizes as the layout generator reads them, so both views always draw the same devices."""
+    spec = importlib.util.spec_from_file_location("sram8t_layout", HERE / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.load_sizes(path)
 
 
 def text(sizes):
@@ -52,7 +64,7 @@ def main(argv=None):
     parser.add_argument("--out", default=HERE / "sram8t.spice")
     args = parser.parse_args(argv)
     try:
-        body = text(tech.read_sizes(args.sizes, "sram8t"))
+        body = text(load_sizes(args.sizes))
     except (ValueError, OSError) as error:
         print(f"sram8t schematic: error: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,9 @@ make          # draw every cell, then print the bitcell's figures at tt on the e
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
+`make test` runs pytest first and the sign-off only once every test has passed. `make signoff`
+runs the sign-off alone, on every configuration, after drawing what has changed.
+
 `make` runs each bitcell bench with `signoff sim ... --corner tt`, which puts tt in place of each
 row's own corners. So the row wmargin_cold, written for ss at -40 degC, is judged at tt and
 -40 degC there, and read_current_ss is printed at tt. The sign-off in `make test` judges every row
@@ -30,28 +33,40 @@ verdict of signoff/rf8x8.toml: SIGNOFF OPEN, not signed off, every failing item 
 verdict of signoff/sram8t.toml: SIGNOFF PASS, signed off
 ```
 
-Both commands stop at once, before any tool runs, if `$PDK_ROOT` holds no `sky130A`.
+Both commands stop at once, before any tool runs, if `$PDK_ROOT` holds no `sky130A`. Ctrl-C stops
+any of them: each of the project's scripts then prints one line, such as `col_pre: interrupted`,
+removes what it had half written, and make adds its own `Interrupt` line.
 
 To run one of the project's scripts by hand, use the environment's interpreter from the project's
 root, for example `PYTHONPATH=. .venv/bin/python3 doc/layout_picture.py`, or activate it first with
 `. .venv/bin/activate`. The system's `python3` lacks the klayout module and the other packages.
 
-More targets make the documents from a finished sign-off run:
+More targets keep a finished sign-off run and make the documents from it:
 
 | command | what it does |
 |---|---|
-| `make record RUN=sram8t-NAME` (`CONFIG=rf8x8 RUN=rf8x8-NAME` for the array) | keeps the last sign-off run's figures in `doc/runs/RUN.csv` and the sha256 of the sizes, schematics and GDS that it was made from in `doc/runs/RUN.sha256` |
+| `make signoff` | runs `signoff run` on every configuration, leaving each run's folder in `build/signoff/NAME/` |
+| `make record RUN=sram8t-NAME` (`CONFIG=rf8x8 RUN=rf8x8-NAME` for the array) | keeps the last sign-off run's figures in `doc/runs/RUN.csv`, the sha256 of the sizes, schematics and GDS that it was made from in `doc/runs/RUN.sha256`, and its verdict with the items that it left open in `doc/runs/RUN.verdict` |
 | `make datasheet RUN=sram8t-NAME` | writes `doc/datasheet.rst` and its pictures from a recorded run of sram8t |
 | `make read-plot RUN=rf8x8-NAME` | draws `doc/img/rf8x8_read_ss.png` from a recorded run of rf8x8 |
 | `make pictures` | redraws the layout picture of rf8x8, `doc/img/rf8x8_layout.png`, from `build/gds/rf8x8.gds` |
 | `make crossings RUN=crossings-NAME` | runs the bitcell benches at the temperature and supply crossings, the retention bench at every process with gmin a decade lower as well, the hold transient at every process at -40 degC and the array's write bench at four crossings, and writes `doc/crossings.rst` |
 
-`make record` keeps every recorded run: it refuses a name that is already in `doc/runs`, a name
-that does not start with the configuration's name and a hyphen, a sign-off folder whose schematics
-or GDS are no longer those of the build, and a build that is older than its sources.
-`make datasheet` and `make read-plot` refuse a build whose sizes, schematics or GDS differ from
-those of the named run, and name the files that differ. Runs recorded before the digest was kept
-have no `.sha256` file and are refused too.
+`make record` keeps only a whole run that ended SIGNOFF PASS or SIGNOFF OPEN. It refuses a run
+that ended SIGNOFF FAIL or SIGNOFF ERROR, a run made with `--only` (SIGNOFF PARTIAL) and a report
+without a verdict, and names the verdict. It also refuses a name that is already in `doc/runs`, a
+name that does not start with the configuration's name and a hyphen, a sign-off folder whose
+schematics or GDS are no longer those of the build, and a build that is older than its sources.
+
+`make datasheet` and `make read-plot` read the bench outputs in the run's sign-off folder in
+`build/signoff/`, so they work only in the checkout and build that made the run, after its
+`make signoff`. The order is `make`, `make signoff`, `make record`, then the document. Each
+refuses a name that is not recorded, a build whose sizes, schematics or GDS differ from those of
+the run (naming the files that differ), a run recorded without its digest or its verdict, and a
+sign-off folder that lacks a file, naming the file and the command to run first. A document made
+from a run that ended SIGNOFF OPEN says so at its top and names every open item. The runs recorded
+before the verdict was kept (up to sram8t-2026-12-24e and rf8x8-2026-12-24g) have no `.verdict` file,
+so no document is made from them any more.
 
 `bash .ci/run` does the same on a fresh machine. It installs the Debian packages, runs `make` and
 then `make test`, fails if either fails, and prints each configuration's wall time and
@@ -98,10 +113,20 @@ size that is not a positive number, is named with its file and key. For XRA at 0
 sram8t: error: XRA: nfet_01v8 W 0.400 um L 0.150 um is in a model window (W 0.360 to 0.420 um, L 0.150 to 2.000 um) that fails at tt, ss, ff, sf, fs, tt_mm1, tt_mm2, tt_mm3: no model bin: ngspice could not find a valid modelname
 ```
 
-The planted faults and the test of `make figures` patch the committed sizes of XAX and the lines
-around it in `design/sizes.json` and in the bitcell's schematic. After a change to one of those
-lines the patches no longer apply. The sign-off then fails on the fault, and the test names the
-patch and what git said.
+No test and no planted fault holds a size of the design, so a size change is carried through
+`make test` to a verdict on the changed design. The write-access fault and the test of
+`make figures` change XAX where the generators read the sizes (`load_sizes` in
+`cells/sram8t/layout.py`, which the schematic writer uses too), so they apply whatever the file
+holds. A test that needs a size takes it from the current file. The hand figures that the tests
+compare with the benches are worked out from the current sizes with the characterisation that
+`make sizing` keeps in `design/sizes.json`, whose `hand` entry holds only the figures of the sizes
+that the sizing wrote. The read-current goal bounds the read current at ss over the hand value of
+the current sizes (row read_current_hand, at least 0.9), so it moves with a size change as well.
+Make types out the array's decks again when the bitcell's schematic changes, because the deck of
+write_hand copies the write access from it.
+
+Note that the bitcell generator can't draw a write access longer than 1.30 um at its committed
+width of 0.54 um, because the WWL and W0 li at the left edge then come under li.3.
 
 ## Layout of the repository
 
@@ -214,10 +239,12 @@ tap stands above the pull-ups. The tile is 3.220 um by 2.365 um (7.62 um2).
 
 ### Figures
 
-The table gives the figures of the run sram8t-2026-12-24e (`doc/runs/sram8t-2026-12-24e.csv`),
-made by `signoff run signoff/sram8t.toml` on the extracted cell at 1.8 V and 27 degC. The leakage
-rows are judged at tt only, and the retention voltage over 40 mismatch samples at tt. The figures
-equal those of run sram8t-2026-12-24d, which was recorded before runs kept a digest of their build.
+The table gives the figures of the run sram8t-2026-12-25 (`doc/runs/sram8t-2026-12-25.csv`),
+made by `signoff run signoff/sram8t.toml` on the extracted cell at 1.8 V and 27 degC, which ended
+SIGNOFF PASS. The leakage rows are judged at tt only, and the retention voltage over 40 mismatch
+samples at tt. The figures equal those of runs sram8t-2026-12-24d and sram8t-2026-12-24e, which
+were recorded before runs kept a digest of their build and their verdict, and the run adds the
+row read_current_hand (1.272 at ss, the goal at least 0.9).
 
 | row | limit | stretch goal | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
@@ -357,6 +384,26 @@ col_sense fails lvs, and the macro drawn without its ring fails `tools/guard_rin
 which passes on the clean macro in the tests. `doc/budget.rst` gives the time and core-minutes of
 these checks on 2 cores.
 
+### Operation
+
+The macro has no clock. A read and a write are each a sequence of levels on its pins, and a
+controller is designed to the times below. They come from the benches on the extracted macro at
+1.8 V and 27 degC, run rf8x8-2026-12-25 (the same figures as run rf8x8-2026-12-24g), and where
+the five corners differ the slowest is given with its corner. One read and one write may run in
+the same cycle on two different rows, never on the same row, and at most one RWL and one WWL are
+high at a time.
+
+| step | what the pins do | time | bench and corner |
+|---|---|---|---|
+| precharge | PRE_N low, every RWL low. RBL rises to the supply, and Q rises with it. | RBL of a column of eight cells at 90 % of the supply 0.19 ns after PRE_N falls | pre, ss |
+| precharge after a read of 0 | as above, but SENSE_N must first fall through the sense stage before Q rises and the keeper turns on again | not measured by a bench yet. A probe of the design review (S2) gave Q above 90 % 1.72 ns and SENSE_N below 10 % of the supply 2.88 ns after PRE_N falls at ss, so allow at least 2.9 ns | none yet |
+| read | PRE_N rises, then one RWL rises. RWL must fall again before PRE_N falls. The read bench raises RWL 0.5 ns after PRE_N, each edge in 100 ps. | Q valid from the read delay after RWL's 50 % point until PRE_N next falls: 0.994 ns with 10 fF on Q and 1.286 ns with 50 fF at ss, code 3 (0.974 ns at code 0) | read, ss |
+| held read | PRE_N and RWL stay high for as long as you like | a read of 1 holds Q at the supply without a time limit | long_hold, every corner, code 0 |
+| write | hold D at the value and raise one WWL. That row's W0 falls with it. | WWL high for at least 0.395 ns (write_pulse, fs). Use at least 0.8 ns, twice the worst, as the calibration fill and the pattern test will. | write, fs |
+| D setup and hold | the write bench drives D to its new value 0.1 ns before WWL starts to rise and holds it until the latch is judged, 2.5 ns after WWL falls | D changing as WWL falls (a back-to-back write of the next row) is not judged yet. A probe of the design review (S1) showed that it lengthens the shortest pulse by 24 to 67 ps | write, every corner |
+| W0 release | after WWL falls, row_w0 keeps that row's W0 low | W0 back above 90 % of the supply 0.78 to 1.09 ns after WWL falls (1.093 ns at sf). Until then the written cell's Q pull-down is off. | write (row w0_release), every corner |
+| keeper code | KT1 and KT0 | tie both high (code 3) until the calibration exists. The read delay is bounded at code 3, and the code-3 keeper current is at most 0.173 of the read-stack current (fs). long_hold and read_disturb are judged at code 0, the weakest, and are not run at code 3. | read and keeper, every corner |
+
 ### Read path
 
 The read bench (`benches/rf8x8/read.sp`, post script `benches/rf8x8/read_delay.py`) runs on the extracted
@@ -389,7 +436,7 @@ so a design that loads Q more heavily must allow for it.
 
 ![rf8x8 read at ss](doc/img/rf8x8_read_ss.png)
 
-The picture is made by `make read-plot RUN=rf8x8-2026-12-24f` from the run's waveforms at ss,
+The picture is made by `make read-plot RUN=rf8x8-2026-12-25` from the run's waveforms at ss,
 after it checks that they give the run's delay.
 
 The same session gives a hand estimate. RBL has 28.9 fF at 1 GHz in the read state (the imaginary
@@ -498,7 +545,7 @@ corner, the project's own rows, the read-current goal and the four planted fault
 goals of the hold noise margin (0.65 V, 0.624 V at sf), the write margin (0.65 V, 0.618 V at sf and
 fs) and the area (7.0 um2, 7.62 um2) are missed, and they stand in `signoff/pending`, which holds
 every row, cell, view and fault that is not built or not met yet. `doc/datasheet.rst` is the user's
-datasheet of run sram8t-2026-12-24e. `doc/crossings.rst` gives the bitcell's figures at -40 degC and
+datasheet of run sram8t-2026-12-25. `doc/crossings.rst` gives the bitcell's figures at -40 degC and
 at 125 degC with 1.62 V, and the retention voltage at every process at both, whose worst case is
 0.464 V at sf and -40 degC. At -40 degC the DC figure moves with gmin at tt, ss and fs, so a hold
 transient (bench drv_hold, 10,000 s at the reduced supply, gmin 1e-18 S, run crossings-2026-12-24d)
