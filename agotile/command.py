@@ -10,8 +10,9 @@ def quiet_interrupt(module_name, name):
     """Stop a script on Ctrl-C with the one line "NAME: interrupted" rather than a traceback.
 
     Only a script run as __main__ takes it, so a module imported by a test or another script keeps
-    Python's own KeyboardInterrupt. A script calls it before its slow imports."""
-    if module_name != "__main__":
+    Python's own KeyboardInterrupt, and a script started with SIGINT ignored (in the background,
+    under nohup) keeps ignoring it. A script calls it before its slow imports."""
+    if module_name != "__main__" or signal.getsignal(signal.SIGINT) is signal.SIG_IGN:
         return
 
     def stop(signum, frame):

@@ -41,9 +41,15 @@ runpy.run_path(script, run_name="__main__")
 """
 
 
+def as_in_a_terminal():
+    """Give a child Ctrl-C's default action, which a test run in the background has ignored."""
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def interrupt(tmp_path, script, module, function, *arguments):
     run = subprocess.run([sys.executable, "-c", INTERRUPTER, script, module, function, *arguments], cwd=ROOT,
-                         env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True, timeout=120)
+                         env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True, timeout=120,
+                         preexec_fn=as_in_a_terminal)
     print(f"{script} interrupted at {module}.{function}: status {run.returncode}")
     print(run.stdout + run.stderr, end="")
     return run
@@ -71,14 +77,20 @@ def test_an_interrupt_while_writing_leaves_no_file(tmp_path):
     assert not gds.exists() and not spice.exists() and list(tmp_path.iterdir()) == []
 
 
-def test_an_imported_generator_keeps_keyboard_interrupt():
+@pytest.mark.parametrize("ignored", [False, True])
+def test_an_imported_generator_and_an_ignored_interrupt_keep_their_handler(ignored):
     run = subprocess.run([sys.executable, "-c", "import signal, importlib.util, sys; sys.argv = ['x'];"
+                          "before = signal.getsignal(signal.SIGINT);"
                           "spec = importlib.util.spec_from_file_location('g', 'cells/sram8t/layout.py');"
                           "module = importlib.util.module_from_spec(spec); spec.loader.exec_module(module);"
-                          "print(signal.getsignal(signal.SIGINT) is signal.default_int_handler)"],
-                         cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
-    print(run.stdout + run.stderr)
-    assert run.stdout.strip() == "True"
+                          "imported = signal.getsignal(signal.SIGINT) is before;"
+                          "from agotile.command import quiet_interrupt; quiet_interrupt('__main__', 'x');"
+                          "print(imported, signal.getsignal(signal.SIGINT) is before)"],
+                         cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True,
+                         preexec_fn=(lambda: signal.signal(signal.SIGINT, signal.SIG_IGN)) if ignored
+                         else as_in_a_terminal)
+    print(f"SIGINT ignored: {ignored}; handler kept by the import, by quiet_interrupt: {run.stdout.strip()}")
+    assert run.stdout.split() == ["True", str(ignored)]
 
 
 def test_an_interrupted_make_ends_with_one_line_from_each_program(tmp_path):
@@ -90,7 +102,7 @@ def test_an_interrupted_make_ends_with_one_line_from_each_program(tmp_path):
     environment = dict(outer_make_removed(os.environ), VIRTUAL_ENV=sys.prefix, PYTHONUNBUFFERED="1",
                        PATH=os.pathsep.join([str(Path(sys.prefix) / "bin"), os.environ.get("PATH", "")]))
     make = subprocess.Popen(["make", "build/gds/col_pre.gds"], cwd=copy, env=environment, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, start_new_session=True)
+                            stderr=subprocess.STDOUT, text=True, start_new_session=True, preexec_fn=as_in_a_terminal)
     lines = []
     for line in make.stdout:
         lines.append(line.rstrip("\n"))

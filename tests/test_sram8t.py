@@ -71,6 +71,15 @@ def test_lvt_one_step_under_its_least_width_writes_nothing(generator, tmp_path):
         generator.draw(sizes)
 
 
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.md: the generator can't draw a long write access")
+def test_a_long_write_access_is_drawn(generator, tmp_path):
+    length = 10 * tech.RECIPES["nfet_01v8_lvt"].min_l
+    print(f"drawing sram8t with XAX {length} nm long")
+    cell = generator.draw(generator.load_sizes(sizes_with(tmp_path, "XAX", l=length / 1000)))
+    assert [(device.w, device.l) for device in cell.devices if device.name == "XAX"] == [
+        (round(bitcell_size("XAX")[0] * 1000), length)]
+
+
 def test_size_off_the_grid(generator, tmp_path):
     width = round(bitcell_size("XRA")[0] * 1000) + tech.GRID / 2
     with pytest.raises(ValueError, match=f"XRA width = {width:g} nm is off the 5 nm grid"):
@@ -175,7 +184,7 @@ def access_line(schematic):
 
 @pytest.mark.parametrize("patch, size", [
     ("faults/weak_write_access.patch", lambda w, l: (tech.RECIPES["nfet_01v8_lvt"].min_w, 4 * l)),
-    ("make_fails_at_tt.patch", lambda w, l: (w, 8 * l)),
+    ("make_fails_at_tt.patch", lambda w, l: (w, tech.snap(w * 11 // 5))),
 ])
 def test_patches_of_the_access_reach_both_views(patch, size, tmp_path):
     copy = patched_copy(patch, tmp_path)

@@ -125,8 +125,11 @@ the current sizes (row read_current_hand, at least 0.9), so it moves with a size
 Make types out the array's decks again when the bitcell's schematic changes, because the deck of
 write_hand copies the write access from it.
 
-Note that the bitcell generator can't draw a write access longer than 1.30 um at its committed
-width of 0.54 um, because the WWL and W0 li at the left edge then come under li.3.
+Note that the bitcell generator can't draw a write access longer than 1.34 um, at any width,
+because the WWL and W0 li at the left edge then come under li.3. So the fault weak_write_access
+(four times the length) can't be drawn for an access longer than 0.335 um, and the test patch of
+`make figures` (a length 2.2 times the width) for one wider than 0.60 um. The case is listed in
+`tests/misses.md`.
 
 ## Layout of the repository
 
