@@ -125,6 +125,14 @@ the current sizes (row read_current_hand, at least 0.9), so it moves with a size
 Make types out the array's decks again when the bitcell's schematic changes, because the deck of
 write_hand copies the write access from it.
 
+For example, a clean clone with XRA at 0.50 um passed `make` and `make test` and was recorded as
+runs sram8t-xra050-2026-12-25 and rf8x8-xra050-2026-12-25 (`doc/runs/`). sram8t ended SIGNOFF
+PASS with all four planted faults caught on the changed cell (weak_write_access by a write
+margin of 0.208 V at fs). Its tile is 7.887 um2, and the read current at ss is 76.0 uA, 1.303 times
+the hand value of the new sizes. rf8x8 ended SIGNOFF OPEN with only the rows of `signoff/pending`
+open, a read delay of 0.920 ns at ss and a macro of 1323.1 um2. Their digests are those of that
+build, so the documents refuse them in a checkout of the committed sizes.
+
 Note that the bitcell generator can't draw a write access longer than 1.34 um, at any width,
 because the WWL and W0 li at the left edge then come under li.3. So the fault weak_write_access
 (four times the length) can't be drawn for an access longer than 0.335 um, and the test patch of
