@@ -213,12 +213,6 @@ def test_an_unrecorded_name_is_said_to_be_unrecorded(recorded):
         record.check_build(recorded, "sram8t-tset")
 
 
-def test_a_run_without_its_verdict_is_refused(recorded):
-    (recorded / "doc" / "runs" / "sram8t-test.verdict").unlink()
-    with pytest.raises(record.RecordError, match="keeps no verdict"):
-        record.check_build(recorded, "sram8t-test")
-
-
 @pytest.mark.parametrize("text, expected", [
     ("# only a title\n", "it is empty, not SIGNOFF PASS or SIGNOFF OPEN"),
     ("SIGNOFF FAIL\n", "line 1 is 'SIGNOFF FAIL', not SIGNOFF PASS or SIGNOFF OPEN"),
@@ -239,9 +233,10 @@ def test_a_missing_signoff_file_names_the_command_to_run_first(recorded):
         record.signoff_file(recorded, "sram8t", Path("build/signoff/sram8t/spec/x.txt"), "sram8t-test")
 
 
-def test_a_run_without_a_digest_is_refused(recorded):
-    (recorded / "doc" / "runs" / "sram8t-test.sha256").unlink()
-    with pytest.raises(record.RecordError, match="keeps no digest of its build"):
+@pytest.mark.parametrize("kept, expected", [("sha256", "keeps no digest of its build"), ("verdict", "keeps no verdict")])
+def test_a_run_without_its_digest_or_verdict_is_refused(recorded, kept, expected):
+    (recorded / "doc" / "runs" / f"sram8t-test.{kept}").unlink()
+    with pytest.raises(record.RecordError, match=expected):
         record.check_build(recorded, "sram8t-test")
 
 
