@@ -236,17 +236,18 @@ def corner_figures(config, name, figures):
 
 # bench outputs
 
-def read_butterfly(folder, wbl):
+def read_butterfly(folder, wbl, need=Path):
+    """The hold butterfly at one WBL level; need(path) gives the path of each file read, or refuses it."""
     stem = f"butterfly_rwl0_wbl{wbl}"
-    first = read_table(folder / f"{stem}_q.txt", COLUMNS["butterfly"])
-    second = read_table(folder / f"{stem}_qb.txt", COLUMNS["butterfly"])
+    first = read_table(need(folder / f"{stem}_q.txt"), COLUMNS["butterfly"])
+    second = read_table(need(folder / f"{stem}_qb.txt"), COLUMNS["butterfly"])
     curves = (first["v(force)"], first["v(xdut.qb)"], second["v(force)"], second["v(xdut.q)"])
     return Butterfly(wbl, *curves, lobes(*curves))
 
 
-def worse_butterfly(folder):
+def worse_butterfly(folder, need=Path):
     """The hold butterflies at the two WBL levels, the one whose smaller lobe is the least first."""
-    both = [read_butterfly(folder, wbl) for wbl in (0, 1)]
+    both = [read_butterfly(folder, wbl, need) for wbl in (0, 1)]
     worse = min(both, key=lambda b: b.lobes.smaller)
     return worse, both[1 - worse.wbl]
 
@@ -273,10 +274,10 @@ def squares(butterfly, resolution=1e-4):
     return found
 
 
-def read_write_sweeps(folder):
+def read_write_sweeps(folder, need=Path):
     sweeps, trips = {}, {}
     for writing in (0, 1):
-        sweep = sweeps[writing] = read_table(folder / f"write_trip_{writing}.txt", COLUMNS["write"])
+        sweep = sweeps[writing] = read_table(need(folder / f"write_trip_{writing}.txt"), COLUMNS["write"])
         trips[writing] = write_trip(sweep["v(wbl)"], sweep["v(xdut.q)"], sweep["v(xdut.qb)"], writing)
     return sweeps, trips
 
@@ -703,17 +704,15 @@ def build(run, root=ROOT):
     print(f"datasheet: every one of {len(config.rows)} rows has its figures")
 
     # pick the worst corners, and tie the bench tables there to the run by the margin that they give
+    def need(path):
+        return signoff_file(root, CELL, path.relative_to(root), run)
+
     hnm_corner, hnm = worst(corner_figures(config, "hnm", recorded), True)
-    for wbl in (0, 1):
-        for side in ("q", "qb"):
-            signoff_file(root, CELL, SPEC / "butterfly" / hnm_corner / f"butterfly_rwl0_wbl{wbl}_{side}.txt", run)
-    butterfly, other = worse_butterfly(root / SPEC / "butterfly" / hnm_corner)
+    butterfly, other = worse_butterfly(root / SPEC / "butterfly" / hnm_corner, need)
     check_tables("butterfly tables", hnm_corner, butterfly.lobes.smaller, hnm, run)
     print(f"datasheet: least hold noise margin at {hnm_corner}, WBL at {'VDD' if butterfly.wbl else '0'}")
     write_corner, margin = worst(corner_figures(config, "wmargin", recorded), True)
-    for writing in (0, 1):
-        signoff_file(root, CELL, SPEC / "write_trip" / write_corner / f"write_trip_{writing}.txt", run)
-    sweeps, trips = read_write_sweeps(root / SPEC / "write_trip" / write_corner)
+    sweeps, trips = read_write_sweeps(root / SPEC / "write_trip" / write_corner, need)
     check_tables("write sweeps", write_corner, min(trips[0].level, trips[0].start - trips[1].level), margin, run)
     print(f"datasheet: least write margin at {write_corner}")
 

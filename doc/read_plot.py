@@ -18,7 +18,7 @@ from benches.curves import MeasureError  # noqa: E402
 from benches.rf8x8.read_delay import COLUMNS, read_waves  # noqa: E402
 from benches.report import read_table  # noqa: E402
 from benches.rf8x8.decks import Q, RBL, RWL, SENSE_N  # noqa: E402
-from doc.record import RecordError, check_build, check_recorded, signoff_file  # noqa: E402
+from doc.record import RecordError, check_build, signoff_file  # noqa: E402
 
 CORNER = "ss"
 SUPPLY = 1.8
@@ -29,7 +29,6 @@ TRACES = [(RWL, "RWL7 (pin)", "tab:gray"), (RBL, "RBL", "tab:blue"), (SENSE_N, "
 
 
 def recorded_delay(root, run):
-    check_recorded(root, run)
     path = root / "doc" / "runs" / f"{run}.csv"
     for line in path.read_text().splitlines():
         fields = line.split(",")
@@ -41,9 +40,9 @@ def recorded_delay(root, run):
 def plot(root, run):
     if not run.startswith("rf8x8-"):
         raise MeasureError(f"run {run} is not a run of rf8x8: its name must start with rf8x8-")
-    figure_ns = recorded_delay(root, run)
     verdict, open_items = check_build(root, run)
     print(f"read plot: the sizes, schematics and GDS are those of run {run}, which ended SIGNOFF {verdict}")
+    figure_ns = recorded_delay(root, run)
     table = read_table(signoff_file(root, "rf8x8", WAVES, run), COLUMNS)
     delay, rbl_at_trip, _ = read_waves(table, SUPPLY)
 
