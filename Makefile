@@ -27,13 +27,13 @@ RELEASE := $(firstword $(shell cksum < pyproject.toml))
 PACKAGES := $(VENV)/agotile-test-$(RELEASE).stamp
 DOCS := $(VENV)/agotile-docs-$(RELEASE).stamp
 
-.PHONY: all packages gds netlists sizing figures test pytest bench signoff record datasheet read-plot pictures crossings clean
+.PHONY: all packages gds netlists sizing figures test pytest bench signoff record datasheet read-plot pictures crossings rc-margin clean
 
 # The benches, the sizing and signoff read the models under $(PDK_ROOT)/sky130A. Check it before any
 # tool runs, because a missing kit otherwise shows up as a failed include deep in a bench's log.
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-PDK_GOALS := all figures test pytest signoff sizing crossings
+PDK_GOALS := all figures test pytest signoff sizing crossings rc-margin
 ifneq ($(filter $(PDK_GOALS),$(or $(MAKECMDGOALS),all)),)
 ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/.),)
 $(error PDK_ROOT=$(PDK_ROOT) holds no sky130A kit (no $(PDK_ROOT)/sky130A/libs.tech/combined); set PDK_ROOT to the folder that holds sky130A)
@@ -102,6 +102,12 @@ pictures: $(DOCS) build/gds/rf8x8.gds
 crossings: gds
 	@test -n "$(RUN)" || { echo "name the run: make crossings RUN=crossings-YYYY-MM-DD" >&2; exit 1; }
 	$(PYTHON) design/crossings.py $(RUN)
+
+# rf8x8's read at ss and write at ss and fs with the macro extracted with C, as CI runs them, and
+# with RC, outside CI: make rc-margin RUN=rc-margin-YYYY-MM-DD
+rc-margin: gds
+	@test -n "$(RUN)" || { echo "name the run: make rc-margin RUN=rc-margin-YYYY-MM-DD" >&2; exit 1; }
+	$(PYTHON) design/rc_margin.py $(RUN)
 
 # the bitcell's figures at tt, on the extracted cell
 # --corner tt replaces each row's own corners, so rows written for ss (wmargin_cold, read_current_ss) are judged at tt here

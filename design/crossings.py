@@ -33,7 +33,10 @@ COLD_LOW = ("-40 degC, 1.62 V", ["--at", "temp=-40", "--at", "vdd=1.62"])
 WRITE_CROSSINGS = [("ss", COLD), ("ff", HOT), ("ss", HOT), ("fs", COLD_LOW)]
 WRITE_CONFIG = "signoff/rf8x8.toml"
 WRITE_LIMIT = 0.5       # ns, the project's row write_pulse
-WRITE_FIGURES = ["write_pulse_ns", "write1_pulse_ns", "write0_pulse_ns", "w0_release_ns", "qb_fall_ns"]
+WRITE_FIGURES = ["write_pulse_ns", "write1_pulse_ns", "write0_pulse_ns", "write_pulse_quiet_ns", "w0_release_ns",
+                 "qb_fall_ns"]
+# the column of the worst cell in the longest sequence trial that did not write, for each value
+WORST_FIGURES = ["write1_worst_column", "write0_worst_column"]
 HAND_FIGURES = ["access_level_v", "qb_current_ua", "qb_fall_hand_ns"]
 # the retention voltage of this table comes from the retention runs below
 BENCHES = ["butterfly", "write_trip", "leakage", "read_current"]
@@ -188,20 +191,27 @@ def write_section(writes, misses):
     """The array-write part of the report; appends a miss for each crossing over WRITE_LIMIT."""
     lines = ["Array write", "-----------", "",
              "The write bench of the project's row write_pulse ran on the extracted rf8x8 at four crossings.",
-             "It finds by bisection the shortest WWL pulse after which the far cell holds the value written,",
-             "judged on Q and QB at 90 % and 10 % of that crossing's supply 2.5 ns after WWL falls, for a",
-             "write of 1 and a write of 0. The row's limit of 0.5 ns at 27 degC and 1.8 V is applied here",
-             "too. The last three columns are the inputs and the result of the hand estimate of the QB",
-             "fall at the same crossing: Q at the supply less the access's threshold, and the net current",
-             "that the QB inverter draws from QB at 70 % of the supply with Q at that level.", ""]
-    header = ["Crossing", "write_pulse (ns)", "write of 1 (ns)", "write of 0 (ns)", "W0 release (ns)",
-              "QB fall (ns)", "Q level (V)", "QB current (uA)", "QB fall by hand (ns)"]
+             "It finds by bisection the shortest WWL0 pulse after which every cell of row 0, the eight data",
+             "columns and the replica, holds the value written, in the back-to-back sequence: as WWL0 falls",
+             "through half the supply every D goes to the other value and WWL1 rises for a 0.5 ns write of",
+             "row 1. Each cell is judged on Q and QB at 90 % and 10 % of that crossing's supply 2.5 ns after",
+             "WWL0 falls, for a write of 1 and a write of 0. The row's limit of 0.5 ns at 27 degC and 1.8 V",
+             "is applied here too. The quiet figure is the same pulse judged on the far cell alone with D",
+             "and the other word lines held still, as the bench judged before the sequence. The W0 release",
+             "and the QB fall come from a quiet write of 1. The worst column is that of the cell furthest",
+             "from its value in the longest pulse of the sequence that did not write, for a write of 1 and",
+             "of 0 (column 4 is the replica). The last three columns are the inputs and the",
+             "result of the hand estimate of the QB fall at the same crossing: Q at the supply less the",
+             "access's threshold, and the net current that the QB inverter draws from QB at 70 % of the",
+             "supply with Q at that level.", ""]
+    header = ["Crossing", "write_pulse (ns)", "write of 1 (ns)", "write of 0 (ns)", "quiet (ns)", "worst column",
+              "W0 release (ns)", "QB fall (ns)", "Q level (V)", "QB current (uA)", "QB fall by hand (ns)"]
     rows, unestimated = [], []
     for corner, (name, _) in WRITE_CROSSINGS:
         figures = writes.get((corner, name))
         if figures is None:
             raise CrossingError(f"write at {corner}, {name}: no run")
-        expected = WRITE_FIGURES + ([] if "hand" in figures else HAND_FIGURES)
+        expected = WRITE_FIGURES + WORST_FIGURES + ([] if "hand" in figures else HAND_FIGURES)
         missing = [figure for figure in expected if figure not in figures]
         if missing:
             raise CrossingError(f"write at {corner}, {name}: no {', '.join(missing)}")
@@ -215,8 +225,9 @@ def write_section(writes, misses):
         else:
             hand = [f"{figures['access_level_v']:.3f}", f"{figures['qb_current_ua']:.2f}",
                     f"{figures['qb_fall_hand_ns']:.4f}"]
-        rows.append([f"{corner}, {name}", f"{pulse:.4f} ({verdict})"]
-                    + [f"{figures[figure]:.4f}" for figure in WRITE_FIGURES[1:]] + hand)
+        worst = ", ".join(f"{figures[figure]:.0f}" for figure in WORST_FIGURES)
+        cells = [f"{figures[figure]:.4f}" for figure in WRITE_FIGURES[1:]]
+        rows.append([f"{corner}, {name}", f"{pulse:.4f} ({verdict})"] + cells[:3] + [worst] + cells[3:] + hand)
     lines += table(header, rows)
     if unestimated:
         lines += ["The hand estimate gives no figure at these crossings:", ""] + unestimated + [""]

@@ -5,7 +5,8 @@ The findings below come from the design review of the first-release plan, from a
 of cases read from the plan and the specification, and from a third review of the array,
 calibration and budget plan, from a fourth review of what had landed, from probes of the
 write and the read load on the extracted array, from a size change made as a new user would
-make it, and from that size change followed through to a sign-off verdict. Each is a concrete case that the plan would
+make it, from that size change followed through to a sign-off verdict, and from the macro probed
+in a user's sequences and extracted with resistance. Each is a concrete case that the plan would
 have got wrong, with the fix that the plan now carries and the test or run that covers it. Where
 the part is not built yet, the last column names the step of the order of work that adds the
 cover, and the finding stands as a row of ``signoff/pending`` until then.
@@ -488,12 +489,14 @@ read_disturb, and gmin for long_hold.
        readpath-aids-2026-12-24: at 5 ps and 500 ps the least RBL is the same as at 50 ps to
        0.2 mV at every corner, and the least Q to 0.05 mV.
 
-Sixth review: a size change through to a verdict, and the documents' runs
--------------------------------------------------------------------------
+Sixth review: the write in a user's sequence, extraction with resistance, a size change, and the documents' runs
+-----------------------------------------------------------------------------------------------------------------
 
-These findings come from following the README on a clean clone with an empty HOME, its own size
-change (XRA at 0.50 um) included. They keep the labels of the sixth round of the plan's design
-review, so S4 to S6 here are other cases than the second review's S1 to S4 above.
+S1 to S3 and S7 come from probes of the extracted macro in the sequences that a user runs, from
+the macro extracted with wire and contact resistance, and from single shapes deleted at random.
+S4 to S6 come from following the README on a clean clone with an empty HOME, its own size change
+(XRA at 0.50 um) included. They keep the labels of the sixth round of the plan's design review,
+so S1 to S4 here are other cases than the second review's S1 to S4 above.
 
 .. list-table::
    :header-rows: 1
@@ -504,6 +507,52 @@ review, so S4 to S6 here are other cases than the second review's S1 to S4 above
      - Severity
      - Fix
      - Covered by
+   * - S1
+     - The write bench held every D and the other word lines still while it judged the far cell
+       alone. When, as WWL0 falls, every D goes to the other value and WWL1 rises for a write of
+       row 1, the shortest WWL0 pulse that writes a 1 grew in the review's probe by 24 ps at tt,
+       53 ps at ss, 28 ps at fs and 67 ps at ss, -40 degC, 1.8 V (0.484 ns against the 0.5 ns of
+       write_pulse), and column 0 was 1 to 2 ps worse than column 8, the only one watched.
+     - high
+     - The write bench judges every trial in the back-to-back sequence: D's edge and WWL1's rise
+       are centred on WWL0's fall through half the supply (0.5 ps before it), WWL1 is high for
+       0.5 ns, and all nine cells of row 0, the replica's included, are judged 2.5 ns after WWL0
+       falls; a trial writes only when all nine hold their value. write_pulse, write1_pulse and
+       write0_pulse come from the sequence, and the quiet figure stays printed as
+       write_pulse_quiet. The README states D's hold as the sequence sets it.
+     - Run rf8x8-2026-12-25b: write of 1 from quiet to sequence 0.154 to 0.172 ns at tt, 0.284
+       to 0.325 ns at ss, 0.109 to 0.113 ns at ff, 0.106 to 0.109 ns at sf and 0.391 to
+       0.414 ns at fs, so write_pulse is met at every corner with 0.414 ns at fs. Run
+       crossings-2026-12-25 (``doc/crossings.rst``): 0.417 to 0.469 ns at ss, -40 degC, 1.8 V.
+       This bench's increases (19 to 52 ps) are smaller than the probe's (24 to 67 ps); the
+       difference was not traced. ``tests/test_write_pulse.py`` (the worst of nine cells in both
+       orders, one column unresolved or held among written ones, the replica judged on a 1, a
+       missing column's vectors, D or WWL1 at the wrong time, the bisection over the row in both
+       orders of two cells).
+   * - S2
+     - After a read of 0 at ss, Q was back above 90 % only 1.72 ns after PRE_N fell and SENSE_N
+       below 10 % of the supply only after 2.88 ns, while the README's pin table said that Q is
+       high during precharge.
+     - medium
+     - The read bench lets RWL fall and then PRE_N after its read of 0 at code 3 and times the
+       recovery from PRE_N's fall through half the supply (rows sense_recovery and q_recovery,
+       printed at every corner). A hand estimate integrates SENSE_N's capacitance over the
+       current that col_sense sinks, level by level, from RBL at 90 % of the supply
+       (sense_discharge against sense_discharge_estimate at ss). The README's pin table and
+       operation table give when Q is valid and the shortest precharge after a read of 0.
+     - Run rf8x8-2026-12-25b: SENSE_N below 10 % 3.08 ns and Q above 90 % 1.76 ns after PRE_N
+       falls at ss (2.27 to 2.78 ns and 1.20 to 1.53 ns at the other corners); the discharge
+       2.689 ns by the bench and 2.696 ns by hand at ss. ``tests/test_read_path.py`` (each time
+       by hand, a tenth and nine tenths of the supply just inside and just past, a precharge
+       before the read has finished, the estimate by hand and on garbled inputs, the estimate
+       held against the bench at ss).
+   * - S3
+     - With ``parasitics = "rc"`` the read at ss took 1.051 ns against 0.994 ns with C only, and
+       nothing in the project stated it.
+     - low
+     - CI keeps C. ``make rc-margin`` runs the read at ss and the write at ss and fs with C and
+       with RC on one build and records both; the README gives them side by side.
+     - Run rc-margin-2026-12-25 (``doc/runs/``, README, Read path and Write).
    * - S4
      - With XRA at 0.50 um, ``make test`` stopped in pytest with 7 failures, so no sign-off ran.
        The two patches of XAX carried neighbouring sizes as context, tests held literal sizes
@@ -544,3 +593,15 @@ review, so S4 to S6 here are other cases than the second review's S1 to S4 above
        the command to run first, and an unrecorded name is said to be unrecorded.
      - ``tests/test_record.py``, ``tests/test_datasheet.py`` and ``tests/test_read_path.py``
        (the messages for a missing GDS, a missing bench output and an unrecorded name).
+   * - S7
+     - Deleting the psdm implant over col_wdrv's top p-tap (0, 2.640 to 1.065, 3.080 um) was
+       flagged by neither drc nor lvs.
+     - low
+     - The case is the planted fault deleted_tap_implant (``fails = "drc"``), which signoff does
+       not catch, so it stands in ``signoff/pending`` with a reason that starts with 'tool:'.
+       ``tools/implant_check.py`` (every tap and diff shape inside nsdm or psdm) stands in as the
+       fault deleted_tap_implant_check and passes on every drawn cell.
+     - Run rf8x8-2026-12-25b (the fault open as listed, its stand-in caught);
+       ``tests/test_implant_check.py`` (a tap whose implant ends at its edge and one grid step
+       short of it, a tap covered by both implants together, a bare tap and a bare diffusion, a
+       cell with neither, a missing, a garbled and a wrong-cell input, every drawn cell).

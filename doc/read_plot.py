@@ -15,7 +15,7 @@ from agotile.command import quiet_interrupt  # noqa: E402
 quiet_interrupt(__name__, "read plot")
 
 from benches.curves import MeasureError  # noqa: E402
-from benches.rf8x8.read_delay import COLUMNS, read_waves  # noqa: E402
+from benches.rf8x8.read_delay import COLUMNS, read_waves, recovery  # noqa: E402
 from benches.report import read_table  # noqa: E402
 from benches.rf8x8.decks import Q, RBL, RWL, SENSE_N  # noqa: E402
 from doc.record import RecordError, check_build, signoff_file  # noqa: E402
@@ -24,8 +24,8 @@ CORNER = "ss"
 SUPPLY = 1.8
 WAVES = Path("build/signoff/rf8x8/spec/read") / CORNER / "read_code3.txt"
 IMAGE = Path("doc/img/rf8x8_read_ss.png")
-TRACES = [(RWL, "RWL7 (pin)", "tab:gray"), (RBL, "RBL", "tab:blue"), (SENSE_N, "SENSE_N", "tab:orange"),
-          (Q, "Q7 (pin)", "tab:red")]
+TRACES = [("v(pre_n)", "PRE_N (pin)", "tab:green"), (RWL, "RWL7 (pin)", "tab:gray"), (RBL, "RBL", "tab:blue"),
+          (SENSE_N, "SENSE_N", "tab:orange"), (Q, "Q7 (pin)", "tab:red")]
 
 
 def recorded_delay(root, run):
@@ -45,6 +45,7 @@ def plot(root, run):
     figure_ns = recorded_delay(root, run)
     table = read_table(signoff_file(root, "rf8x8", WAVES, run), COLUMNS)
     delay, rbl_at_trip, _ = read_waves(table, SUPPLY)
+    sense_ns, q_ns, _, _ = recovery(table, SUPPLY)
 
     # the waveforms must be the run's: values.csv keeps six digits
     if abs(delay * 1e9 - figure_ns) > 1e-5 * figure_ns:
@@ -60,18 +61,20 @@ def plot(root, run):
     for name, label, colour in TRACES:
         axes.plot(time, table[name], label=label, color=colour)
     axes.axhline(SUPPLY / 2, color="black", linewidth=0.5, linestyle=":")
-    axes.annotate(f"RWL to Q: {figure_ns:.3f} ns\nRBL at the sense trip: {rbl_at_trip:.3f} V", (0.02, 0.5),
-                  xycoords="axes fraction", fontsize=7)
+    axes.annotate(f"RWL to Q: {figure_ns:.3f} ns\nRBL at the sense trip: {rbl_at_trip:.3f} V\n"
+                  f"PRE_N falling to Q at 90 %: {q_ns:.2f} ns\nPRE_N falling to SENSE_N at 10 %: {sense_ns:.2f} ns",
+                  (0.47, 0.55), xycoords="axes fraction", fontsize=7)
     low = min(float(table[name].min()) for name, _, _ in TRACES)
     axes.set(xlabel="time (ns)", ylabel="V", xlim=(0.8, time[-1]), ylim=(min(low, 0) - 0.05, SUPPLY + 0.1))
-    axes.set_title(f"Read of 0 from row 7 of column 8 at {CORNER}, keeper at code 3, {SUPPLY} V, 27 degC\n"
+    axes.set_title(f"Read of 0 (row 7, column 8) and the next precharge, {CORNER}, keeper at code 3, "
+                   f"{SUPPLY} V, 27 degC\n"
                    f"run {run}, SIGNOFF {verdict}")
     if open_items:
         # the run is not signed off: say so above the plot, with every open item
         figure.text(0.01, 0.99, textwrap.fill(f"Not signed off. Open in run {run}: {', '.join(open_items)}", 150),
                     fontsize=5, va="top", color="tab:red")
     axes.grid(linewidth=0.3)
-    axes.legend(loc="center right", fontsize=7)
+    axes.legend(loc="lower right", fontsize=7)
     figure.tight_layout(rect=(0, 0, 1, 0.92 if open_items else 1))
     path = root / IMAGE
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -72,7 +72,8 @@ def write_results(pulse=None, drop=None):
     writes = {}
     for corner, (name, _) in crossings.WRITE_CROSSINGS:
         figures = {figure: 0.2 for figure in crossings.WRITE_FIGURES}
-        figures.update(access_level_v=1.0, qb_current_ua=20.0, qb_fall_hand_ns=0.15)
+        figures.update(access_level_v=1.0, qb_current_ua=20.0, qb_fall_hand_ns=0.15, write1_worst_column=0,
+                       write0_worst_column=5)
         if pulse and (corner, name) in pulse:
             figures["write_pulse_ns"] = pulse[(corner, name)]
         if drop:
@@ -177,7 +178,7 @@ def test_every_crossing_over_the_limit_is_listed_in_order():
                                                       "write_pulse at fs, -40 degC, 1.62 V"]
 
 
-@pytest.mark.parametrize("drop", ["write_pulse_ns", "qb_fall_hand_ns"])
+@pytest.mark.parametrize("drop", ["write_pulse_ns", "write_pulse_quiet_ns", "write1_worst_column", "qb_fall_hand_ns"])
 def test_a_write_run_missing_a_figure_fails(drop):
     benches, retention, _ = results()
     with pytest.raises(CrossingError, match=f"no {drop}"):

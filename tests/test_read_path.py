@@ -18,6 +18,8 @@ SUPPLY = 1.8
 ENVIRONMENT = {"SIGNOFF_VDD": "1.8"}
 # the run whose read delay at ss the hand estimate is held against
 RUN = "rf8x8-2026-12-24c"
+# the run whose recovery at ss the discharge estimate is held against
+RECOVERY_RUN = "rf8x8-2026-12-25b"
 
 
 def ramp(time, start, duration, low, high):
@@ -82,16 +84,26 @@ def test_a_time_axis_that_does_not_rise_fails():
 
 # the read bench's output
 
-def read_waves(delay=0.95e-9, sense_at_pre=0.01, q_rises=False):
-    """A read of 0 with RWL at 50 % at 1.05 ns and Q at 50 % delay later."""
-    time = np.linspace(0, 3.5e-9, 701)
+PRE_FALL = 3.75e-9      # s, PRE_N's 50 % point in the recovery
+DISCHARGE = 2.0e-9      # s, SENSE_N's ramp from the supply to 0, from RBL at 90 %
+
+
+def read_waves(delay=0.95e-9, sense_at_pre=0.01, q_rises=False, sense_floor=0.0, q_top=SUPPLY, pre_fall=PRE_FALL):
+    """A read of 0 with RWL at 50 % at 1.05 ns and Q at 50 % delay later; then RWL falls at 3.5 ns
+    and PRE_N at pre_fall (50 %), RBL rises in 0.4 ns, SENSE_N falls from the supply towards
+    sense_floor on a DISCHARGE ramp from RBL at 90 %, and Q rises to q_top in 0.5 ns from 4.5 ns."""
+    time = np.linspace(0, 11e-9, 2201)
     q_mid = 1.05e-9 + delay
     q = ramp(time, q_mid - 0.1e-9, 0.2e-9, 0, SUPPLY) if q_rises else ramp(time, q_mid - 0.1e-9, 0.2e-9, SUPPLY, 0)
+    q = q + ramp(time, 4.5e-9, 0.5e-9, 0, q_top)
     sense = np.where(time < 0.8e-9, sense_at_pre, ramp(time, q_mid - 0.5e-9, 0.4e-9, sense_at_pre, SUPPLY))
+    rbl_up = pre_fall + 0.36e-9
+    sense = sense - ramp(time, rbl_up, DISCHARGE, 0, SUPPLY - sense_floor)
+    pre = ramp(time, 0.5e-9, 0.1e-9, 0, SUPPLY) - ramp(time, pre_fall - 0.05e-9, 0.1e-9, 0, SUPPLY)
     return {"time": time,
-            "v(pre_n)": ramp(time, 0.5e-9, 0.1e-9, 0, SUPPLY),
-            "v(rwl7)": ramp(time, 1.0e-9, 0.1e-9, 0, SUPPLY),
-            "v(xrf.xc8_rbl)": ramp(time, 1.1e-9, 1.0e-9, SUPPLY, 0),
+            "v(pre_n)": pre,
+            "v(rwl7)": ramp(time, 1.0e-9, 0.1e-9, 0, SUPPLY) - ramp(time, 3.5e-9, 0.1e-9, 0, SUPPLY),
+            "v(xrf.xc8_rbl)": ramp(time, 1.1e-9, 1.0e-9, SUPPLY, 0) + ramp(time, pre_fall, 0.4e-9, 0, SUPPLY),
             "v(xrf.xc8_sense_n)": sense,
             "v(q7)": q,
             "v(srbl)": ramp(time, 0.5e-9, 1.0e-9, SUPPLY, 0),
@@ -99,6 +111,8 @@ def read_waves(delay=0.95e-9, sense_at_pre=0.01, q_rises=False):
             "v(sq)": ramp(time, 1.3e-9, 0.2e-9, SUPPLY, 0)}
 
 
+# the recovery's hand estimate: a pull-down of 30 uA and 20 fF at every level
+PULL_UA, CAP_FF = 30.0, 20.0
 LOG = """Circuit: * read
 rbl_cap_ff = 28.9
 sense_n_cap_ff = 31.2
@@ -106,7 +120,7 @@ q_cap_ff = 12.3
 read_stack_ua = 63.2
 keeper_code3_ua = 9.2
 sense_trip_v = 0.99
-"""
+""" + "".join(f"sense_pull_{level}_ua = {PULL_UA}\nsense_cap_{level}_ff = {CAP_FF}\n" for level in decks.PULL_LEVELS)
 
 
 def write_read_run(folder, code3=None, code0=None, heavy=None, log=LOG):
@@ -207,6 +221,112 @@ def test_an_unknown_supply_fails(tmp_path, environment):
         read_delay.measure(tmp_path, environment)
 
 
+# the recovery after the read of 0
+
+def test_the_recovery_times_by_hand(tmp_path):
+    write_read_run(tmp_path)
+    figures = dict(read_delay.measure(tmp_path, ENVIRONMENT))
+    # PRE_N at 50 % at 3.75 ns; RBL at 90 % 0.36 ns later; SENSE_N at 10 % after 90 % of its 2 ns ramp;
+    # Q at 90 % at 4.95 ns
+    assert figures["sense_recovery_ns"] == pytest.approx(0.36 + 0.9 * 2.0, abs=1e-6)
+    assert figures["sense_discharge_ns"] == pytest.approx(0.9 * 2.0, abs=1e-6)
+    assert figures["q_recovery_ns"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["sense_discharge_start_v"] == pytest.approx(SUPPLY, abs=1e-6)
+    # 20 fF over 1.62 V at 30 uA
+    assert figures["sense_discharge_hand_ns"] == pytest.approx(20e-15 * 1.62 / 30e-6 * 1e9, rel=1e-9)
+
+
+def test_the_recovery_is_timed_on_the_code_3_read(tmp_path):
+    # the code-0 and 50 fF transients stop before PRE_N falls, as the deck runs them
+    short = {name: values[:701] for name, values in read_waves(delay=0.9e-9).items()}
+    write_read_run(tmp_path, code3=read_waves(pre_fall=4.25e-9), code0=short, heavy=short)
+    figures = dict(read_delay.measure(tmp_path, ENVIRONMENT))
+    assert figures["sense_recovery_ns"] == pytest.approx(0.36 + 1.8, abs=1e-6)
+    assert figures["q_recovery_ns"] == pytest.approx(0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("floor, fails", [(0.1 * SUPPLY - 0.002, False), (0.1 * SUPPLY + 0.002, True)])
+def test_sense_n_recovering_just_inside_and_just_past_a_tenth_of_the_supply(tmp_path, floor, fails):
+    write_read_run(tmp_path, code3=read_waves(sense_floor=floor))
+    if fails:
+        with pytest.raises(MeasureError, match="never falls through 0.18"):
+            read_delay.measure(tmp_path, ENVIRONMENT)
+    else:
+        assert dict(read_delay.measure(tmp_path, ENVIRONMENT))["sense_recovery_ns"] > 2
+
+
+@pytest.mark.parametrize("top, fails", [(0.9 * SUPPLY + 0.002, False), (0.9 * SUPPLY - 0.002, True)])
+def test_q_recovering_just_inside_and_just_past_nine_tenths_of_the_supply(tmp_path, top, fails):
+    write_read_run(tmp_path, code3=read_waves(q_top=top))
+    if fails:
+        with pytest.raises(MeasureError, match="never rises through 1.62"):
+            read_delay.measure(tmp_path, ENVIRONMENT)
+    else:
+        assert dict(read_delay.measure(tmp_path, ENVIRONMENT))["q_recovery_ns"] > 1
+
+
+def test_a_precharge_before_the_read_of_0_has_finished_gives_no_recovery(tmp_path):
+    write_read_run(tmp_path, code3=read_waves(pre_fall=1.9e-9))
+    with pytest.raises(MeasureError, match="the read of 0 has not finished"):
+        read_delay.measure(tmp_path, ENVIRONMENT)
+
+
+LEVELS = [level / 100 * SUPPLY for level in decks.PULL_LEVELS]
+
+
+def test_the_discharge_estimate_by_hand():
+    # 20 fF and 30 uA at every level, from 1.8 V to 0.18 V: 1.08 ns
+    estimate = read_delay.discharge_estimate(LEVELS, [20.0] * len(LEVELS), [30.0] * len(LEVELS), SUPPLY, SUPPLY)
+    assert estimate == pytest.approx(1.08, rel=1e-9)
+
+
+def test_the_discharge_estimate_follows_the_capacitance_and_the_current_level_by_level():
+    # twice the capacitance from 55 % of the supply up adds that part's time once more, and half of
+    # it between 50 % and 55 %, where the trapezoids take the mean of 20 and 40 fF
+    caps = [40.0 if level >= 55 else 20.0 for level in decks.PULL_LEVELS]
+    base = read_delay.discharge_estimate(LEVELS, [20.0] * len(LEVELS), [30.0] * len(LEVELS), SUPPLY, SUPPLY)
+    doubled = read_delay.discharge_estimate(LEVELS, caps, [30.0] * len(LEVELS), SUPPLY, SUPPLY)
+    upper = (20e-15 * 0.45 * SUPPLY + 10e-15 * 0.05 * SUPPLY) / 30e-6 * 1e9
+    assert doubled == pytest.approx(base + upper, rel=1e-9)
+    half_current = read_delay.discharge_estimate(LEVELS, [20.0] * len(LEVELS), [15.0] * len(LEVELS), SUPPLY, SUPPLY)
+    assert half_current == pytest.approx(2 * base)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("negative current", "does not pull SENSE_N down"),
+    ("zero capacitance", "capacitance is not positive"),
+    ("start over the levels", "not inside the printed levels"),
+    ("one level short", "unequal in number"),
+])
+def test_a_garbled_discharge_estimate_input_fails(damage, message):
+    caps, currents, start = [20.0] * len(LEVELS), [30.0] * len(LEVELS), SUPPLY
+    levels = LEVELS
+    if damage == "negative current":
+        currents[3] = -0.5
+    elif damage == "zero capacitance":
+        caps[5] = 0.0
+    elif damage == "start over the levels":
+        start = LEVELS[-1] + 0.01
+    else:
+        levels = LEVELS[:-1]
+    with pytest.raises(MeasureError, match=message):
+        read_delay.discharge_estimate(levels, caps, currents, start, SUPPLY)
+
+
+def test_a_log_without_a_capacitance_of_the_discharge_fails(tmp_path):
+    write_read_run(tmp_path, log=LOG.replace(f"sense_cap_55_ff = {CAP_FF}\n", ""))
+    with pytest.raises(MeasureError, match="prints no sense_cap_55_ff"):
+        read_delay.measure(tmp_path, ENVIRONMENT)
+
+
+def test_the_read_deck_holds_the_recovery_in_its_first_transient_only():
+    lines = decks.read_deck()
+    t = decks.READ_TIMES
+    assert f"tran 5p {t['recovered']:g}n 0 5p" in lines
+    assert lines.count(f"tran 5p {t['stop']:g}n 0 5p") == 2
+    assert t["rwl_fall"] >= t["stop"] and t["pre_fall"] > t["rwl_fall"] + decks.EDGE
+
+
 # hand estimate
 
 def test_the_hand_estimate_by_hand():
@@ -232,6 +352,14 @@ def test_the_hand_estimate_agrees_with_the_bench_at_ss():
     bench = recorded(RUN, "read_delay", "ss")
     hand = recorded(RUN, "read_estimate", "ss")
     print(f"{RUN} at ss: bench {bench:.3f} ns, hand {hand:.3f} ns, ratio {bench / hand:.3f}")
+    assert 0.75 < bench / hand < 1.33
+
+
+def test_the_discharge_estimate_agrees_with_the_bench_at_ss():
+    # within a third either way, so a bench off by a factor of 2 or timing the wrong edge fails
+    bench = recorded(RECOVERY_RUN, "sense_discharge", "ss")
+    hand = recorded(RECOVERY_RUN, "sense_discharge_estimate", "ss")
+    print(f"{RECOVERY_RUN} at ss: bench {bench:.3f} ns, hand {hand:.3f} ns, ratio {bench / hand:.3f}")
     assert 0.75 < bench / hand < 1.33
 
 

@@ -8,7 +8,8 @@ import pytest
 from benches.curves import MeasureError
 from benches.report import read_table
 from benches.rf8x8 import decks, write_hand, write_pulse
-from benches.rf8x8.write_pulse import Trial, judge_latch, judge_trial, least_writing, shortest_pulse, worse
+from benches.rf8x8.write_pulse import (Trial, judge_latch, judge_row, judge_trial, least_writing, shortest_pulse, worse,
+                                       worst_column)
 from conftest import bitcell_size, recorded
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -123,6 +124,168 @@ def test_garbled_vectors_fail(damage):
         vectors[3][100] = np.nan
     with pytest.raises(MeasureError):
         judge_trial(1, 0.3, SUPPLY, *vectors)
+
+
+# a trial of the back-to-back sequence on every cell of the row
+
+def row_waves(width=0.3, value=1, unwritten=(), between=(), lean=None, d_offset=0.0, next_rises=True, sequence=True):
+    """Every cell of the row writing as in trial_waves, but the cells of unwritten staying at the old
+    value and those of between left at Q = QB = half the supply; lean maps a column to the level
+    that its Q reaches (towards the new value) at WWL's fall before it falls back. D changes and the
+    next WWL rises as WWL falls (d_offset ns late), or, without sequence, both hold still."""
+    time, wwl, _, _, w0 = trial_waves(width=width, value=value)
+    edge = decks.WRITE_EDGE * 1e-9
+    fall = decks.WRITE_START * 1e-9 + edge / 2 + width * 1e-9
+    cells = {}
+    for column in range(decks.COLUMNS):
+        new = 1 if column == decks.REPLICA else value
+        old_q, new_q = (SUPPLY, 0.0) if value == 0 else (0.0, SUPPLY)
+        if column in between:
+            q = ramp(time, 0.2e-9, 0.1e-9, old_q, SUPPLY / 2)
+            qb = ramp(time, 0.2e-9, 0.1e-9, SUPPLY - old_q, SUPPLY / 2)
+        elif column in unwritten:
+            peak = (lean or {}).get(column, old_q)
+            q = ramp(time, 0.15e-9, 0.05e-9, old_q, peak) - ramp(time, fall + 0.1e-9, 0.1e-9, 0, peak - old_q)
+            qb = SUPPLY - ramp(time, 0, 1e-12, 0, old_q)
+        else:
+            target = SUPPLY if new == 1 else 0.0
+            q = ramp(time, 0.2e-9, 0.1e-9, old_q, target)
+            qb = ramp(time, 0.2e-9, 0.1e-9, SUPPLY - old_q, SUPPLY - target)
+        cells[column] = (q, qb)
+    other = (1 - value) * SUPPLY if sequence else value * SUPPLY
+    turn = fall - edge / 2 + d_offset * 1e-9
+    d = value * SUPPLY + ramp(time, turn, edge, 0, other - value * SUPPLY)
+    high = SUPPLY if sequence and next_rises else 0.0
+    wwl_next = ramp(time, fall - edge / 2, edge, 0, high) - ramp(time, fall - edge / 2 + decks.NEXT_WIDTH * 1e-9, edge, 0, high)
+    return time, wwl, w0, cells, d, wwl_next
+
+
+def judge_row_waves(width=0.3, value=1, columns=write_pulse.SEQUENCE_COLUMNS, sequence=True, **options):
+    time, wwl, w0, cells, d, wwl_next = row_waves(width=width, value=value, sequence=sequence, **options)
+    return judge_row(value, width, SUPPLY, time, wwl, w0, cells, columns, d, wwl_next, sequence)
+
+
+def test_a_row_whose_nine_cells_are_written_is_written():
+    assert judge_row_waves().verdict == "written"
+    assert judge_row_waves(value=0).verdict == "written"
+
+
+def test_the_replica_is_judged_on_a_1_in_a_write_of_0():
+    # the replica's D is tied to 1: in a write of 0 it must end at 1, and at 0 it is not written
+    time, wwl, w0, cells, d, wwl_next = row_waves(value=0)
+    assert judge_row(0, 0.3, SUPPLY, time, wwl, w0, cells, write_pulse.SEQUENCE_COLUMNS, d, wwl_next, True).verdict == \
+        "written"
+    cells[decks.REPLICA] = cells[0]
+    trial = judge_row(0, 0.3, SUPPLY, time, wwl, w0, cells, write_pulse.SEQUENCE_COLUMNS, d, wwl_next, True)
+    assert (trial.verdict, trial.worst) == ("held", decks.REPLICA)
+
+
+@pytest.mark.parametrize("column", [0, decks.REPLICA, decks.FAR_COLUMN])
+def test_one_column_unresolved_among_written_ones_is_no_write_and_is_the_worst(column):
+    trial = judge_row_waves(between=(column,))
+    assert (trial.verdict, trial.worst) == ("between", column)
+    assert trial.q == pytest.approx(SUPPLY / 2) and trial.qb == pytest.approx(SUPPLY / 2)
+
+
+def test_one_column_held_among_written_ones_is_no_write():
+    trial = judge_row_waves(unwritten=(3,))
+    assert (trial.verdict, trial.worst) == ("held", 3)
+
+
+@pytest.mark.parametrize("first, second", [(0, 8), (8, 0)])
+def test_the_worst_of_two_held_cells_is_the_one_that_got_less_far_in_both_orders(first, second):
+    # both end at the old value; the first got to 0.8 V when WWL fell and the second to 0.5 V
+    trial = judge_row_waves(unwritten=(first, second), lean={first: 0.8, second: 0.5})
+    assert (trial.verdict, trial.worst) == ("held", second)
+
+
+@pytest.mark.parametrize("order", [[0, 8], [8, 0]])
+def test_the_worst_of_a_held_and_an_unresolved_cell_is_the_held_one_in_both_orders(order):
+    columns = order + [c for c in range(decks.COLUMNS) if c not in order]
+    trial = judge_row_waves(unwritten=(order[0],), between=(order[1],), columns=columns)
+    assert (trial.verdict, trial.worst) == ("between", order[0])
+
+
+def test_a_missing_columns_vectors_fail():
+    time, wwl, w0, cells, d, wwl_next = row_waves()
+    del cells[decks.REPLICA]
+    with pytest.raises(MeasureError, match=f"no vectors of column {decks.REPLICA}"):
+        judge_row(1, 0.3, SUPPLY, time, wwl, w0, cells, write_pulse.SEQUENCE_COLUMNS, d, wwl_next, True)
+
+
+def test_a_missing_columns_vector_in_the_bench_fails():
+    # the bench reads every cell of the row from the deck's saved vectors
+    assert set(decks.WRITE_CELLS) == set(range(decks.COLUMNS))
+    for q, qb in decks.WRITE_CELLS.values():
+        assert q in decks.WRITE_SAVED and qb in decks.WRITE_SAVED
+
+
+def test_a_cell_of_the_row_that_starts_wrong_fails():
+    time, wwl, w0, cells, d, wwl_next = row_waves()
+    q, qb = cells[2]
+    cells[2] = (np.full_like(q, SUPPLY), np.zeros_like(qb))
+    with pytest.raises(MeasureError, match="column 2 starts"):
+        judge_row(1, 0.3, SUPPLY, time, wwl, w0, cells, write_pulse.SEQUENCE_COLUMNS, d, wwl_next, True)
+
+
+@pytest.mark.parametrize("offset, fails", [(0.0, False), (-write_pulse.LEAD, False), (0.0009, False),
+                                           (0.0011, True), (-0.0011, True), (0.05, True)])
+def test_d_changes_as_wwl_falls_within_the_tolerance(offset, fails):
+    if fails:
+        with pytest.raises(MeasureError, match="D passes half the supply"):
+            judge_row_waves(d_offset=offset)
+    else:
+        assert judge_row_waves(d_offset=offset).verdict == "written"
+
+
+def test_a_sequence_without_the_next_rows_write_fails():
+    with pytest.raises(MeasureError, match=f"WWL{decks.NEXT_ROW} never rises"):
+        judge_row_waves(next_rises=False)
+
+
+def test_a_sequence_whose_d_holds_still_fails():
+    time, wwl, w0, cells, _, wwl_next = row_waves()
+    with pytest.raises(MeasureError, match="D never goes from 1 to 0"):
+        judge_row(1, 0.3, SUPPLY, time, wwl, w0, cells, write_pulse.SEQUENCE_COLUMNS, np.full_like(time, SUPPLY),
+                  wwl_next, True)
+
+
+def test_a_quiet_trial_holds_d_and_the_next_word_line():
+    assert judge_row_waves(columns=write_pulse.QUIET_COLUMNS, sequence=False).verdict == "written"
+    time, wwl, w0, cells, d, wwl_next = row_waves(sequence=True)
+    with pytest.raises(MeasureError, match="D leaves"):
+        judge_row(1, 0.3, SUPPLY, time, wwl, w0, cells, write_pulse.QUIET_COLUMNS, d, wwl_next, False)
+
+
+def test_the_bisection_over_the_row_finds_the_worst_cell_in_both_orders():
+    for thresholds in ([0.30, 0.35], [0.35, 0.30]):
+        def writes(width):
+            return all(width >= edge for edge in thresholds)
+        found, interval = shortest_pulse(writes)
+        assert found >= 0.35 and found - interval < 0.35
+
+
+@pytest.mark.parametrize("record", [
+    [Trial(1, 0.3, "written", 1.8, 0, 8), Trial(1, 0.2, "held", 0, 1.8, 3), Trial(1, 0.25, "held", 0, 1.8, 0)],
+    [Trial(1, 0.25, "held", 0, 1.8, 0), Trial(1, 0.2, "held", 0, 1.8, 3), Trial(1, 0.3, "written", 1.8, 0, 8)],
+])
+def test_the_worst_column_is_that_of_the_longest_trial_that_did_not_write(record):
+    assert worst_column(record) == 0
+
+
+def test_a_record_in_which_every_trial_wrote_names_no_worst_column():
+    with pytest.raises(MeasureError, match="no cell is shown"):
+        worst_column([Trial(1, 0.3, "written", 1.8, 0, 8)])
+
+
+def test_the_write_deck_holds_d_and_the_next_word_line_as_pulses_and_starts_the_replicas_row_0_at_stored():
+    lines = decks.write_deck()
+    for k in range(decks.ROWS):
+        assert f"Vd{k} d{k} 0 pulse({{vdd*(1-stored)}} {{vdd*(1-stored)}} 0 0.05n 0.05n 100n 200n)" in lines
+    assert f"Vwwl{decks.NEXT_ROW} wwl{decks.NEXT_ROW} 0 pulse(0 0 0 0.05n 0.05n 0.45n 100n)" in lines
+    text = "\n".join(lines)
+    assert f"v({decks.node(decks.REPLICA, 'xr0_q')})={{vdd*stored}}" in text
+    assert f"v({decks.node(decks.REPLICA, 'xr1_q')})={{vdd}}" in text
 
 
 # recorded trials at tt on either side of the shortest writing pulse (0.1539 ns)

@@ -113,8 +113,18 @@ DISTURB_SAVED = (["v(pre_n)", RWL, f"v(wwl{WRITE_ROW})", "v(d0)"] + [f"v(q{k})" 
                  + [RBL])
 
 
+# read timing in ns: the read of 0 and, in the first transient only, RWL falling and then PRE_N
+# falling for the recovery, which the first transient follows until "recovered"
+READ_TIMES = {"pre_rise": 0.5, "rwl_rise": 1.0, "stop": 3.5, "rwl_fall": 3.5, "pre_fall": 3.7, "recovered": 11.0}
+# levels of SENSE_N, in % of the supply, at which the deck prints the current that col_sense sinks;
+# above the supply too, because SENSE_N is coupled over it as RBL rises
+PULL_LEVELS = list(range(10, 111, 5))
+PULL_FREQUENCY = 1e7    # Hz
+
+
 def read_deck():
-    pre_rise, rwl_rise, stop = 0.5, 1.0, 3.5
+    t = READ_TIMES
+    pre_rise, rwl_rise, stop = t["pre_rise"], t["rwl_rise"], t["stop"]
     far = FAR_COLUMN
     lines = title("read", [
         f"RWL{FAR_ROW} at its pin to Q{FAR_BIT} at its pin, reading a 0 from the far row of the far column",
@@ -122,17 +132,21 @@ def read_deck():
         "with the other rows of every data column holding 1 and the replica holding 1.",
         f"The precharge runs from 0 to {pre_rise:g} ns, PRE_N rises in {EDGE * 1000:g} ps and RWL rises in "
         f"{EDGE * 1000:g} ps at {rwl_rise:g} ns.",
-        f"Every Q and REP carries {Q_LOAD}F. Three transients of {stop:g} ns each with a 5 ps maximum step: keeper at",
-        f"code 3, at code 0, and at code 3 again with {Q_HEAVY * 1e15:g} fF on every Q and REP, so {3 * stop:g} ns are simulated.",
+        f"RWL falls at {t['rwl_fall']:g} ns and PRE_N at {t['pre_fall']:g} ns, for the recovery from the read of 0.",
+        f"Every Q and REP carries {Q_LOAD}F. Three transients with a 5 ps maximum step: keeper at code 3 for",
+        f"{t['recovered']:g} ns, through the next precharge, then for {stop:g} ns each at code 0 and at code 3 again with",
+        f"{Q_HEAVY * 1e15:g} fF on every Q and REP.",
         "The hand estimate's inputs come from the same session:",
         "RBL, SENSE_N and Q capacitance at 1 GHz in the read state, and extracted copies of col_keeper,",
         "sram8t and col_sense for the keeper and read-stack currents, the sense trip and the two inverter",
-        "delays on a stated RBL ramp."])
+        "delays on a stated RBL ramp, and the current that col_sense sinks from SENSE_N with RBL at the",
+        "supply, for the hand estimate of SENSE_N's discharge in the recovery."])
     lines.append(MACRO)
     lines.append("Vdd vdd 0 {vdd}")
     # PRE_N: high in the operating point of the capacitance, low at the start of each transient
-    waves = {"pre_n": [(0, 0), (pre_rise, 0), (pre_rise + EDGE, "vdd")],
-             f"rwl{FAR_ROW}": [(0, 0), (rwl_rise, 0), (rwl_rise + EDGE, "vdd")]}
+    waves = {"pre_n": [(0, 0), (pre_rise, 0), (pre_rise + EDGE, "vdd"), (t["pre_fall"], "vdd"), (t["pre_fall"] + EDGE, 0)],
+             f"rwl{FAR_ROW}": [(0, 0), (rwl_rise, 0), (rwl_rise + EDGE, "vdd"), (t["rwl_fall"], "vdd"),
+                               (t["rwl_fall"] + EDGE, 0)]}
     lines += sources({"kt0": "vdd", "kt1": "vdd"}, waves, dc=["pre_n"]) + loads()
     lines += ["* small-signal probes of the capacitances, silent until the AC analysis",
               f"Iprobe_rbl 0 {node(far, 'rbl')} dc 0 ac 0",
@@ -159,6 +173,13 @@ def read_deck():
         "Vskrbl skrbl 0 {vdd}",
         f"Csq sq 0 {Q_LOAD}",
         "Vsrbl srbl 0 dc 0 pwl(0 {vdd} 0.5n {vdd} 1.5n 0)",
+        "* SENSE_N's discharge in the recovery: col_sense with a code-3 col_keeper on SENSE_N and the same",
+        "* Q load, RBL of both at the supply, and SENSE_N held by a source whose current and admittance",
+        "* give the pull-down current and the capacitance at each level",
+        "Xpull vdd pull_sense pull_q vdd 0 col_sense",
+        "Xpload vdd vdd pull_sense vdd vdd 0 col_keeper",
+        f"Cpull_q pull_q 0 {Q_LOAD}",
+        "Vpull pull_sense 0 dc {vdd} ac 0",
         "",
         ".control",
         "* capacitances in the read state, from the imaginary part of the admittance at 1 GHz",
@@ -205,11 +226,23 @@ def read_deck():
         "let trip = ($low + $high) / 2",
         "echo \"sense_trip_v = $&trip\"",
         "",
-        "* the read at code 3, then at code 0",
+        "* at levels of SENSE_N with RBL at the supply: the current that col_sense sinks from SENSE_N, and",
+        "* SENSE_N's capacitance at {PULL_FREQUENCY:g} Hz, slow beside the discharge, because the keeper's long",
+        "* channels do not follow 1 GHz"]
+    for level in PULL_LEVELS:
+        lines += [f"let level = {level / 100:g} * $supply", "alter vpull dc = $&level", "alter vpull acmag = 0", "op",
+                  "let current = -i(vpull) * 1e6", f"echo \"sense_pull_{level}_ua = $&current\"",
+                  "alter vpull acmag = 1", f"ac lin 1 {PULL_FREQUENCY:g} {PULL_FREQUENCY:g}",
+                  "let cap = -imag(i(vpull)) / (2 * pi * real(frequency)) * 1e15",
+                  f"echo \"sense_cap_{level}_ff = $&cap\""]
+    lines += ["alter vpull acmag = 0"]
+    lines += [
+        "",
+        "* the read at code 3 through the next precharge, then at code 0",
         "save " + " ".join(READ_SAVED),
         "set wr_vecnames",
         "set wr_singlescale",
-        f"tran 5p {stop:g}n 0 5p",
+        f"tran 5p {t['recovered']:g}n 0 5p",
         "wrdata read_code3.txt " + " ".join(READ_SAVED),
         "alter vkt0 dc = 0",
         "alter vkt1 dc = 0",
@@ -293,13 +326,23 @@ def read_disturb_deck():
 
 
 # write pulse: WWL of the far row rises at WRITE_START and its edges take WRITE_EDGE (ns); the
-# width at 50 % is set for each trial through the pulse vector of its source
+# width at 50 % is set for each trial through the pulse vector of its source. In the back-to-back
+# sequence, as that WWL falls through half the supply, every D goes to the other value with the
+# same edge and WWL of the next row rises for a write of NEXT_WIDTH ns at half the supply.
 WRITE_START = 0.1
 WRITE_EDGE = 0.05
+NEXT_ROW = WRITE_FAR_ROW + 1
+NEXT_WIDTH = 0.5
 WRITE_Q = f"v({node(FAR_COLUMN, f'xr{WRITE_FAR_ROW}_q')})"
 WRITE_QB = f"v({node(FAR_COLUMN, f'xr{WRITE_FAR_ROW}_qb')})"
 WRITE_W0 = f"v(xrf.w0_{WRITE_FAR_ROW})"
-WRITE_SAVED = [f"v(wwl{WRITE_FAR_ROW})", WRITE_Q, WRITE_QB, WRITE_W0]
+WRITE_NEXT = f"v(wwl{NEXT_ROW})"
+WRITE_D = "v(d0)"
+# every cell of the written row, the replica's included: column -> (Q, QB)
+WRITE_CELLS = {column: (f"v({node(column, f'xr{WRITE_FAR_ROW}_q')})", f"v({node(column, f'xr{WRITE_FAR_ROW}_qb')})")
+               for column in range(COLUMNS)}
+WRITE_SAVED = ([f"v(wwl{WRITE_FAR_ROW})", WRITE_W0, WRITE_NEXT, WRITE_D]
+               + [name for column in range(COLUMNS) for name in WRITE_CELLS[column]])
 # QB's fall in a write of 1, in fractions of the supply, and the bitcell's schematic, which names
 # the access
 QB_FROM, QB_TO = 0.9, 0.5
@@ -307,24 +350,31 @@ QB_MIDDLE = (QB_FROM + QB_TO) / 2
 BITCELL = HERE.parents[1] / "cells" / "sram8t" / "sram8t.spice"
 
 
-def write_sources(stored):
-    """The macro's sources for a write into row WRITE_FAR_ROW: D at the value not stored, WWL pulsed."""
+def write_sources(stored, held_as_pulses=False):
+    """The macro's sources for a write into row WRITE_FAR_ROW: D at the value not stored, WWL pulsed.
+
+    With held_as_pulses, every D and the next row's WWL are pulse sources that hold their level
+    until the write bench sets their pulses for a trial of the back-to-back sequence."""
     pulse = (f"pulse(0 {{vdd}} {WRITE_START:g}n {WRITE_EDGE:g}n {WRITE_EDGE:g}n {1 - WRITE_EDGE:g}n 100n)")
     level = "vdd" if stored == 0 else f"{{vdd*(1-{stored})}}"
     fixed = {f"d{k}": level for k in range(ROWS)}
+    if held_as_pulses:
+        text = "{vdd}" if level == "vdd" else level
+        fixed = {f"d{k}": f"pulse({text} {text} 0 {WRITE_EDGE:g}n {WRITE_EDGE:g}n 100n 200n)" for k in range(ROWS)}
+        fixed[f"wwl{NEXT_ROW}"] = f"pulse(0 0 0 {WRITE_EDGE:g}n {WRITE_EDGE:g}n {NEXT_WIDTH - WRITE_EDGE:g}n 100n)"
     fixed[f"wwl{WRITE_FAR_ROW}"] = pulse
     return sources(fixed, {}) + loads()
 
 
-def write_states(cards, stored):
-    """Every data cell holding stored and the replica holding 1."""
+def write_states(cards, stored, replica_written=True):
+    """Every data cell holding stored and the replica holding 1; with replica_written, the replica's
+    cell in the written row holds stored too, so that a write of 1 flips it."""
     pairs = []
+    value = ("0", "{vdd}") if stored == 0 else (f"{{vdd*{stored}}}", f"{{vdd*(1-{stored})}}")
     for column in range(COLUMNS):
-        if column == REPLICA:
-            q, qb = "{vdd}", "0"
-        else:
-            q, qb = ("0", "{vdd}") if stored == 0 else (f"{{vdd*{stored}}}", f"{{vdd*(1-{stored})}}")
         for row in range(ROWS):
+            replica_held = not (replica_written and row == WRITE_FAR_ROW)
+            q, qb = ("{vdd}", "0") if column == REPLICA and replica_held else value
             pairs.append(f"v({node(column, f'xr{row}_q')})={q} v({node(column, f'xr{row}_qb')})={qb}")
     lines = []
     for card in cards:
@@ -345,15 +395,19 @@ def access_device(schematic=BITCELL):
 
 def write_deck():
     lines = title("write", [
-        f"Writes into the far cell (row {WRITE_FAR_ROW}, farthest from col_wdrv along WBL, in column {FAR_COLUMN}, farthest from",
-        "the word-line pins) through D at its pin, col_wdrv and the write access, with W0 from row_w0.",
-        "Every data cell holds the value of the parameter stored and every D carries the other value, so all",
-        f"of row {WRITE_FAR_ROW} is written and the other rows hold the opposite of the value written. The replica",
-        f"holds 1. WWL{WRITE_FAR_ROW} rises at {WRITE_START:g} ns and each edge takes {WRITE_EDGE * 1000:g} ps from rail to rail; "
-        "benches/rf8x8/write_pulse.py",
-        f"sets stored and the pulse width of each trial. Every Q and REP carries {Q_LOAD}F."])
+        f"Writes into row {WRITE_FAR_ROW} (farthest from col_wdrv along WBL) through D at its pin, col_wdrv and the",
+        "write access, with W0 from row_w0. Every data cell holds the value of the parameter stored and",
+        f"every D carries the other value, so all of row {WRITE_FAR_ROW} is written and the other rows hold the opposite",
+        f"of the value written. The replica holds 1, and in row {WRITE_FAR_ROW} holds stored, so that a write of 1 flips it.",
+        f"WWL{WRITE_FAR_ROW} rises at {WRITE_START:g} ns and each edge takes {WRITE_EDGE * 1000:g} ps from rail to rail. "
+        "Every D and",
+        f"WWL{NEXT_ROW} hold their levels until benches/rf8x8/write_pulse.py sets their pulses for a trial of the",
+        f"back-to-back sequence (as WWL{WRITE_FAR_ROW} falls, every D goes to the other value and WWL{NEXT_ROW} writes "
+        f"row {NEXT_ROW}, which",
+        "already holds that value, so no flipping cell of that row slows the edge on WBL);",
+        f"the script also sets stored and the pulse width of each trial. Every Q and REP carries {Q_LOAD}F."])
     lines += [".param stored=0", MACRO, "Vdd vdd 0 {vdd}"]
-    lines += write_sources("stored") + write_states([".ic"], "stored")
+    lines += write_sources("stored", held_as_pulses=True) + write_states([".ic"], "stored")
     lines += [".save " + " ".join(WRITE_SAVED), "* KLU is the faster solver for the macro", ".options klu", ".end"]
     return lines
 
@@ -368,7 +422,7 @@ def write_hand_deck():
         f"{QB_MIDDLE:g} of the supply with Q held at that level. The post script benches/rf8x8/write_hand.py makes the",
         "estimate."])
     lines += [MACRO, "Vdd vdd 0 {vdd}"]
-    lines += write_sources(0) + write_states([".nodeset"], 0)
+    lines += write_sources(0) + write_states([".nodeset"], 0, replica_written=False)
     lines += [
         "* a small-signal probe of QB's capacitance, silent until the AC analysis",
         f"Iprobe_qb 0 {node(FAR_COLUMN, f'xr{WRITE_FAR_ROW}_qb')} dc 0 ac 0",

@@ -1,4 +1,5 @@
-# rf8x8 write pulse by bisection
+# rf8x8 write pulse by bisection, in the back-to-back sequence on every cell of the written row and
+# in the quiet condition on the far cell
 
 import math
 import os
@@ -10,12 +11,18 @@ import numpy as np
 
 from benches.curves import MeasureError, crossing, narrow
 from benches.report import main, study_value, supply_of, write_table
-from benches.rf8x8.decks import QB_FROM, QB_TO, WRITE_EDGE, WRITE_FAR_ROW, WRITE_Q, WRITE_QB, WRITE_START, WRITE_W0
+from benches.rf8x8.decks import (COLUMNS, FAR_COLUMN, NEXT_ROW, NEXT_WIDTH, QB_FROM, QB_TO, REPLICA, ROWS,
+                                 WRITE_CELLS, WRITE_D, WRITE_EDGE, WRITE_FAR_ROW, WRITE_NEXT, WRITE_QB,
+                                 WRITE_START, WRITE_W0)
 from benches.session import Session, signoff_circuit
 
 DECK = Path(__file__).with_name("write.sp")
 WWL = f"v(wwl{WRITE_FAR_ROW})"
 SOURCE = f"vwwl{WRITE_FAR_ROW}"
+NEXT_SOURCE = f"vwwl{NEXT_ROW}"
+# the cells judged: every cell of the written row in the sequence, the far cell in the quiet condition
+SEQUENCE_COLUMNS = list(range(COLUMNS))
+QUIET_COLUMNS = [FAR_COLUMN]
 
 HIGH = 0.9              # of the supply, a 1 on Q or QB
 LOW = 0.1               # of the supply, a 0
@@ -28,15 +35,21 @@ WIDEN = 4               # doublings of the upper end before a write counts as ne
 STEPS = 8               # halvings of the span between the ends
 WIDTH_TOLERANCE = 1e-3  # ns between the pulse asked for and the one simulated
 MAX_STEP = 10.0         # ps; set with --at step_ps=VALUE for a study
+# In the sequence, D's edge and the next WWL's rise start this much before WWL's fall does (ns):
+# two pulse corners at the same instant stopped ngspice with "timestep too small" at tt, and an
+# earlier change leaves D a shorter hold, so the lead errs on the pessimistic side.
+LEAD = 0.5e-3
+TIE = 1e-3              # V, margins at the judging time closer than this are equal
 
 
 @dataclass
 class Trial:
-    value: int          # the value written
+    value: int          # the value written into the data cells
     width: float        # ns at 50 %
-    verdict: str        # "written", "held" or "between"
-    q: float            # V at the judging time
+    verdict: str        # "written" once every cell judged holds its value, else "held" or "between"
+    q: float            # V at the judging time, of the worst cell
     qb: float
+    worst: int = FAR_COLUMN     # the column of the cell with the least margin towards its value
 
 
 def judge_latch(value, q, qb, supply):
@@ -55,6 +68,16 @@ def judge_latch(value, q, qb, supply):
     return "between"
 
 
+def written_value(column, value):
+    """The value that a write of value puts into the cell of column: the replica's D is tied to 1."""
+    return 1 if column == REPLICA else value
+
+
+def margin(value, q, qb):
+    """How far the latch leans towards value, in V: Q less QB for a 1, QB less Q for a 0."""
+    return q - qb if value == 1 else qb - q
+
+
 def pulse_width(time, wwl, supply):
     """WWL's width at half the supply, in ns, and the time it falls through half the supply, in s."""
     rise = crossing(time, wwl, supply / 2, rising=True)
@@ -62,19 +85,65 @@ def pulse_width(time, wwl, supply):
     return (fall - rise) * 1e9, fall
 
 
-def judge_trial(value, width, supply, time, wwl, q, qb, w0):
-    """The trial of a pulse of width ns from the transient's vectors."""
-    vectors = [np.asarray(v, dtype=float) for v in (time, wwl, q, qb, w0)]
-    time, wwl, q, qb, w0 = vectors
+def check_sequence(value, supply, time, fall, d, wwl_next, sequence):
+    """In the sequence, D goes from value to the other one and the next row's WWL rises, each
+    through half the supply as WWL falls through it, and that WWL stays high at least NEXT_WIDTH;
+    in the quiet condition D holds value and the next row's WWL stays low."""
+    half = supply / 2
+    if not sequence:
+        if np.any(np.abs(d - value * supply) > LOW * supply):
+            raise MeasureError(f"D leaves {value * supply:.3f} V in a quiet trial")
+        if np.any(wwl_next > LOW * supply):
+            raise MeasureError(f"WWL{NEXT_ROW} rises in a quiet trial")
+        return
+    try:
+        change = crossing(time, d, half, rising=value == 0)
+    except MeasureError:
+        raise MeasureError(f"D never goes from {value} to {1 - value} in a trial of the sequence") from None
+    if abs(change - fall) * 1e9 > WIDTH_TOLERANCE:
+        raise MeasureError(f"D passes half the supply {(change - fall) * 1e9:+.4f} ns from WWL{WRITE_FAR_ROW}'s fall, "
+                           "not with it")
+    try:
+        rise = crossing(time, wwl_next, half, rising=True)
+    except MeasureError:
+        raise MeasureError(f"WWL{NEXT_ROW} never rises in a trial of the sequence") from None
+    if abs(rise - fall) * 1e9 > WIDTH_TOLERANCE:
+        raise MeasureError(f"WWL{NEXT_ROW} rises {(rise - fall) * 1e9:+.4f} ns from WWL{WRITE_FAR_ROW}'s fall, not with it")
+    try:
+        end = crossing(time, wwl_next, half, rising=False, after=rise)
+    except MeasureError:
+        end = time[-1]
+    if (end - rise) * 1e9 < NEXT_WIDTH - WIDTH_TOLERANCE:
+        raise MeasureError(f"WWL{NEXT_ROW} is high for {(end - rise) * 1e9:.4f} ns, under {NEXT_WIDTH:g} ns")
+
+
+def judge_row(value, width, supply, time, wwl, w0, cells, columns, d=None, wwl_next=None, sequence=False):
+    """The trial of a pulse of width ns from the transient's vectors: cells maps each column to its
+    Q and QB, and every column of columns is judged. The trial writes once every one of them holds
+    its value. With d and wwl_next, the sequence (or, without sequence, the quiet condition) is
+    checked too."""
+    missing = [column for column in columns if column not in cells]
+    if not columns or missing:
+        raise MeasureError(f"no vectors of column {', '.join(map(str, missing))}" if missing else "no column to judge")
+    vectors = [time, wwl, w0] + [v for column in columns for v in cells[column]]
+    if d is not None:
+        vectors += [d, wwl_next]
+    vectors = [np.asarray(v, dtype=float) for v in vectors]
+    time, wwl, w0 = vectors[:3]
     if len(time) < 2 or any(len(v) != len(time) for v in vectors):
         raise MeasureError("the transient's vectors are empty or of unequal length")
     if not all(np.all(np.isfinite(v)) for v in vectors):
         raise MeasureError("the transient holds values that are not finite")
-    if judge_latch(1 - value, q[0], qb[0], supply) != "written":
-        raise MeasureError(f"the far cell starts with Q = {q[0]:.3f} V, QB = {qb[0]:.3f} V, not holding {1 - value}")
+    levels = {column: (vectors[3 + 2 * k], vectors[4 + 2 * k]) for k, column in enumerate(columns)}
+    for column, (q, qb) in levels.items():
+        if judge_latch(1 - value, q[0], qb[0], supply) != "written":
+            raise MeasureError(f"the cell of column {column} starts with Q = {q[0]:.3f} V, QB = {qb[0]:.3f} V, "
+                               f"not holding {1 - value}")
     simulated, fall = pulse_width(time, wwl, supply)
     if abs(simulated - width) > WIDTH_TOLERANCE:
         raise MeasureError(f"WWL is {simulated:.4f} ns wide at half the supply, not the {width:.4f} ns asked for")
+    if d is not None:
+        check_sequence(value, supply, time, fall, vectors[-2], vectors[-1], sequence)
     judged = fall + JUDGE * 1e-9
     if time[-1] < judged * (1 - 1e-9):
         raise MeasureError(f"the transient stopped at {time[-1] * 1e9:.3f} ns, before the judging time "
@@ -83,11 +152,39 @@ def judge_trial(value, width, supply, time, wwl, q, qb, w0):
     if w0_level < HIGH * supply:
         raise MeasureError(f"W0 is at {w0_level:.3f} V when the latch is judged, {JUDGE:g} ns after WWL falls: "
                            "row_w0 has not let it rise yet")
-    q_level, qb_level = float(np.interp(judged, time, q)), float(np.interp(judged, time, qb))
-    trial = Trial(value, width, judge_latch(value, q_level, qb_level, supply), q_level, qb_level)
-    print(f"write_pulse: write of {value}, {width:.4f} ns: {trial.verdict} (Q = {q_level:.3f} V, "
-          f"QB = {qb_level:.3f} V)", flush=True)
+    judged_levels = {column: (float(np.interp(judged, time, q)), float(np.interp(judged, time, qb)))
+                     for column, (q, qb) in levels.items()}
+    verdicts = {column: judge_latch(written_value(column, value), q, qb, supply)
+                for column, (q, qb) in judged_levels.items()}
+    # the worst cell leans least towards its value when judged; cells that are equal there within
+    # TIE (all still at the old rails, say) are told apart by how far each got when WWL fell
+    at_fall = {column: (float(np.interp(fall, time, q)), float(np.interp(fall, time, qb)))
+               for column, (q, qb) in levels.items()}
+
+    def lean(column):
+        written = written_value(column, value)
+        return round(margin(written, *judged_levels[column]) / TIE), margin(written, *at_fall[column])
+
+    worst = min(columns, key=lean)
+    if all(verdict == "written" for verdict in verdicts.values()):
+        verdict = "written"
+    elif "between" in verdicts.values():
+        verdict = "between"
+    else:
+        verdict = "held"
+    q_level, qb_level = judged_levels[worst]
+    trial = Trial(value, width, verdict, q_level, qb_level, worst)
+    condition = "in sequence" if sequence else "quiet"
+    unwritten = [str(column) for column in columns if verdicts[column] != "written"]
+    print(f"write_pulse: write of {value} {condition}, {width:.4f} ns: {verdict} (worst column {worst}: "
+          f"Q = {q_level:.3f} V, QB = {qb_level:.3f} V" + (f"; not written: {' '.join(unwritten)}" if unwritten and
+                                                           len(columns) > 1 else "") + ")", flush=True)
     return trial
+
+
+def judge_trial(value, width, supply, time, wwl, q, qb, w0):
+    """The trial of a pulse of width ns on the far cell alone."""
+    return judge_row(value, width, supply, time, wwl, w0, {FAR_COLUMN: (q, qb)}, [FAR_COLUMN])
 
 
 def shortest_pulse(writes, low=SHORTEST, high=LONGEST, widen=WIDEN, steps=STEPS):
@@ -119,6 +216,14 @@ def least_writing(record):
     if lost:
         raise MeasureError(f"a pulse of {figure:.4f} ns writes but one of {lost[0]:.4f} ns does not")
     return figure
+
+
+def worst_column(record):
+    """The column of the worst cell in the longest trial that did not write."""
+    lost = [trial for trial in record if trial.verdict != "written"]
+    if not lost:
+        raise MeasureError("every trial wrote, so no cell is shown to be the last written")
+    return max(lost, key=lambda trial: trial.width).worst
 
 
 def worse(first, second):
@@ -167,37 +272,52 @@ class WriteBench:
         self.session.command(f"alterparam stored = {value}")
         self.session.command("reset")
 
-    def trial(self, value, width):
-        """Write value with a WWL pulse width ns wide at half the supply, and judge the latch."""
-        flat = max(width - WRITE_EDGE, 1e-6) * 1e-9
+    def set_pulse(self, source, low, high, delay, flat, period):
         edge = WRITE_EDGE * 1e-9
-        self.session.command(f"alter @{SOURCE}[pulse] = [ 0 {self.supply:.6g} {WRITE_START * 1e-9:.6g} {edge:.6g} "
-                             f"{edge:.6g} {flat:.9g} 1e-7 ]")
+        self.session.command(f"alter @{source}[pulse] = [ {low:.6g} {high:.6g} {delay:.9g} {edge:.6g} {edge:.6g} "
+                             f"{flat:.9g} {period:.6g} ]")
+
+    def trial(self, value, width, sequence=True):
+        """Write value with a WWL pulse width ns wide at half the supply, and judge the latch: in the
+        back-to-back sequence every cell of the row, in the quiet condition the far cell."""
+        start = WRITE_START * 1e-9
+        self.set_pulse(SOURCE, 0, self.supply, start, max(width - WRITE_EDGE, 1e-6) * 1e-9, 1e-7)
+        # D's edge and the next WWL's rise are centred on WWL's fall through half the supply, LEAD before
+        turn = start + (width - LEAD) * 1e-9
+        other = (1 - value) * self.supply if sequence else value * self.supply
+        for k in range(ROWS):
+            self.set_pulse(f"vd{k}", value * self.supply, other, turn, 1e-7, 2e-7)
+        self.set_pulse(NEXT_SOURCE, 0, self.supply if sequence else 0, turn, (NEXT_WIDTH - WRITE_EDGE) * 1e-9, 1e-7)
         stop = (WRITE_START + WRITE_EDGE + width + JUDGE) * 1e-9 + 10 * self.step
         self.session.command(f"tran {self.step:.6g} {stop:.9g} 0 {self.step:.6g}")
-        names = ["time", WWL, WRITE_Q, WRITE_QB, WRITE_W0]
+        names = ["time", WWL, WRITE_W0, WRITE_D, WRITE_NEXT] + [name for cell in WRITE_CELLS.values() for name in cell]
         self.waves = {name: self.session.vector(name) for name in names}
         self.session.command("destroy all")
-        return judge_trial(value, width, self.supply, *(self.waves[name] for name in names))
+        cells = {column: (self.waves[q], self.waves[qb]) for column, (q, qb) in WRITE_CELLS.items()}
+        return judge_row(value, width, self.supply, self.waves["time"], self.waves[WWL], self.waves[WRITE_W0], cells,
+                         SEQUENCE_COLUMNS if sequence else QUIET_COLUMNS, self.waves[WRITE_D], self.waves[WRITE_NEXT],
+                         sequence)
 
-    def search(self, value):
-        """The shortest pulse that writes value, the bisection's last interval and every trial."""
+    def search(self, value, sequence=True):
+        """The shortest pulse that writes value, the bisection's last interval and the worst column."""
         record = []
 
         def writes(width):
-            record.append(self.trial(value, width))
+            record.append(self.trial(value, width, sequence))
             return record[-1].verdict == "written"
 
+        name = f"write{value}_trials.txt" if sequence else f"write{value}_quiet_trials.txt"
         try:
             found, interval = shortest_pulse(writes)
         finally:
-            write_table(self.folder / f"write{value}_trials.txt",
+            write_table(self.folder / name,
                         {"width_ns": [t.width for t in record], "written": [float(t.verdict == "written") for t in record],
+                         "worst_column": [float(t.worst) for t in record],
                          "q_v": [t.q for t in record], "qb_v": [t.qb for t in record]})
         figure = least_writing(record)
         if figure != found:
             raise MeasureError(f"the bisection ended at {found:.4f} ns, but the shortest write is {figure:.4f} ns")
-        return figure, interval
+        return figure, interval, worst_column(record)
 
 
 def bench(folder, environment=None):
@@ -207,23 +327,29 @@ def bench(folder, environment=None):
     step = max_step(environment)
     writer = WriteBench(folder, signoff_circuit(DECK), supply, step)
 
-    # the write of 1 into a column of zeros, then the QB fall and W0's release from a pulse that
-    # writes with room to spare: twice the shortest, and at least LONGEST
+    # the write of 1 into a column of zeros: quiet, then the QB fall and W0's release from a quiet
+    # pulse that writes with room to spare (twice the shortest, and at least LONGEST), then in the
+    # back-to-back sequence
     writer.store(0)
-    one, interval_one = writer.search(1)
-    if writer.trial(1, max(LONGEST, 2 * one)).verdict != "written":
-        raise MeasureError(f"a pulse of {max(LONGEST, 2 * one):.4f} ns does not write 1")
+    quiet_one, interval_quiet_one, _ = writer.search(1, sequence=False)
+    if writer.trial(1, max(LONGEST, 2 * quiet_one), sequence=False).verdict != "written":
+        raise MeasureError(f"a pulse of {max(LONGEST, 2 * quiet_one):.4f} ns does not write 1")
     waves = writer.waves
     fall = bench_fall(waves["time"], waves[WRITE_QB], supply)
     release = w0_release(waves["time"], waves[WWL], waves[WRITE_W0], supply)
+    one, interval_one, worst_one = writer.search(1)
 
     # the write of 0 into a column of ones
     writer.store(1)
-    zero, interval_zero = writer.search(0)
+    quiet_zero, interval_quiet_zero, _ = writer.search(0, sequence=False)
+    zero, interval_zero, worst_zero = writer.search(0)
 
+    intervals = (interval_one, interval_zero, interval_quiet_one, interval_quiet_zero)
     return [("write_pulse_ns", worse(one, zero)), ("write1_pulse_ns", one), ("write0_pulse_ns", zero),
-            ("write_interval_ps", max(interval_one, interval_zero) * 1000), ("w0_release_ns", release),
-            ("qb_fall_ns", fall), ("write_step_ps", step)]
+            ("write1_worst_column", worst_one), ("write0_worst_column", worst_zero),
+            ("write_pulse_quiet_ns", worse(quiet_one, quiet_zero)), ("write1_quiet_ns", quiet_one),
+            ("write0_quiet_ns", quiet_zero), ("write_interval_ps", max(intervals) * 1000),
+            ("w0_release_ns", release), ("qb_fall_ns", fall), ("write_step_ps", step)]
 
 
 if __name__ == "__main__":

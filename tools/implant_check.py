@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+# Implant check: every tap and diffusion shape of a cell lies inside nsdm or psdm
+#
+# It stands in for the sign-off's decks, which passed a col_wdrv whose p-tap had lost its psdm
+# (the pending row rf8x8:faults:deleted_tap_implant says what was seen).
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+DIFF, TAP = (65, 20), (65, 44)
+NSDM, PSDM = (93, 44), (94, 20)
+
+
+class CheckError(Exception):
+    pass
+
+
+def region(layout, cell, spec):
+    index = layout.find_layer(*spec)
+    if index is None:
+        return db.Region()
+    return db.Region(layout.begin_shapes(cell, index)).merged()
+
+
+def um(value, dbu):
+    return f"{value * dbu:.3f}"
+
+
+def read(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    # KLayout's reader prints its warnings on standard output: send them to standard error,
+    # so the output holds only the verdict
+    sys.stdout.flush()
+    saved = os.dup(1)
+    os.dup2(2, 1)
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: can't be read as GDS: {error}") from None
+    finally:
+        os.dup2(saved, 1)
+        os.close(saved)
+    cell = layout.cell(name)
+    if cell is None:
+        names = sorted(c.name for c in layout.each_cell())
+        raise CheckError(f"{path}: no cell {name} (cells: {', '.join(names) or 'none'})")
+    return layout, cell
+
+
+def check(path, name):
+    """Return a line that says what was checked; raise CheckError on a failure."""
+    layout, cell = read(path, name)
+    dbu = layout.dbu
+    implant = (region(layout, cell, NSDM) + region(layout, cell, PSDM)).merged()
+    shapes = {"tap": region(layout, cell, TAP), "diff": region(layout, cell, DIFF)}
+    if all(found.is_empty() for found in shapes.values()):
+        raise CheckError(f"{name}: no tap {TAP[0]}/{TAP[1]} and no diff {DIFF[0]}/{DIFF[1]}, so nothing to check")
+    for layer, found in shapes.items():
+        bare = found - implant
+        if not bare.is_empty():
+            places = [f"({um(box.left, dbu)}, {um(box.bottom, dbu)} to {um(box.right, dbu)}, {um(box.top, dbu)}) um"
+                      for box in sorted(polygon.bbox() for polygon in bare.each())]
+            more = f" and {len(places) - 5} more" if len(places) > 5 else ""
+            raise CheckError(f"{name}: {layer} outside nsdm and psdm at {', '.join(places[:5])}{more}")
+    area = sum(found.area() for found in shapes.values()) * dbu * dbu
+    return (f"implant: every tap and diff shape of {name} ({shapes['tap'].count()} tap and {shapes['diff'].count()} "
+            f"diff, {area:.3f} um2) lies inside nsdm or psdm")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check that every tap and diffusion shape of a cell lies inside nsdm or psdm.")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    args = parser.parse_args(argv)
+    try:
+        print(check(args.gds, args.cell))
+    except CheckError as error:
+        print(f"implant FAIL: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

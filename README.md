@@ -51,6 +51,7 @@ More targets keep a finished sign-off run and make the documents from it:
 | `make read-plot RUN=rf8x8-NAME` | draws `doc/img/rf8x8_read_ss.png` from a recorded run of rf8x8 |
 | `make pictures` | redraws the layout picture of rf8x8, `doc/img/rf8x8_layout.png`, from `build/gds/rf8x8.gds` |
 | `make crossings RUN=crossings-NAME` | runs the bitcell benches at the temperature and supply crossings, the retention bench at every process with gmin a decade lower as well, the hold transient at every process at -40 degC and the array's write bench at four crossings, and writes `doc/crossings.rst` |
+| `make rc-margin RUN=rc-margin-NAME` | runs rf8x8's read at ss and write at ss and fs on the macro extracted with capacitance only, as CI does, and with wire and contact resistance too, and writes both to `doc/runs/RUN.csv` (see rf8x8, C and RC) |
 
 `make record` keeps only a whole run that ended SIGNOFF PASS or SIGNOFF OPEN. It refuses a run
 that ended SIGNOFF FAIL or SIGNOFF ERROR, a run made with `--only` (SIGNOFF PARTIAL) and a report
@@ -145,12 +146,13 @@ because the WWL and W0 li at the left edge then come under li.3. So the fault we
 |---|---|
 | `agotile/` | technology table, cell, MOS stack and pair, tap rows, netlister, netgen comparison |
 | `cells/NAME/` | the schematic `NAME.spice` and the generator `layout.py`; the schematics of sram8t, rf8x8 and rf8x8_col are typed out by `schematic.py` beside them, the others are hand-written; `cells/periphery.py` holds what the periphery generators share |
-| `tools/` | the project's guard-ring check, the generation benchmark with its tiling of sram8t, and `signoff_all.sh`, which `make test` uses to run every configuration |
+| `tools/` | the project's guard-ring check, its implant check (every tap and diffusion shape inside nsdm or psdm, standing in for signoff's drc there), the generation benchmark with its tiling of sram8t, and `signoff_all.sh`, which `make test` uses to run every configuration |
 | `design/sizes.json` | the bitcell's device sizes, which the generators and the bitcell's schematic writer read |
 | `design/periphery.json` | the periphery's device sizes, set by hand |
 | `design/sizing.py` | the hand equations that write `design/sizes.json` when you run `make sizing` |
 | `design/model_scan.py` | the scan of the device models that writes `agotile/model_windows.tsv` |
 | `design/crossings.py` | the bitcell benches at -40 degC and at 125 degC with 1.62 V, the retention bench at every process there, the hold transient at -40 degC, the array's write bench at four crossings, and their report |
+| `design/rc_margin.py` | rf8x8's read at ss and write at ss and fs with the macro extracted with C and with RC, recorded side by side (`make rc-margin`) |
 | `benches/` | the bitcell benches: ngspice decks and their Python post scripts or commands |
 | `benches/rf8x8/` | the periphery benches, hand-written, the read-path and write decks typed out by `decks.py` beside them, their post scripts, and the write bench |
 | `doc/runs/` | the figures of named sign-off runs, which the documents quote, and the digest of each run's build |
@@ -367,7 +369,7 @@ only one such neighbour.
 | PRE_N | met3, left | precharge while low |
 | KT0, KT1 | met3, left | keeper trim code, shared by all nine keepers |
 | D0 to D7 | met2, top | write data |
-| Q0 to Q7 | met2, bottom | read data, high during precharge |
+| Q0 to Q7 | met2, bottom | read data: valid from the read delay after RWL rises until PRE_N falls; after a read of 0, Q is back above 90 % of the supply up to 1.76 ns after PRE_N falls (ss), so it is not high at once in the precharge that follows |
 | REP | met2, bottom | the replica column's output |
 | VDD | met3 bus along the top edge | 1.8 V |
 | VSS | met3 bus along the bottom edge | ground, and the guard ring |
@@ -390,29 +392,33 @@ Both schematics are typed out by `schematic.py` beside them. A test writes each 
 it unchanged, and another compares the netlister's output with each in netgen. In
 `signoff/rf8x8.toml` the column and the macro pass drc on the full deck, lvs against their
 schematics with every pin and device size, flattened through sram8t and the periphery cells, and
-pex with `parasitics = "c"`. Two planted faults are caught: a read-bitline via left out of
-col_sense fails lvs, and the macro drawn without its ring fails `tools/guard_ring_check.py`,
-which passes on the clean macro in the tests. `doc/budget.rst` gives the time and core-minutes of
+pex with `parasitics = "c"`. Three planted faults are caught: a read-bitline via left out of
+col_sense fails lvs, the macro drawn without its ring fails `tools/guard_ring_check.py`, which
+passes on the clean macro in the tests, and col_wdrv drawn without the psdm over its top p-tap
+fails `tools/implant_check.py`, which finds every tap and diffusion shape inside nsdm or psdm and
+passes on every drawn cell in the tests. That last case is a fault of its own for drc too
+(deleted_tap_implant), and signoff's drc and lvs both pass the bare tap, so it stands open in
+`signoff/pending` with a reason that starts with 'tool:' and the implant check stands in. `doc/budget.rst` gives the time and core-minutes of
 these checks on 2 cores.
 
 ### Operation
 
 The macro has no clock. A read and a write are each a sequence of levels on its pins, and a
 controller is designed to the times below. They come from the benches on the extracted macro at
-1.8 V and 27 degC, run rf8x8-2026-12-25 (the same figures as run rf8x8-2026-12-24g), and where
-the five corners differ the slowest is given with its corner. One read and one write may run in
+1.8 V and 27 degC, run rf8x8-2026-12-25b, and where the five corners differ the slowest is given
+with its corner. One read and one write may run in
 the same cycle on two different rows, never on the same row, and at most one RWL and one WWL are
 high at a time.
 
 | step | what the pins do | time | bench and corner |
 |---|---|---|---|
 | precharge | PRE_N low, every RWL low. RBL rises to the supply, and Q rises with it. | RBL of a column of eight cells at 90 % of the supply 0.19 ns after PRE_N falls | pre, ss |
-| precharge after a read of 0 | as above, but SENSE_N must first fall through the sense stage before Q rises and the keeper turns on again | not measured by a bench yet. A probe of the design review (S2) gave Q above 90 % 1.72 ns and SENSE_N below 10 % of the supply 2.88 ns after PRE_N falls at ss, so allow at least 2.9 ns | none yet |
-| read | PRE_N rises, then one RWL rises. RWL must fall again before PRE_N falls. The read bench raises RWL 0.5 ns after PRE_N, each edge in 100 ps. | Q valid from the read delay after RWL's 50 % point until PRE_N next falls: 0.994 ns with 10 fF on Q and 1.286 ns with 50 fF at ss, code 3 (0.974 ns at code 0) | read, ss |
+| precharge after a read of 0 | as above, but SENSE_N must first fall through the sense nfet before Q rises and the keeper's legs turn on again | Q above 90 % of the supply 1.76 ns and SENSE_N below 10 % of it 3.08 ns after PRE_N falls (ss). The shortest precharge after a read of 0 is the SENSE_N time: 2.61 ns at tt, 3.08 ns at ss, 2.27 ns at ff, 2.46 ns at sf and 2.78 ns at fs | read (rows sense_recovery and q_recovery), every corner, code 3 |
+| read | PRE_N rises, then one RWL rises. RWL must fall again before PRE_N falls. The read bench raises RWL 0.5 ns after PRE_N, each edge in 100 ps, and lets RWL fall 0.2 ns before PRE_N. | Q valid from the read delay after RWL's 50 % point until PRE_N next falls: 0.994 ns with 10 fF on Q and 1.286 ns with 50 fF at ss, code 3 (0.974 ns at code 0) | read, ss |
 | held read | PRE_N and RWL stay high for as long as you like | a read of 1 holds Q at the supply without a time limit | long_hold, every corner, code 0 |
-| write | hold D at the value and raise one WWL. That row's W0 falls with it. | WWL high for at least 0.395 ns (write_pulse, fs). Use at least 0.8 ns, twice the worst, as the calibration fill and the pattern test will. | write, fs |
-| D setup and hold | the write bench drives D to its new value 0.1 ns before WWL starts to rise and holds it until the latch is judged, 2.5 ns after WWL falls | D changing as WWL falls (a back-to-back write of the next row) is not judged yet. A probe of the design review (S1) showed that it lengthens the shortest pulse by 24 to 67 ps | write, every corner |
-| W0 release | after WWL falls, row_w0 keeps that row's W0 low | W0 back above 90 % of the supply 0.78 to 1.09 ns after WWL falls (1.093 ns at sf). Until then the written cell's Q pull-down is off. | write (row w0_release), every corner |
+| write | hold D at the value and raise one WWL. That row's W0 falls with it. | WWL high for at least 0.414 ns (write_pulse, fs), judged in the back-to-back sequence below on every cell of the row (0.391 ns with D and the other word lines held still). Use at least 0.83 ns, twice the worst, as the calibration fill and the pattern test will. | write, fs |
+| D setup and hold | D at its new value when WWL starts to rise (the bench sets D 0.1 ns before). D may change as WWL falls through half the supply, with 50 ps edges, and the next row's WWL may rise at that moment: a hold of 0 ns at the 50 % points. | the sequence that write_pulse is judged in: as WWL0 falls, every D goes to the other value and WWL1 rises for a 0.5 ns write of row 1 | write, every corner |
+| W0 release | after WWL falls, row_w0 keeps that row's W0 low | W0 back above 90 % of the supply 0.78 to 1.10 ns after WWL falls (1.096 ns at sf). Until then the written cell's Q pull-down is off. | write (row w0_release), every corner |
 | keeper code | KT1 and KT0 | tie both high (code 3) until the calibration exists. The read delay is bounded at code 3, and the code-3 keeper current is at most 0.173 of the read-stack current (fs). long_hold and read_disturb are judged at code 0, the weakest, and are not run at code 3. | read and keeper, every corner |
 
 ### Read path
@@ -424,8 +430,9 @@ farthest from the word-line pins. The other rows of every data column hold 1, an
 1. The keeper is at code 3, the strongest, so the figure bounds the delay at whatever code the
 calibration picks. The bench starts from the precharged operating point, raises PRE_N in 100 ps at
 0.5 ns and RWL7 in 100 ps at 1.0 ns, and loads every Q and REP with 10 fF. It simulates three
-transients of 3.5 ns with a 5 ps maximum step: at code 3, at code 0, and at code 3 again with
-50 fF on every Q and REP. It fails if SENSE_N is above 10 % of the supply when PRE_N rises. On the
+transients with a 5 ps maximum step: at code 3 for 11 ns, in which RWL7 falls at 3.5 ns and PRE_N
+at 3.7 ns for the recovery below, then for 3.5 ns each at code 0 and at code 3 again with 50 fF on
+every Q and REP. It fails if SENSE_N is above 10 % of the supply when PRE_N rises. On the
 ss deck of run rf8x8-2026-12-24c, a 0.5 ps step moved the delay by 0.2 ps and a 50 ps step by 2 ps.
 With gmin at 1e-13 S or at 1e-11 S, or reltol at 1e-4, in place of ngspice's defaults, each of the
 three delays at ss is the same to 0.01 ps (run readpath-aids-2026-12-24, `doc/runs/`).
@@ -447,8 +454,8 @@ so a design that loads Q more heavily must allow for it.
 
 ![rf8x8 read at ss](doc/img/rf8x8_read_ss.png)
 
-The picture is made by `make read-plot RUN=rf8x8-2026-12-25` from the run's waveforms at ss,
-after it checks that they give the run's delay.
+The picture is made by `make read-plot RUN=rf8x8-2026-12-25b` from the run's waveforms at ss,
+after it checks that they give the run's delay. It shows the recovery that follows the read too.
 
 The same session gives a hand estimate. RBL has 28.9 fF at 1 GHz in the read state (the imaginary
 part of its admittance in the extracted macro). The read stack draws 63.2 uA and the code-3 keeper
@@ -462,6 +469,33 @@ The sense stage is about 40 % of the delay, and it is why the 0.5 ns goal is mis
 carries the gates of the keeper's long-channel legs (31.2 fF at 1 GHz), and as RBL falls it pulls
 SENSE_N down to -0.22 V through the wide sense pfet's gate-drain capacitance, so RBL is at 0.35 V,
 well below the trip, when SENSE_N reaches half the supply.
+
+After a read of 0 the column is not ready at once. In the code-3 transient RWL7 falls at 3.5 ns
+and PRE_N at 3.7 ns, once RBL has reached 0. The precharge brings RBL back within about 0.4 ns,
+but SENSE_N must then be discharged through the sense inverter's nfet, and only as it falls do Q
+rise and the keeper's legs turn on again. The bench times, from PRE_N falling through half the
+supply, SENSE_N falling below 10 % of the supply (row sense_recovery, the shortest precharge after
+a read of 0) and Q rising above 90 % (row q_recovery), both printed at every corner (run
+rf8x8-2026-12-25b):
+
+| corner | SENSE_N below 10 % (ns) | Q above 90 % (ns) | RBL at 90 % to SENSE_N at 10 % (ns) |
+|---|---|---|---|
+| tt | 2.61 | 1.43 | 2.28 |
+| ss | 3.08 | 1.76 | 2.69 |
+| ff | 2.27 | 1.20 | 1.98 |
+| sf | 2.46 | 1.53 | 2.08 |
+| fs | 2.78 | 1.36 | 2.49 |
+
+The discharge is most of it, and a hand estimate checks it at ss (row sense_discharge_estimate).
+A copy of col_sense with RBL at the supply and a code-3 col_keeper on SENSE_N, SENSE_N held by a
+source at 10 % to 110 % of the supply in 5 % steps, gives at each level the current that the
+sense nfet sinks (9.4 uA at 10 % to 30.7 uA at the supply, ss) and SENSE_N's capacitance at
+10 MHz (19 fF with SENSE_N high, 57 fF with it low, where the keeper's long-channel legs are on).
+The integral of C dV over that current, from SENSE_N's level when RBL passes 90 % of the supply
+down to 10 %, is 2.696 ns against 2.689 ns from the bench, and a test holds the two within a third
+of each other. The 31 fF at 1 GHz of the read-delay estimate would give about 2.1 ns: the
+long-channel legs do not follow 1 GHz. Note that the pattern test's precharge and the calibration's
+trial precharge must cover the SENSE_N time at every corner and crossing they run at.
 
 A read of 1 may be held without a time limit. Bench long_hold finds the operating point of the
 macro with PRE_N and RWL7 high, row 7 storing 1 and the other rows storing 0 in every data column,
@@ -490,20 +524,35 @@ was RWL7's falling edge pulling RBL down at the window's end: with a 5 ps step t
 A write must leave the latch holding the new value once WWL has fallen, so the write bench times
 the shortest WWL pulse that does, rather than Q crossing half the supply while the access still
 drives it. The bench (`benches/rf8x8/write_pulse.py`, deck `benches/rf8x8/write.sp`) writes into
-the far cell of the extracted macro: row 0, the bottom row, farthest along WBL from col_wdrv at the
-top of the column, in column 8, farthest from the word-line pins. D is driven at its pin through
-col_wdrv, and W0 comes from row_w0. Every data cell starts with the old value and every D carries
-the new one, so the other rows hold the opposite of the value written, and every Q and REP carries
-10 fF. WWL0 rises at 0.1 ns with 50 ps edges. The latch is judged 2.5 ns after WWL falls through
-half the supply: Q and QB must be at 90 % and 10 % of the supply with the new value's sign, a latch
-between the levels counts as not written, and W0 must by then be above 90 % of the supply again.
+row 0 of the extracted macro, the bottom row, farthest along WBL from col_wdrv at the top of each
+column. D is driven at its pins through col_wdrv, and W0 comes from row_w0. Every data cell starts
+with the old value and every D carries the new one, so the other rows hold the opposite of the
+value written. The replica holds 1, but its cell in row 0 starts with the old value too, so that
+a write of 1 flips it. Every Q and REP carries 10 fF. WWL0 rises at 0.1 ns with 50 ps edges.
+
+Each trial runs in the back-to-back sequence that a user runs: as WWL0 falls through half the
+supply, every D goes to the other value with a 50 ps edge and WWL1 rises for a 0.5 ns write of
+row 1, which already holds that value, so that no flipping cell of row 1 slows the edge on WBL.
+D's edge and WWL1's rise start 0.5 ps before WWL0's fall does, because two pulse corners at the
+same instant stopped ngspice, and the earlier change leaves D the shorter hold. The latch of every
+cell of row 0, the eight data columns and the replica, is judged 2.5 ns after WWL0 falls through
+half the supply: Q and QB must be at 90 % and 10 % of the supply with the value written (1 for the
+replica, whose D is tied to 1), a latch between the levels counts as not written, and W0 must by
+then be above 90 % of the supply again. A trial writes only when all nine cells hold their value,
+so the figure is the worst of the nine. The bench checks in each trial that D and WWL1 change
+within 1 ps of WWL0's fall and that WWL1 stays high for 0.5 ns.
+
 The pulse width at half the supply is found by bisection. A 0.05 ns triangle, the shortest the
 edges allow, must not write, the upper end starts at 1 ns and doubles at most four times, and eight
 halvings follow, so the last interval is 3.7 ps below 1 ns. The transient step is at most 10 ps.
-The row write_pulse takes the worse of a write of 1 into a column of zeros and a write of 0 into a
-column of ones, at most 0.5 ns at every corner. With a maximum step of 1 ps (`--at step_ps=1`, run
-write-step1-2026-12-24 on the build of run rf8x8-2026-12-24e), write_pulse at tt and fs is the same
-to the last digit, and the write of 0 at tt moves by one last interval.
+The row write_pulse takes the worse of a write of 1 into columns of zeros and a write of 0 into
+columns of ones, at most 0.5 ns at every corner. The bench prints the column of the worst cell in
+the longest pulse that did not write. The same bisection with D and the other word lines held
+still, judged on the far cell (column 8) alone, as the bench judged before, is printed beside it
+(row write_pulse_quiet), and the W0 release and the QB fall come from a quiet write of 1. With a
+maximum step of 1 ps (`--at step_ps=1`, run write-step1-2026-12-24 on the build of run
+rf8x8-2026-12-24e, in the quiet condition), write_pulse at tt and fs is the same to the last digit,
+and the write of 0 at tt moves by one last interval.
 
 A write of 1 is the slow one. Q rises only to the supply less the lvt access threshold, about
 1.1 V at tt, and QB falls through XPD2. Before the change, row_w0 raised W0 about 0.15 ns after
@@ -517,7 +566,7 @@ width in the row_w0 column, 16.1 um2 of the macro (1.3 %), and nothing in the bi
 are unchanged. Note that for the W0 delay after a write the written cell's Q pull-down stays off,
 so a stored 0 is held on Q's own capacitance until W0 rises.
 
-| corner | write_pulse before (ns) | write_pulse after (ns) | write of 0 after (ns) | W0 release before, after (ns) | QB fall 90 % to 50 % after (ns) |
+| corner | quiet, before (ns) | quiet, after (ns) | write of 0, quiet after (ns) | W0 release before, after (ns) | QB fall 90 % to 50 % after (ns) |
 |---|---|---|---|---|---|
 | tt | 0.250 | 0.154 | 0.080 | 0.147, 0.924 | 0.079 |
 | ss | 0.425 | 0.284 | 0.098 | 0.174, 1.066 | 0.164 |
@@ -526,9 +575,30 @@ so a stored 0 is held on Q's own capacitance until W0 rises.
 | fs | 0.510 | 0.395 | 0.087 | 0.129, 0.777 | 0.250 |
 
 The figures after the change are from run rf8x8-2026-12-24e and those before from run
-write-before-2026-12-24 (`doc/runs/`), the same bench on the build with the earlier row_w0 (pfet
-0.84/0.15 um, nfet 0.42/0.15 um). The limit is now met at every corner, with 0.395 ns at fs. The
-calibration's fill and the pattern test must use a WWL pulse of at least twice the worst figure.
+write-before-2026-12-24 (`doc/runs/`), the same bench in the quiet condition on the build with the
+earlier row_w0 (pfet 0.84/0.15 um, nfet 0.42/0.15 um).
+
+The sequence then lengthens the write of 1 (run rf8x8-2026-12-25b). The quiet figures of that run
+are those of run rf8x8-2026-12-24e at every corner but fs, where the write of 1 is one last
+interval (3.7 ps) shorter: its deck now drives D from pulse sources, whose corners add time steps.
+
+| corner | write of 1, quiet (ns) | write of 1, sequence (ns) | write of 0, quiet, sequence (ns) | write_pulse (ns) | worst column, write of 1 |
+|---|---|---|---|---|---|
+| tt | 0.154 | 0.172 | 0.080, 0.080 | 0.172 | 8 |
+| ss | 0.284 | 0.325 | 0.098, 0.098 | 0.325 | 0 |
+| ff | 0.109 | 0.113 | 0.065, 0.069 | 0.113 | 8 |
+| sf | 0.106 | 0.109 | 0.072, 0.076 | 0.109 | 8 |
+| fs | 0.391 | 0.414 | 0.087, 0.087 | 0.414 | 8 |
+
+At the shortest pulse the latch is nearly balanced when WWL0 falls, and nothing pulls Q down until
+W0 rises, so WBL's falling edge kicks it back and WWL1's rise couples into W0 of row 0 (design
+review S1). The limit is met at every corner, with 0.414 ns at fs. The worst column is that of the
+cell furthest from its value in the longest pulse that did not write, 3.7 ps under the figure; in
+that trial most of the data columns are still unwritten (at fs all eight, at ss columns 0, 1, 2, 6
+and 7), so their shortest pulses lie within one last interval of each other and the bench does not
+tell them apart further. The replica, whose WBL never moves, is always written first. The
+calibration's fill and the pattern test must use a WWL pulse of at least twice the worst figure,
+0.83 ns.
 
 A hand estimate checks the bench's QB fall at ss (bench write_hand, row write_estimate). QB has
 3.84 fF at 1 GHz in the extracted macro. With Q held at the supply less the access's threshold
@@ -537,13 +607,14 @@ draws 18.9 uA from QB held at 70 % of the supply, so QB falls from 90 % to 50 % 
 3.84 fF x 0.72 V / 18.9 uA = 0.146 ns, against 0.164 ns from the bench. A test holds the two
 within a third of each other.
 
-At the crossings (`make crossings`, run crossings-2026-12-24f in `doc/crossings.rst`) the write
-takes 0.417 ns at ss, -40 degC, 1.8 V (0.544 ns before the change), 0.135 ns at ff, 125 degC,
-1.62 V (0.221 ns), 0.406 ns at ss, 125 degC, 1.62 V (0.603 ns), and 3.66 ns at fs, -40 degC,
-1.62 V (3.84 ns). The last is the cell's own limit. There Q reaches only 0.776 V, the supply less a
-threshold of 0.844 V, and at that level the QB inverter's pfet still outruns XPD2, so QB falls only
-as Q creeps up below threshold. A longer W0 delay can't help, and a lower QB trip, which changes
-the bitcell, was not tried. The case stands in `signoff/pending`.
+At the crossings (`make crossings`, run crossings-2026-12-25 in `doc/crossings.rst`) the write in
+the sequence takes 0.469 ns at ss, -40 degC, 1.8 V (0.417 ns quiet, and 0.544 ns quiet before the
+row_w0 change), 0.143 ns at ff, 125 degC, 1.62 V (0.135 ns quiet), 0.455 ns at ss, 125 degC,
+1.62 V (0.406 ns quiet), and 3.75 ns at fs, -40 degC, 1.62 V (3.66 ns quiet). The last is the
+cell's own limit. There Q reaches only 0.776 V, the supply less a threshold of 0.844 V, and at that
+level the QB inverter's pfet still outruns XPD2, so QB falls only as Q creeps up below threshold. A
+longer W0 delay can't help, and a lower QB trip, which changes the bitcell, was not tried. The case
+stands in `signoff/pending`.
 
 `make bench` prints the time to write rf8x8 (GDS and SPICE) and a 64x64 mirrored tiling of sram8t,
 each as a whole process, with the cell counts and the ratio to an 8x8 tiling. The plan asks for
@@ -566,7 +637,9 @@ is the second method there. It gives 0.241 V at tt and 0.276 V at ss, below the 
 differences from the bisection at -40 degC at tt (13.1 mV) and fs (67.0 mV), above the 10 mV that
 the row drv_methods allows at 27 degC. The sign-off of rf8x8 passes
 drc, lvs and pex of every cell including the column and the macro, every periphery row, the read
-delay at ss, long_hold, read_disturb and write_pulse at every corner and both array faults, and ends
-SIGNOFF OPEN, because the calibration and the pattern test are not written yet. The write at fs,
--40 degC, 1.62 V takes 3.66 ns, over the 0.5 ns of write_pulse, and stands in `signoff/pending`.
+delay at ss, long_hold, read_disturb and write_pulse (in the back-to-back sequence) at every corner
+and three of the four array faults, and ends SIGNOFF OPEN, because the calibration and the pattern
+test are not written yet and because signoff's drc passes a p-tap without its implant (a 'tool:'
+row, with `tools/implant_check.py` standing in). The write at fs, -40 degC, 1.62 V takes 3.75 ns in
+the sequence, over the 0.5 ns of write_pulse, and stands in `signoff/pending`.
 `doc/design_review.rst` lists the review findings with the test or run that covers each.
