@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CELLS := sram8t col_pre col_keeper col_sense col_wdrv row_w0 rf8x8_col rf8x8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := butterfly write_trip drv leakage read_current
-RF8X8_DECKS := $(patsubst %,benches/rf8x8/%.sp,read long_hold read_disturb write write_hand)
+RF8X8_DECKS := $(patsubst %,benches/rf8x8/%.sp,read sense_hand long_hold read_disturb write write_hand)
 
 export PYTHONPATH := $(CURDIR)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.rf8x8 import long_hold, read_delay, read_disturb
+from benches.rf8x8 import long_hold, read_delay, read_disturb, sense_hand
 from benches.curves import MeasureError, crossing, edge_delay
 from benches.report import write_table
 from benches.rf8x8 import decks
@@ -19,7 +19,7 @@ ENVIRONMENT = {"SIGNOFF_VDD": "1.8"}
 # the run whose read delay at ss the hand estimate is held against
 RUN = "rf8x8-2026-12-24c"
 # the run whose recovery at ss the discharge estimate is held against
-RECOVERY_RUN = "rf8x8-2026-12-25b"
+RECOVERY_RUN = "rf8x8-2026-12-25c"
 
 
 def ramp(time, start, duration, low, high):
@@ -111,8 +111,6 @@ def read_waves(delay=0.95e-9, sense_at_pre=0.01, q_rises=False, sense_floor=0.0,
             "v(sq)": ramp(time, 1.3e-9, 0.2e-9, SUPPLY, 0)}
 
 
-# the recovery's hand estimate: a pull-down of 30 uA and 20 fF at every level
-PULL_UA, CAP_FF = 30.0, 20.0
 LOG = """Circuit: * read
 rbl_cap_ff = 28.9
 sense_n_cap_ff = 31.2
@@ -120,7 +118,11 @@ q_cap_ff = 12.3
 read_stack_ua = 63.2
 keeper_code3_ua = 9.2
 sense_trip_v = 0.99
-""" + "".join(f"sense_pull_{level}_ua = {PULL_UA}\nsense_cap_{level}_ff = {CAP_FF}\n" for level in decks.PULL_LEVELS)
+"""
+# the recovery's hand estimate: a pull-down of 30 uA and 20 fF at every level
+PULL_UA, CAP_FF = 30.0, 20.0
+HAND_LOG = "Circuit: * sense_hand\n" + "".join(f"sense_pull_{level}_ua = {PULL_UA}\nsense_cap_{level}_ff = {CAP_FF}\n"
+                                               for level in decks.PULL_LEVELS)
 
 
 def write_read_run(folder, code3=None, code0=None, heavy=None, log=LOG):
@@ -232,7 +234,12 @@ def test_the_recovery_times_by_hand(tmp_path):
     assert figures["sense_discharge_ns"] == pytest.approx(0.9 * 2.0, abs=1e-6)
     assert figures["q_recovery_ns"] == pytest.approx(1.2, abs=1e-6)
     assert figures["sense_discharge_start_v"] == pytest.approx(SUPPLY, abs=1e-6)
-    # 20 fF over 1.62 V at 30 uA
+
+
+def test_the_discharge_estimate_of_the_hand_bench_by_hand(tmp_path):
+    (tmp_path / "run.log").write_text(HAND_LOG)
+    figures = dict(sense_hand.measure(tmp_path, ENVIRONMENT))
+    # 20 fF over 1.62 V, from the supply to a tenth of it, at 30 uA
     assert figures["sense_discharge_hand_ns"] == pytest.approx(20e-15 * 1.62 / 30e-6 * 1e9, rel=1e-9)
 
 
@@ -276,7 +283,7 @@ LEVELS = [level / 100 * SUPPLY for level in decks.PULL_LEVELS]
 
 def test_the_discharge_estimate_by_hand():
     # 20 fF and 30 uA at every level, from 1.8 V to 0.18 V: 1.08 ns
-    estimate = read_delay.discharge_estimate(LEVELS, [20.0] * len(LEVELS), [30.0] * len(LEVELS), SUPPLY, SUPPLY)
+    estimate = sense_hand.discharge_estimate(LEVELS, [20.0] * len(LEVELS), [30.0] * len(LEVELS), SUPPLY, SUPPLY)
     assert estimate == pytest.approx(1.08, rel=1e-9)
 
 
@@ -284,11 +291,11 @@ def test_the_discharge_estimate_follows_the_capacitance_and_the_current_level_by
     # twice the capacitance from 55 % of the supply up adds that part's time once more, and half of
     # it between 50 % and 55 %, where the trapezoids take the mean of 20 and 40 fF
     caps = [40.0 if level >= 55 else 20.0 for level in decks.PULL_LEVELS]
-    base = read_delay.discharge_estimate(LEVELS, [20.0] * len(LEVELS), [30.0] * len(LEVELS), SUPPLY, SUPPLY)
-    doubled = read_delay.discharge_estimate(LEVELS, caps, [30.0] * len(LEVELS), SUPPLY, SUPPLY)
+    base = sense_hand.discharge_estimate(LEVELS, [20.0] * len(LEVELS), [30.0] * len(LEVELS), SUPPLY, SUPPLY)
+    doubled = sense_hand.discharge_estimate(LEVELS, caps, [30.0] * len(LEVELS), SUPPLY, SUPPLY)
     upper = (20e-15 * 0.45 * SUPPLY + 10e-15 * 0.05 * SUPPLY) / 30e-6 * 1e9
     assert doubled == pytest.approx(base + upper, rel=1e-9)
-    half_current = read_delay.discharge_estimate(LEVELS, [20.0] * len(LEVELS), [15.0] * len(LEVELS), SUPPLY, SUPPLY)
+    half_current = sense_hand.discharge_estimate(LEVELS, [20.0] * len(LEVELS), [15.0] * len(LEVELS), SUPPLY, SUPPLY)
     assert half_current == pytest.approx(2 * base)
 
 
@@ -310,13 +317,26 @@ def test_a_garbled_discharge_estimate_input_fails(damage, message):
     else:
         levels = LEVELS[:-1]
     with pytest.raises(MeasureError, match=message):
-        read_delay.discharge_estimate(levels, caps, currents, start, SUPPLY)
+        sense_hand.discharge_estimate(levels, caps, currents, start, SUPPLY)
 
 
-def test_a_log_without_a_capacitance_of_the_discharge_fails(tmp_path):
-    write_read_run(tmp_path, log=LOG.replace(f"sense_cap_55_ff = {CAP_FF}\n", ""))
-    with pytest.raises(MeasureError, match="prints no sense_cap_55_ff"):
-        read_delay.measure(tmp_path, ENVIRONMENT)
+@pytest.mark.parametrize("damage, message", [
+    (f"sense_cap_55_ff = {CAP_FF}\n", "prints no sense_cap_55_ff"),
+    (f"sense_pull_100_ua = {PULL_UA}\n", "prints no sense_pull_100_ua"),
+])
+def test_a_hand_log_without_a_capacitance_or_a_current_fails(tmp_path, damage, message):
+    (tmp_path / "run.log").write_text(HAND_LOG.replace(damage, ""))
+    with pytest.raises(MeasureError, match=message):
+        sense_hand.measure(tmp_path, ENVIRONMENT)
+
+
+def test_the_hand_deck_holds_sense_n_at_every_level_with_rbl_at_the_supply():
+    lines = decks.sense_hand_deck()
+    assert "Xpull vdd pull_sense pull_q vdd 0 col_sense" in lines
+    assert "Xpload vdd vdd pull_sense vdd vdd 0 col_keeper" in lines
+    for level in decks.PULL_LEVELS:
+        assert f"let level = {level / 100:g} * $supply" in lines
+        assert f'echo "sense_pull_{level}_ua = $&current"' in lines and f'echo "sense_cap_{level}_ff = $&cap"' in lines
 
 
 def test_the_read_deck_holds_the_recovery_in_its_first_transient_only():

@@ -2,11 +2,11 @@
 # Guard ring check
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+from layout_read import CheckError, read, region, texts, um
 
 TAP, PSDM = (65, 44), (94, 20)
 DIFF, POLY = (65, 20), (66, 20)
@@ -18,52 +18,6 @@ STACK = {"tap": (65, 44), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "
 TEXTS = {"li": [(67, 20), (67, 5), (67, 16)], "met1": [(68, 20), (68, 5), (68, 16)]}
 
 NET = "VSS"
-
-
-class CheckError(Exception):
-    pass
-
-
-def region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Region()
-    return db.Region(layout.begin_shapes(cell, index)).merged()
-
-
-def texts(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Texts()
-    return db.Texts(layout.begin_shapes(cell, index))
-
-
-def um(value, dbu):
-    return f"{value * dbu:.3f}"
-
-
-def read(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such GDS file")
-    layout = db.Layout()
-    # KLayout's reader prints its warnings on standard output: send them to standard error,
-    # so the output holds only the verdict
-    sys.stdout.flush()
-    saved = os.dup(1)
-    os.dup2(2, 1)
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: can't be read as GDS: {error}") from None
-    finally:
-        os.dup2(saved, 1)
-        os.close(saved)
-    cell = layout.cell(name)
-    if cell is None:
-        names = sorted(c.name for c in layout.each_cell())
-        raise CheckError(f"{path}: no cell {name} (cells: {', '.join(names) or 'none'})")
-    return layout, cell
 
 
 def best_hole(ring, gates):

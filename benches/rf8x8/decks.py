@@ -115,10 +115,10 @@ DISTURB_SAVED = (["v(pre_n)", RWL, f"v(wwl{WRITE_ROW})", "v(d0)"] + [f"v(q{k})" 
 
 # read timing in ns: the read of 0 and, in the first transient only, RWL falling and then PRE_N
 # falling for the recovery, which the first transient follows until "recovered"
-READ_TIMES = {"pre_rise": 0.5, "rwl_rise": 1.0, "stop": 3.5, "rwl_fall": 3.5, "pre_fall": 3.7, "recovered": 11.0}
-# levels of SENSE_N, in % of the supply, at which the deck prints the current that col_sense sinks;
-# above the supply too, because SENSE_N is coupled over it as RBL rises
-PULL_LEVELS = list(range(10, 111, 5))
+READ_TIMES = {"pre_rise": 0.5, "rwl_rise": 1.0, "stop": 3.5, "rwl_fall": 3.5, "pre_fall": 3.7, "recovered": 9.5}
+# levels of SENSE_N, in % of the supply, at which the deck sense_hand prints the current that
+# col_sense sinks and SENSE_N's capacitance
+PULL_LEVELS = list(range(10, 101, 5))
 PULL_FREQUENCY = 1e7    # Hz
 
 
@@ -139,8 +139,8 @@ def read_deck():
         "The hand estimate's inputs come from the same session:",
         "RBL, SENSE_N and Q capacitance at 1 GHz in the read state, and extracted copies of col_keeper,",
         "sram8t and col_sense for the keeper and read-stack currents, the sense trip and the two inverter",
-        "delays on a stated RBL ramp, and the current that col_sense sinks from SENSE_N with RBL at the",
-        "supply, for the hand estimate of SENSE_N's discharge in the recovery."])
+        "delays on a stated RBL ramp. The hand estimate of SENSE_N's discharge in the recovery is the",
+        "bench sense_hand's."])
     lines.append(MACRO)
     lines.append("Vdd vdd 0 {vdd}")
     # PRE_N: high in the operating point of the capacitance, low at the start of each transient
@@ -173,13 +173,6 @@ def read_deck():
         "Vskrbl skrbl 0 {vdd}",
         f"Csq sq 0 {Q_LOAD}",
         "Vsrbl srbl 0 dc 0 pwl(0 {vdd} 0.5n {vdd} 1.5n 0)",
-        "* SENSE_N's discharge in the recovery: col_sense with a code-3 col_keeper on SENSE_N and the same",
-        "* Q load, RBL of both at the supply, and SENSE_N held by a source whose current and admittance",
-        "* give the pull-down current and the capacitance at each level",
-        "Xpull vdd pull_sense pull_q vdd 0 col_sense",
-        "Xpload vdd vdd pull_sense vdd vdd 0 col_keeper",
-        f"Cpull_q pull_q 0 {Q_LOAD}",
-        "Vpull pull_sense 0 dc {vdd} ac 0",
         "",
         ".control",
         "* capacitances in the read state, from the imaginary part of the admittance at 1 GHz",
@@ -225,18 +218,6 @@ def read_deck():
         "end",
         "let trip = ($low + $high) / 2",
         "echo \"sense_trip_v = $&trip\"",
-        "",
-        "* at levels of SENSE_N with RBL at the supply: the current that col_sense sinks from SENSE_N, and",
-        "* SENSE_N's capacitance at {PULL_FREQUENCY:g} Hz, slow beside the discharge, because the keeper's long",
-        "* channels do not follow 1 GHz"]
-    for level in PULL_LEVELS:
-        lines += [f"let level = {level / 100:g} * $supply", "alter vpull dc = $&level", "alter vpull acmag = 0", "op",
-                  "let current = -i(vpull) * 1e6", f"echo \"sense_pull_{level}_ua = $&current\"",
-                  "alter vpull acmag = 1", f"ac lin 1 {PULL_FREQUENCY:g} {PULL_FREQUENCY:g}",
-                  "let cap = -imag(i(vpull)) / (2 * pi * real(frequency)) * 1e15",
-                  f"echo \"sense_cap_{level}_ff = $&cap\""]
-    lines += ["alter vpull acmag = 0"]
-    lines += [
         "",
         "* the read at code 3 through the next precharge, then at code 0",
         "save " + " ".join(READ_SAVED),
@@ -460,7 +441,38 @@ def write_hand_deck():
     return lines
 
 
-DECKS = {"read": read_deck, "long_hold": long_hold_deck, "read_disturb": read_disturb_deck, "write": write_deck,
+def sense_hand_deck():
+    lines = title("sense_hand", [
+        "The inputs of the hand estimate of SENSE_N's discharge after a read of 0: an extracted col_sense",
+        f"with a code-3 col_keeper on SENSE_N and {Q_LOAD}F on Q, RBL of both at the supply, and SENSE_N held",
+        f"by a source at {PULL_LEVELS[0]} % to {PULL_LEVELS[-1]} % of the supply in steps of "
+        f"{PULL_LEVELS[1] - PULL_LEVELS[0]} %. At each level the source's",
+        "current is the current that the sense nfet sinks, and its admittance at",
+        f"{PULL_FREQUENCY:g} Hz gives SENSE_N's capacitance, at a frequency slow beside the discharge, because",
+        "the keeper's long channels do not follow 1 GHz. The post script benches/rf8x8/sense_hand.py makes",
+        "the estimate."])
+    lines += [
+        "Vdd vdd 0 {vdd}",
+        "Xpull vdd pull_sense pull_q vdd 0 col_sense",
+        "Xpload vdd vdd pull_sense vdd vdd 0 col_keeper",
+        f"Cpull_q pull_q 0 {Q_LOAD}",
+        "Vpull pull_sense 0 dc {vdd} ac 0",
+        "",
+        ".control",
+        "op",
+        "let supply = v(vdd)",
+        "set supply = $&supply"]
+    for level in PULL_LEVELS:
+        lines += [f"let level = {level / 100:g} * $supply", "alter vpull dc = $&level", "alter vpull acmag = 0", "op",
+                  "let current = -i(vpull) * 1e6", f"echo \"sense_pull_{level}_ua = $&current\"",
+                  "alter vpull acmag = 1", f"ac lin 1 {PULL_FREQUENCY:g} {PULL_FREQUENCY:g}",
+                  "let cap = -imag(i(vpull)) / (2 * pi * real(frequency)) * 1e15",
+                  f"echo \"sense_cap_{level}_ff = $&cap\""]
+    lines += [".endc", ".end"]
+    return lines
+
+
+DECKS = {"read": read_deck, "sense_hand": sense_hand_deck, "long_hold": long_hold_deck, "read_disturb": read_disturb_deck, "write": write_deck,
          "write_hand": write_hand_deck}
 
 

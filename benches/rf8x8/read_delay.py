@@ -1,5 +1,5 @@
 # Read-delay post: RWL to Q at codes 3 and 0 and with 50 fF on Q, the RBL swing at the sense trip, the
-# recovery after the read of 0 at code 3, and the hand estimates
+# recovery after the read of 0 at code 3, and the hand estimate of the delay
 
 import os
 import sys
@@ -9,13 +9,11 @@ import numpy as np
 
 from benches.curves import MeasureError, crossing, edge_delay
 from benches.report import main, printed, read_table, supply_of
-from benches.rf8x8.decks import PULL_LEVELS, Q, RBL, READ_SAVED, RWL, SENSE_N
+from benches.rf8x8.decks import Q, RBL, READ_SAVED, RWL, SENSE_N
 
 COLUMNS = ["time"] + READ_SAVED
-# figures the deck prints, which the hand estimates read back from its log
-PULLS = [f"sense_pull_{level}_ua" for level in PULL_LEVELS]
-CAPS = [f"sense_cap_{level}_ff" for level in PULL_LEVELS]
-PRINTED = ["rbl_cap_ff", "sense_n_cap_ff", "q_cap_ff", "read_stack_ua", "keeper_code3_ua", "sense_trip_v"] + PULLS + CAPS
+# figures the deck prints, which the hand estimate reads back from its log
+PRINTED = ["rbl_cap_ff", "sense_n_cap_ff", "q_cap_ff", "read_stack_ua", "keeper_code3_ua", "sense_trip_v"]
 PRECHARGED = 0.1        # SENSE_N at the end of the precharge, at most this fraction of VDD
 RECOVERED = 0.9         # Q back at a 1, this fraction of VDD
 # SENSE_N's discharge is timed from RBL at this fraction of VDD, where the sense pfet is off
@@ -70,29 +68,6 @@ def recovery(table, supply):
     return (sensed - pre_fall) * 1e9, (q_back - pre_fall) * 1e9, (sensed - rbl_up) * 1e9, start
 
 
-def discharge_estimate(levels, caps_ff, currents_ua, start, supply):
-    """SENSE_N's fall from start to PRECHARGED of the supply by hand, in ns: the integral of C dV / I
-    over the printed levels, with C SENSE_N's capacitance and I the current that col_sense sinks from
-    it at each level with RBL at the supply (trapezoids in C / I, interpolated between levels)."""
-    levels, caps, currents = (np.asarray(v, dtype=float) for v in (levels, caps_ff, currents_ua))
-    if len(levels) < 2 or len(caps) != len(levels) or len(currents) != len(levels) or np.any(np.diff(levels) <= 0):
-        raise MeasureError("the sense pull-down's levels are fewer than two, unequal in number to its "
-                           "capacitances or currents, or not rising")
-    if np.any(caps <= 0):
-        raise MeasureError(f"SENSE_N's capacitance is not positive at {levels[np.argmin(caps)]:.3f} V "
-                           f"({caps.min():.3g} fF)")
-    end = PRECHARGED * supply
-    if not levels[0] <= end < start <= levels[-1]:
-        raise MeasureError(f"SENSE_N's fall from {start:.3f} V to {end:.3f} V is not inside the printed levels "
-                           f"{levels[0]:.3f} to {levels[-1]:.3f} V")
-    if np.any(currents <= 0):
-        low = levels[np.argmin(currents)]
-        raise MeasureError(f"col_sense does not pull SENSE_N down at {low:.3f} V ({currents.min():.3g} uA)")
-    grid = np.concatenate(([end], levels[(levels > end) & (levels < start)], [start]))
-    ratio = np.interp(grid, levels, caps) / np.interp(grid, levels, currents)      # fF / uA = ns / V
-    return float(np.sum(np.diff(grid) * (ratio[1:] + ratio[:-1]) / 2))
-
-
 def hand_estimate(rbl_cap_ff, read_stack_ua, keeper_ua, supply, trip, sense_ns, output_ns):
     """Read delay in ns: RBL discharged from the supply to the sense trip by the read stack less
     the code-3 keeper, then the two inverter delays."""
@@ -123,15 +98,12 @@ def measure(folder, environment=None):
     hand = hand_estimate(values["rbl_cap_ff"], values["read_stack_ua"], values["keeper_code3_ua"], supply,
                          values["sense_trip_v"], sense_ns, output_ns)
     sense_recovery, q_recovery, discharge, start = recovery(code3, supply)
-    discharge_hand = discharge_estimate([level / 100 * supply for level in PULL_LEVELS], [values[name] for name in CAPS],
-                                        [values[name] for name in PULLS], start, supply)
     return [("read_delay_ns", delay3 * 1e9), ("read_delay_code0_ns", delay0 * 1e9),
             ("read_delay_q50_ns", delay_heavy * 1e9),
             ("rbl_at_trip_v", rbl_at_trip), ("sense_n_at_pre_v", max(sense_at_pre, sense_at_pre0, sense_at_pre_heavy)),
             ("sense_delay_ns", sense_ns), ("output_delay_ns", output_ns), ("read_hand_ns", hand),
             ("sense_recovery_ns", sense_recovery), ("q_recovery_ns", q_recovery),
-            ("sense_discharge_ns", discharge), ("sense_discharge_start_v", start),
-            ("sense_discharge_hand_ns", discharge_hand)]
+            ("sense_discharge_ns", discharge), ("sense_discharge_start_v", start)]
 
 
 if __name__ == "__main__":

@@ -405,7 +405,7 @@ these checks on 2 cores.
 
 The macro has no clock. A read and a write are each a sequence of levels on its pins, and a
 controller is designed to the times below. They come from the benches on the extracted macro at
-1.8 V and 27 degC, run rf8x8-2026-12-25b, and where the five corners differ the slowest is given
+1.8 V and 27 degC, run rf8x8-2026-12-25c, and where the five corners differ the slowest is given
 with its corner. One read and one write may run in
 the same cycle on two different rows, never on the same row, and at most one RWL and one WWL are
 high at a time.
@@ -430,7 +430,7 @@ farthest from the word-line pins. The other rows of every data column hold 1, an
 1. The keeper is at code 3, the strongest, so the figure bounds the delay at whatever code the
 calibration picks. The bench starts from the precharged operating point, raises PRE_N in 100 ps at
 0.5 ns and RWL7 in 100 ps at 1.0 ns, and loads every Q and REP with 10 fF. It simulates three
-transients with a 5 ps maximum step: at code 3 for 11 ns, in which RWL7 falls at 3.5 ns and PRE_N
+transients with a 5 ps maximum step: at code 3 for 9.5 ns, in which RWL7 falls at 3.5 ns and PRE_N
 at 3.7 ns for the recovery below, then for 3.5 ns each at code 0 and at code 3 again with 50 fF on
 every Q and REP. It fails if SENSE_N is above 10 % of the supply when PRE_N rises. On the
 ss deck of run rf8x8-2026-12-24c, a 0.5 ps step moved the delay by 0.2 ps and a 50 ps step by 2 ps.
@@ -454,7 +454,7 @@ so a design that loads Q more heavily must allow for it.
 
 ![rf8x8 read at ss](doc/img/rf8x8_read_ss.png)
 
-The picture is made by `make read-plot RUN=rf8x8-2026-12-25b` from the run's waveforms at ss,
+The picture is made by `make read-plot RUN=rf8x8-2026-12-25c` from the run's waveforms at ss,
 after it checks that they give the run's delay. It shows the recovery that follows the read too.
 
 The same session gives a hand estimate. RBL has 28.9 fF at 1 GHz in the read state (the imaginary
@@ -476,7 +476,7 @@ but SENSE_N must then be discharged through the sense inverter's nfet, and only 
 rise and the keeper's legs turn on again. The bench times, from PRE_N falling through half the
 supply, SENSE_N falling below 10 % of the supply (row sense_recovery, the shortest precharge after
 a read of 0) and Q rising above 90 % (row q_recovery), both printed at every corner (run
-rf8x8-2026-12-25b):
+rf8x8-2026-12-25c):
 
 | corner | SENSE_N below 10 % (ns) | Q above 90 % (ns) | RBL at 90 % to SENSE_N at 10 % (ns) |
 |---|---|---|---|
@@ -486,15 +486,18 @@ rf8x8-2026-12-25b):
 | sf | 2.46 | 1.53 | 2.08 |
 | fs | 2.78 | 1.36 | 2.49 |
 
-The discharge is most of it, and a hand estimate checks it at ss (row sense_discharge_estimate).
-A copy of col_sense with RBL at the supply and a code-3 col_keeper on SENSE_N, SENSE_N held by a
-source at 10 % to 110 % of the supply in 5 % steps, gives at each level the current that the
-sense nfet sinks (9.4 uA at 10 % to 30.7 uA at the supply, ss) and SENSE_N's capacitance at
-10 MHz (19 fF with SENSE_N high, 57 fF with it low, where the keeper's long-channel legs are on).
-The integral of C dV over that current, from SENSE_N's level when RBL passes 90 % of the supply
-down to 10 %, is 2.696 ns against 2.689 ns from the bench, and a test holds the two within a third
-of each other. The 31 fF at 1 GHz of the read-delay estimate would give about 2.1 ns: the
-long-channel legs do not follow 1 GHz. Note that the pattern test's precharge and the calibration's
+The discharge is most of it, and a hand estimate checks it at ss (bench sense_hand, deck
+`benches/rf8x8/sense_hand.sp`, row sense_discharge_estimate). An extracted col_sense with RBL at
+the supply, a code-3 col_keeper on SENSE_N and 10 fF on Q, with SENSE_N held by a source at 10 % to
+100 % of the supply in 5 % steps, gives at each level the current that the sense nfet sinks
+(9.4 uA at 10 % to 30.7 uA at the supply, ss) and SENSE_N's capacitance at 10 MHz (about 19 fF
+with SENSE_N high, 57 fF with it low, where the keeper's long-channel legs are on). The integral
+of C dV over that current, from the supply, where SENSE_N stands when RBL passes 90 % of the supply
+(1.80 V at ss), down to 10 % is 2.737 ns against 2.689 ns from the bench, and a test holds the two
+within a third of each other. A probe with the 31 fF at 1 GHz of the read-delay estimate in
+place of C(V) gave about 2.1 ns: the long-channel legs do not follow 1 GHz. With a maximum step of
+50 ps or of 0.5 ps in place of 5 ps, the recovery times at ss move by at most 3 ps (run
+recovery-step-2026-12-25, `doc/runs/`). Note that the pattern test's precharge and the calibration's
 trial precharge must cover the SENSE_N time at every corner and crossing they run at.
 
 A read of 1 may be held without a time limit. Bench long_hold finds the operating point of the
@@ -578,7 +581,7 @@ The figures after the change are from run rf8x8-2026-12-24e and those before fro
 write-before-2026-12-24 (`doc/runs/`), the same bench in the quiet condition on the build with the
 earlier row_w0 (pfet 0.84/0.15 um, nfet 0.42/0.15 um).
 
-The sequence then lengthens the write of 1 (run rf8x8-2026-12-25b). The quiet figures of that run
+The sequence then lengthens the write of 1 (run rf8x8-2026-12-25c). The quiet figures of that run
 are those of run rf8x8-2026-12-24e at every corner but fs, where the write of 1 is one last
 interval (3.7 ps) shorter: its deck now drives D from pulse sources, whose corners add time steps.
 
