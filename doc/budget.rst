@@ -3,9 +3,11 @@ Budget
 
 CI must finish within 60 minutes on a machine with 2 cores, so the whole suite is planned at
 about 100 core-minutes, the planted faults included. The planned shares are 3 core-minutes for
-sram8t, 5 for the rf8x8 extraction and periphery, 5 for the read path, 8 for the write, 25 for the
-calibration, 25 for the pattern test and 15 for the views, 86 in all. Each step adds its benches to the tables below from a
-named run on 2 cores, and a step closes only when that run is within its share.
+sram8t, 5 for the rf8x8 extraction and periphery, 5 for the read path, 10 for the write, 25 for
+the calibration, 25 for the pattern test and 15 for the views, 88 in all. Each step adds its benches to the tables below from a
+named run on 2 cores, and a step closes only when that run is within its share. The write's share
+was 8 until its bench judged every trial in the back-to-back sequence as well as in the quiet
+condition, which doubled its trials; the 2 core-minutes more come from the part held back.
 
 The figures below come from run rf8x8-2026-12-24b: ``signoff run signoff/rf8x8.toml`` restricted
 to 2 of the machine's 8 cores with ``taskset -c 6,7`` and timed with ``/usr/bin/time``. A
@@ -55,14 +57,15 @@ wrote for rf8x8 once more, on one core.
 Read path
 ---------
 
-The three read-path benches run on the extracted rf8x8 at five corners. Their figures come from
-run rf8x8-2026-12-24g: ``signoff run signoff/rf8x8.toml`` with ``taskset -c 6,7`` on an otherwise
-idle machine, timed with ``/usr/bin/time``: 289 s of wall time and 9.35 core-minutes for the whole
-run, the layout checks, the periphery benches, the write bench and the faults included. The
-seconds per corner are the time from the writing of each run's deck to the end of its post
-script, in the run's own folders, with two runs at a time on the two cores, so each second is
-about a core-second. The seconds per simulated ns divide the time at ss by the simulated time,
-loading, operating points and post script included.
+The read-path benches run on the extracted rf8x8 at five corners, and sense_hand, the hand
+estimate of the recovery, on copies of col_sense and col_keeper at ss. Their figures come from
+the ``.ci/run`` of commit 9bf6023 on a clean clone with an empty HOME, restricted to cores 6 and 7
+with ``taskset -c 6,7`` while other work ran on cores 0 to 5: 443 s of wall time and 14.51
+core-minutes for the whole rf8x8 sign-off, the layout checks, the periphery benches, the write
+bench and the faults included. The seconds per corner are the time from the writing of each
+run's deck to the end of its post script, in the run's own folders, with two runs at a time on
+the two cores, so each second is about a core-second. The seconds per simulated ns divide the
+time at ss by the simulated time, loading, operating points and post script included.
 
 .. list-table::
    :header-rows: 1
@@ -75,49 +78,52 @@ loading, operating points and post script included.
      - Core-minutes
      - Share
    * - read
-     - three transients of 3.5 ns, 5 ps maximum step, so 10.5 ns, after three AC points and the
-       12-step trip bisection
-     - 33.4, 23.8, 20.3, 31.8, 22.8
-     - 2.3
-     - 2.20
+     - three transients, 9.5 ns (the read of 0 at code 3 and the recovery after it) and 3.5 ns
+       twice, 5 ps maximum step, so 16.5 ns, after three AC points and the 12-step trip
+       bisection
+     - 38.8, 30.1, 39.5, 33.6, 37.8
+     - 1.8
+     - 3.00
+     -
+   * - sense_hand, at ss only
+     - 20 operating points and 19 AC points of two small cells
+     - 0.5 at ss
+     - none
+     - 0.01
      -
    * - long_hold
      - one operating point, no transient
-     - 3.2, 2.9, 2.5, 2.6, 2.7
+     - 2.7, 2.6, 2.4, 2.6, 2.6
      - none
-     - 0.23
+     - 0.22
      -
    * - read_disturb
      - one transient of 114 ns, 50 ps maximum step
-     - 15.0, 13.9, 17.4, 17.9, 16.7
+     - 13.8, 13.5, 18.1, 17.6, 19.7
      - 0.12
-     - 1.35
+     - 1.38
      -
-   * - the three benches
-     - 124.5 ns
+   * - the four benches
+     - 130.5 ns
      -
      -
-     - 3.78
+     - 4.60
      - 5
 
-Run rf8x8-2026-12-24c, before the read bench's third transient (50 fF on every Q), gave 3.89
-core-minutes for the three benches on the same two cores, and run rf8x8-2026-12-24e 3.37 for the
-read bench alone with its third transient. The seconds of one bench on the same deck differ
-between runs by up to about half (read at tt: 22.2 s in run c with two transients, 42 s in run e
-and 33.4 s here with three), and the whole run took 431 s in run e against 289 s here on the same
-build and cores. The read path's 3.78 core-minutes here are within its 5; a run as much slower
-as run e was than this one would take about 5.6.
+Before the recovery, run rf8x8-2026-12-24g gave 3.78 core-minutes for the three benches on the
+same two cores (read 2.20, with three transients of 3.5 ns). A first form of the recovery, with
+an 11 ns transient and the hand estimate's 21 operating and AC points inside the read deck at
+every corner, took 5.15 core-minutes for the read alone in the ``.ci/run`` of commit dbf340c on
+the same two cores, over the share; the estimate moved to its own bench at ss and the window to
+9.5 ns. The seconds of one bench on the same deck differ between runs by up to about half, so the
+4.60 here leave little of the share.
 
 Write
 -----
 
 The write bench and its hand estimate run on the extracted rf8x8, the bench at five corners and
-the hand estimate at ss. The figures come from run rf8x8-2026-12-24e, made again after it was
-recorded with ``signoff run signoff/rf8x8.toml`` under ``taskset -c 6,7`` on an otherwise idle
-machine and timed with ``/usr/bin/time``; its figures are the recorded ones to the last digit. The
-whole run took 431 s of wall time and 13.85 core-minutes. The seconds per corner are measured as
-for the read path, with two runs at a time on the two cores. The read bench's third transient, with
-50 fF on every Q, comes from the same run and is in the table too.
+the hand estimate at ss. The figures come from the same ``.ci/run`` of commit 9bf6023, measured as
+for the read path.
 
 .. list-table::
    :header-rows: 1
@@ -130,28 +136,24 @@ for the read path, with two runs at a time on the two cores. The read bench's th
      - Core-minutes
      - Share
    * - write
-     - 21 transients of 2.8 to 3.8 ns (ten trials for each value and one to time the QB fall),
-       10 ps maximum step, about 64 ns
-     - 94, 92, 80, 88, 92
-     - 1.5, with two runs on two cores
-     - 7.43
-     - 8
+     - 41 transients of 2.8 to 3.8 ns (ten trials for each value in the quiet condition and ten
+       in the back-to-back sequence, and one to time the QB fall), 10 ps maximum step, about
+       125 ns
+     - 118.5, 118.7, 109.7, 113.8, 87.6
+     - 0.95, with two runs on two cores
+     - 9.14
+     - 10
    * - write_hand, at ss only
      - three operating points and one AC point
-     - 7 at ss
+     - 6.7 at ss
      -
-     - 0.12
+     - 0.11
      -
-   * - read, now three transients of 3.5 ns (10.5 ns)
-     - 10.5 ns
-     - 42, 38, 41, 39, 42
-     -
-     - 3.37
-     - the read path's; its three benches took 3.78 of its 5 in run rf8x8-2026-12-24g
 
-The bisection's 21 transients make the write bench the largest of the array so far. Each halving
-fewer would save two transients a corner, about 0.7 core-minutes in all, at the price of a last
-interval twice as wide.
+Before the sequence, run rf8x8-2026-12-24e gave 7.43 core-minutes for the write bench with 21
+transients a corner. The bisection's 41 transients make the write bench the largest of the array
+so far. Each halving fewer would save four transients a corner, about 0.9 core-minutes in all, at
+the price of a last interval twice as wide, which is as wide as the sequence's cost at ff and sf.
 
 Generation
 ----------
@@ -193,10 +195,11 @@ The README's commands and CI
 The ``make`` row comes from a run on a clean clone of the commit before the read path, restricted
 to cores 4 and 5 under ``env -i`` with only HOME (empty), PATH and PDK_ROOT set; neither the read
 path nor the write added anything to what ``make`` runs. The other rows come from ``.ci/run`` on a
-clean clone of the write repair's commit, restricted to cores 6 and 7 with an empty HOME and timed
-with the shell's ``time``; CI prints each configuration's time itself. The whole run took 440 s
-of wall time against 246 s before the write bench, and the rf8x8 sign-off 10.92 core-minutes
-against 3.65.
+clean clone of commit 9bf6023 (the write in the back-to-back sequence and the read's recovery),
+restricted to cores 6 and 7 with an empty HOME and timed with the shell's ``time``; CI prints each
+configuration's time itself. The whole run took 563 s of wall time against 440 s for the write
+repair's commit and 246 s before the write bench, and the rf8x8 sign-off 14.51 core-minutes against
+10.92 and 3.65.
 
 .. list-table::
    :header-rows: 1
@@ -211,17 +214,17 @@ against 3.65.
      - 0.43
      - the drv bench runs its continuation sweep at every corner, so drv_methods is judged at tt
    * - ``signoff run signoff/sram8t.toml`` inside CI
-     - 46
-     - 1.44
+     - 44
+     - 1.39
      - the share for sram8t is 3 core-minutes
    * - ``signoff run signoff/rf8x8.toml`` inside CI
-     - 334
-     - 10.92
-     - the shares for the extraction and periphery, the read path and the write are 18
+     - 443
+     - 14.51
+     - the shares for the extraction and periphery, the read path and the write are 20
        core-minutes together
    * - whole ``.ci/run``: packages, ``make``, ``make test`` with pytest and both sign-offs
-     - 440
-     - 13.41
+     - 563
+     - 17.19
      - the limit is 60 minutes on 2 cores
 
 Crossings, outside CI
@@ -235,9 +238,16 @@ whose figures ``doc/crossings.rst`` gives, was made on all 8 cores with 4 worker
 18 seconds of wall time and 15.2 minutes of user time. For this table it was made again as run
 crossings-2026-12-24e on a clean clone with ``taskset -c 6,7``, still with 4 workers; its report
 is the same as that of run crossings-2026-12-24d in every figure. The run crossings-2026-12-24f,
-which adds the array's write bench and its hand estimate at four crossings and whose report
-``doc/crossings.rst`` now is, was made on all 8 cores with 4 workers: 7 minutes 19 seconds of wall
-time and 25.2 core-minutes. Its bitcell figures are those of run crossings-2026-12-24d.
+which adds the array's write bench and its hand estimate at four crossings, was made on all 8
+cores with 4 workers: 7 minutes 19 seconds of wall time and 25.2 core-minutes. The run
+crossings-2026-12-25, with the write in the back-to-back sequence and whose report
+``doc/crossings.rst`` now is, was made on all 8 cores with 4 workers while other runs shared them:
+9 minutes 27 seconds of wall time and 24.4 core-minutes of user and system time. Its bitcell
+figures are those of run crossings-2026-12-24d.
+
+The RC margin run (``make rc-margin``) runs outside CI too: the read at ss and the write at ss and
+fs, each with the macro extracted with C and with RC, six runs at a time. Its times stand in
+the first line of its file in ``doc/runs/``.
 
 .. list-table::
    :header-rows: 1

@@ -553,7 +553,10 @@ so S1 to S4 here are other cases than the second review's S1 to S4 above.
      - low
      - CI keeps C. ``make rc-margin`` runs the read at ss and the write at ss and fs with C and
        with RC on one build and records both; the README gives them side by side.
-     - Run rc-margin-2026-12-25 (``doc/runs/``, README, Read path and Write).
+     - Run rc-margin-2026-12-25 (``doc/runs/``, and the README's section C and RC): the read at
+       ss 1.051 ns with RC against 0.994 ns with C, write_pulse 0.332 against 0.325 ns at ss
+       and 0.429 against 0.414 ns at fs, the write of 0 a fifth longer. ``tests/test_rc_margin.py``
+       (a row missing, twice or garbled, unequal units, the ratio's sense).
    * - S4
      - With XRA at 0.50 um, ``make test`` stopped in pytest with 7 failures, so no sign-off ran.
        The two patches of XAX carried neighbouring sizes as context, tests held literal sizes

@@ -449,8 +449,8 @@ def sense_hand_deck():
         f"{PULL_LEVELS[1] - PULL_LEVELS[0]} %. At each level the source's",
         "current is the current that the sense nfet sinks, and its admittance at",
         f"{PULL_FREQUENCY:g} Hz gives SENSE_N's capacitance, at a frequency slow beside the discharge, because",
-        "the keeper's long channels do not follow 1 GHz. The post script benches/rf8x8/sense_hand.py makes",
-        "the estimate."])
+        "with the keeper's long-channel legs on it does not follow 1 GHz (the README, Read path). The post",
+        "script benches/rf8x8/sense_hand.py makes the estimate."])
     lines += [
         "Vdd vdd 0 {vdd}",
         "Xpull vdd pull_sense pull_q vdd 0 col_sense",

@@ -494,8 +494,11 @@ the supply, a code-3 col_keeper on SENSE_N and 10 fF on Q, with SENSE_N held by 
 with SENSE_N high, 57 fF with it low, where the keeper's long-channel legs are on). The integral
 of C dV over that current, from the supply, where SENSE_N stands when RBL passes 90 % of the supply
 (1.80 V at ss), down to 10 % is 2.737 ns against 2.689 ns from the bench, and a test holds the two
-within a third of each other. A probe with the 31 fF at 1 GHz of the read-delay estimate in
-place of C(V) gave about 2.1 ns: the long-channel legs do not follow 1 GHz. With a maximum step of
+within a third of each other. The capacitance must be taken at a low frequency: the same copy at
+1 GHz gives 34 fF with SENSE_N at 10 % of the supply against 57 fF at 10 MHz, so the capacitance
+with the keeper's long-channel legs on does not follow 1 GHz, and the estimate on the 1 GHz
+capacitances is 1.84 ns, a third short (run sense-cap-2026-12-25, `doc/runs/`, which lists both
+at every level). With a maximum step of
 50 ps or of 0.5 ps in place of 5 ps, the recovery times at ss move by at most 3 ps (run
 recovery-step-2026-12-25, `doc/runs/`). Note that the pattern test's precharge and the calibration's
 trial precharge must cover the SENSE_N time at every corner and crossing they run at.
@@ -583,7 +586,9 @@ earlier row_w0 (pfet 0.84/0.15 um, nfet 0.42/0.15 um).
 
 The sequence then lengthens the write of 1 (run rf8x8-2026-12-25c). The quiet figures of that run
 are those of run rf8x8-2026-12-24e at every corner but fs, where the write of 1 is one last
-interval (3.7 ps) shorter: its deck now drives D from pulse sources, whose corners add time steps.
+interval (3.7 ps) shorter. The quiet condition's deck differs from the earlier one in two ways: D
+comes from pulse sources, whose corners add time steps, and the replica's cell in row 0 flips in a
+write of 1 too. Which of the two moves the figure at fs was not traced.
 
 | corner | write of 1, quiet (ns) | write of 1, sequence (ns) | write of 0, quiet, sequence (ns) | write_pulse (ns) | worst column, write of 1 |
 |---|---|---|---|---|---|
@@ -618,6 +623,39 @@ cell's own limit. There Q reaches only 0.776 V, the supply less a threshold of 0
 level the QB inverter's pfet still outruns XPD2, so QB falls only as Q creeps up below threshold. A
 longer W0 delay can't help, and a lower QB trip, which changes the bitcell, was not tried. The case
 stands in `signoff/pending`.
+
+### C and RC
+
+CI extracts the macro with capacitance only (`parasitics = "c"`, set through the configuration's
+`[vars]`). `make rc-margin RUN=rc-margin-NAME` (`design/rc_margin.py`) runs the read at ss and the
+write at ss and fs on one build twice, with C as CI does and with wire and contact resistance too
+(`signoff sim ... -D parasitics=rc`), and writes both to `doc/runs/RUN.csv`. Run
+rc-margin-2026-12-25, on the build of run rf8x8-2026-12-25c:
+
+| bench, corner | row | C (ns) | RC (ns) | RC over C |
+|---|---|---|---|---|
+| read, ss | read_delay | 0.994 | 1.051 | 1.057 |
+| read, ss | read_delay_code0 | 0.974 | 1.028 | 1.055 |
+| read, ss | read_delay_q50 (50 fF on Q) | 1.286 | 1.364 | 1.061 |
+| read, ss | sense_recovery | 3.077 | 3.221 | 1.047 |
+| read, ss | q_recovery | 1.763 | 1.868 | 1.059 |
+| write, ss | write_pulse (write of 1) | 0.325 | 0.332 | 1.023 |
+| write, ss | write0_pulse | 0.098 | 0.121 | 1.227 |
+| write, ss | write_pulse_quiet | 0.284 | 0.291 | 1.026 |
+| write, fs | write_pulse (write of 1) | 0.414 | 0.429 | 1.036 |
+| write, fs | write0_pulse | 0.087 | 0.106 | 1.213 |
+| write, fs | write_pulse_quiet | 0.391 | 0.406 | 1.038 |
+
+Every limit still holds with RC: the read delay at ss is 1.051 ns against 1.5 ns, and write_pulse
+at fs 0.429 ns against 0.5 ns, so 71 ps are left there instead of 86 ps. The write of 0 grows the
+most, by about a fifth, but it stays the shorter write. The design review (S3) found the long
+lines on met2 and met3 with under 0.4 ps of trunk RC, and the cost in the diffusion contacts
+(185 and 585 ohm) and the local li and poly; this run did not split the cost further. CI keeps C
+because RC costs several times as much: in this run, six at a time on the machine's cores, the
+read at ss took 570 s with RC against 84 s with C, and the write 1675 s and 1622 s against 263 s
+and 261 s, extraction included (the run's file gives each), where the whole rf8x8 sign-off in CI
+takes about 7 minutes on 2 cores. The write bench allows 60 minutes a corner (`minutes = 60` in
+`signoff/rf8x8.toml`), because its RC run at ss took over signoff's default of 30.
 
 `make bench` prints the time to write rf8x8 (GDS and SPICE) and a 64x64 mirrored tiling of sram8t,
 each as a whole process, with the cell counts and the ratio to an 8x8 tiling. The plan asks for
