@@ -4,7 +4,9 @@
 import argparse
 import csv
 import hashlib
+import math
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -33,20 +35,37 @@ class MarginError(RuntimeError):
     """A run gave no figure."""
 
 
+
 def folder(run_name, bench, corner, parasitics):
     return ROOT / "build" / "rc_margin" / run_name / f"{bench}_{corner}_{parasitics}"
 
 
 def sim(run_name, bench, corner, parasitics):
-    """One signoff sim of bench at corner with the macro extracted with parasitics; its wall time in s."""
+    """One signoff sim of bench at corner with the macro extracted with parasitics; its wall time in
+    s, its exit status and what it printed. The run's folder is removed first, so that no figure of
+    an earlier run is read."""
     out = folder(run_name, bench, corner, parasitics)
+    shutil.rmtree(out, ignore_errors=True)
+    out.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-D", f"parasitics={parasitics}",
                "--out", str(out)]
     print("rc_margin: " + " ".join(command), flush=True)
     start = time.monotonic()
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{out.name}.out").write_text(run.stdout + run.stderr)
-    return time.monotonic() - start
+    return time.monotonic() - start, run.returncode, run.stdout + run.stderr
+
+
+def check_exit(key, status, output):
+    """signoff sim exits 1 when a row misses its limit and its figure is still printed; any other
+    failure, or a row that it could not measure, stops the run."""
+    name = " ".join(key)
+    unmeasured = [line for line in output.splitlines() if line.startswith("row ") and ", not measured:" in line]
+    if unmeasured:
+        raise MarginError(f"{name}: {unmeasured[0]}")
+    missed = any(line.startswith("row ") and ", missed:" in line for line in output.splitlines())
+    if status != 0 and not (status == 1 and missed):
+        raise MarginError(f"{name}: signoff sim exited with {status} and no row missed its limit")
 
 
 def values(path, rows, corner):
@@ -79,8 +98,10 @@ def table(figures):
             (c, unit), (rc, rc_unit) = figures[(bench, corner, "c")][row], figures[(bench, corner, "rc")][row]
             if unit != rc_unit:
                 raise MarginError(f"{row} at {corner} is in {unit} with C and in {rc_unit} with RC")
-            if not c > 0:
-                raise MarginError(f"{row} at {corner} is {c:g} {unit} with C, so no ratio can be taken")
+            for name, value in (("C", c), ("RC", rc)):
+                if not (math.isfinite(value) and value > 0):
+                    raise MarginError(f"{row} at {corner} is {value:g} {unit} with {name}, not a positive figure, "
+                                      "so no ratio can be taken")
             lines.append([bench, corner, row, f"{c:.6g}", f"{rc:.6g}", unit, f"{rc / c:.4f}"])
     return lines
 
@@ -104,7 +125,10 @@ def main(argv=None):
     try:
         build = digest(BUILD)
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
-            seconds = dict(zip(runs, pool.map(lambda key: sim(args.run, *key), runs)))
+            results = dict(zip(runs, pool.map(lambda key: sim(args.run, *key), runs)))
+        for key, (_, status, output) in results.items():
+            check_exit(key, status, output)
+        seconds = {key: result[0] for key, result in results.items()}
         figures = {(bench, corner, parasitics): values(folder(args.run, bench, corner, parasitics) / "spec" / "values.csv",
                                                        ROWS[bench], corner)
                    for bench, corner, parasitics in runs}

@@ -153,7 +153,7 @@ for the read path.
 Before the sequence, run rf8x8-2026-12-24e gave 7.43 core-minutes for the write bench with 21
 transients a corner. The bisection's 41 transients make the write bench the largest of the array
 so far. Each halving fewer would save four transients a corner, about 0.9 core-minutes in all, at
-the price of a last interval twice as wide, which is as wide as the sequence's cost at ff and sf.
+the price of a last interval twice as wide (7.4 ps), twice the sequence's cost at ff and sf.
 
 Generation
 ----------

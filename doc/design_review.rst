@@ -520,7 +520,7 @@ so S1 to S4 here are other cases than the second review's S1 to S4 above.
        falls; a trial writes only when all nine hold their value. write_pulse, write1_pulse and
        write0_pulse come from the sequence, and the quiet figure stays printed as
        write_pulse_quiet. The README states D's hold as the sequence sets it.
-     - Run rf8x8-2026-12-25c: write of 1 from quiet to sequence 0.154 to 0.172 ns at tt, 0.284
+     - Run rf8x8-2026-12-25d: write of 1 from quiet to sequence 0.154 to 0.172 ns at tt, 0.284
        to 0.325 ns at ss, 0.109 to 0.113 ns at ff, 0.106 to 0.109 ns at sf and 0.391 to
        0.414 ns at fs, so write_pulse is met at every corner with 0.414 ns at fs. Run
        crossings-2026-12-25 (``doc/crossings.rst``): 0.417 to 0.469 ns at ss, -40 degC, 1.8 V.
@@ -540,8 +540,9 @@ so S1 to S4 here are other cases than the second review's S1 to S4 above.
        capacitance at 10 MHz over the current that col_sense sinks, level by level, from the
        supply down to 10 % of it (sense_discharge, from RBL at 90 %, against
        sense_discharge_estimate at ss). The README's pin table and
-       operation table give when Q is valid and the shortest precharge after a read of 0.
-     - Run rf8x8-2026-12-25c: SENSE_N below 10 % 3.08 ns and Q above 90 % 1.76 ns after PRE_N
+       operation table give when Q is valid and, by the plan's rule that SENSE_N be below 10 %
+       of the supply when PRE_N rises, the shortest precharge after a read of 0.
+     - Run rf8x8-2026-12-25d: SENSE_N below 10 % 3.08 ns and Q above 90 % 1.76 ns after PRE_N
        falls at ss (2.27 to 2.78 ns and 1.20 to 1.53 ns at the other corners); the discharge
        2.689 ns by the bench and 2.737 ns by hand at ss. ``tests/test_read_path.py`` (each time
        by hand, a tenth and nine tenths of the supply just inside and just past, a precharge
@@ -605,7 +606,7 @@ so S1 to S4 here are other cases than the second review's S1 to S4 above.
        not catch, so it stands in ``signoff/pending`` with a reason that starts with 'tool:'.
        ``tools/implant_check.py`` (every tap and diff shape inside nsdm or psdm) stands in as the
        fault deleted_tap_implant_check and passes on every drawn cell.
-     - Run rf8x8-2026-12-25c (the fault open as listed, its stand-in caught);
+     - Run rf8x8-2026-12-25d (the fault open as listed, its stand-in caught);
        ``tests/test_implant_check.py`` (a tap whose implant ends at its edge and one grid step
        short of it, a tap covered by both implants together, a bare tap and a bare diffusion, a
        cell with neither, a missing, a garbled and a wrong-cell input, every drawn cell).

@@ -72,13 +72,30 @@ def test_unequal_units_or_a_zero_c_figure_fail():
     figures[("read", "ss", "rc")]["q_recovery"] = (1.8, "ps")
     with pytest.raises(MarginError, match="in ns with C and in ps with RC"):
         table(figures)
-    figures = all_figures()
-    figures[("write", "ss", "c")]["write0_pulse"] = (0.0, "ns")
-    with pytest.raises(MarginError, match="no ratio can be taken"):
-        table(figures)
+    for parasitics, value in (("c", 0.0), ("rc", float("nan")), ("rc", -0.1)):
+        figures = all_figures()
+        figures[("write", "ss", parasitics)]["write0_pulse"] = (value, "ns")
+        with pytest.raises(MarginError, match="not a positive figure"):
+            table(figures)
 
 
 def test_a_missing_build_file_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(rc_margin, "ROOT", tmp_path)
     with pytest.raises(MarginError, match="build/gds/rf8x8.gds is missing: run make gds first"):
         rc_margin.digest(rc_margin.BUILD)
+
+
+def test_a_run_that_missed_a_limit_still_gives_its_figures():
+    rc_margin.check_exit(("write", "fs", "rc"), 1, "row write_pulse, missed: 0.51 ns (at most 0.5) at fs\n")
+    rc_margin.check_exit(("read", "ss", "c"), 0, "row read_delay, met: 0.99 ns (at most 1.5) at ss\n")
+
+
+@pytest.mark.parametrize("status, output, message", [
+    (1, "row read_delay, met: 0.99 ns (at most 1.5) at ss\n", "exited with 1 and no row missed"),
+    (2, "error: the configuration can't be read\n", "exited with 2"),
+    (1, "row write_pulse, not measured: 1 of 1 runs gave no value\n", "not measured"),
+    (0, "row write_pulse, not measured: 1 of 1 runs gave no value\n", "not measured"),
+])
+def test_a_failed_or_unmeasured_run_stops_the_margin_run(status, output, message):
+    with pytest.raises(MarginError, match=message):
+        rc_margin.check_exit(("write", "ss", "rc"), status, output)

@@ -19,7 +19,7 @@ ENVIRONMENT = {"SIGNOFF_VDD": "1.8"}
 # the run whose read delay at ss the hand estimate is held against
 RUN = "rf8x8-2026-12-24c"
 # the run whose recovery at ss the discharge estimate is held against
-RECOVERY_RUN = "rf8x8-2026-12-25c"
+RECOVERY_RUN = "rf8x8-2026-12-25d"
 
 
 def ramp(time, start, duration, low, high):
@@ -270,6 +270,23 @@ def test_q_recovering_just_inside_and_just_past_nine_tenths_of_the_supply(tmp_pa
             read_delay.measure(tmp_path, ENVIRONMENT)
     else:
         assert dict(read_delay.measure(tmp_path, ENVIRONMENT))["q_recovery_ns"] > 1
+
+
+@pytest.mark.parametrize("early, fails", [(0.15e-9, False), (0.25e-9, True)])
+def test_sense_n_must_still_be_high_when_rbl_comes_back(tmp_path, early, fails):
+    # SENSE_N's 2 ns ramp starting 0.15 ns before RBL passes 90 % is at 92.5 % of the supply there,
+    # and starting 0.25 ns before at 87.5 %
+    waves = read_waves()
+    time = waves["time"]
+    rbl_up = PRE_FALL + 0.36e-9
+    high = np.where(time < 3.0e-9, waves["v(xrf.xc8_sense_n)"], SUPPLY)
+    waves["v(xrf.xc8_sense_n)"] = high - ramp(time, rbl_up - early, DISCHARGE, 0, SUPPLY) * (time >= 3.0e-9)
+    write_read_run(tmp_path, code3=waves)
+    if fails:
+        with pytest.raises(MeasureError, match="already at 1.575 V when RBL passes 90 %"):
+            read_delay.measure(tmp_path, ENVIRONMENT)
+    else:
+        assert dict(read_delay.measure(tmp_path, ENVIRONMENT))["sense_discharge_start_v"] == pytest.approx(1.665)
 
 
 def test_a_precharge_before_the_read_of_0_has_finished_gives_no_recovery(tmp_path):

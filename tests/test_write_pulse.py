@@ -154,10 +154,10 @@ def row_waves(width=0.3, value=1, unwritten=(), between=(), lean=None, d_offset=
         cells[column] = (q, qb)
     other = (1 - value) * SUPPLY if sequence else value * SUPPLY
     turn = fall - edge / 2 + d_offset * 1e-9
-    d = value * SUPPLY + ramp(time, turn, edge, 0, other - value * SUPPLY)
+    pin = value * SUPPLY + ramp(time, turn, edge, 0, other - value * SUPPLY)
     high = SUPPLY if sequence and next_rises else 0.0
     wwl_next = ramp(time, fall - edge / 2, edge, 0, high) - ramp(time, fall - edge / 2 + decks.NEXT_WIDTH * 1e-9, edge, 0, high)
-    return time, wwl, w0, cells, d, wwl_next
+    return time, wwl, w0, cells, [pin] * decks.ROWS, wwl_next
 
 
 def judge_row_waves(width=0.3, value=1, columns=write_pulse.SEQUENCE_COLUMNS, sequence=True, **options):
@@ -213,11 +213,12 @@ def test_a_missing_columns_vectors_fail():
         judge_row(1, 0.3, SUPPLY, time, wwl, w0, cells, write_pulse.SEQUENCE_COLUMNS, d, wwl_next, True)
 
 
-def test_a_missing_columns_vector_in_the_bench_fails():
-    # the bench reads every cell of the row from the deck's saved vectors
+def test_the_deck_saves_every_cell_of_the_row_and_every_d_pin():
+    # the bench reads these from the deck's saved vectors
     assert set(decks.WRITE_CELLS) == set(range(decks.COLUMNS))
     for q, qb in decks.WRITE_CELLS.values():
         assert q in decks.WRITE_SAVED and qb in decks.WRITE_SAVED
+    assert all(pin in decks.WRITE_SAVED for pin in decks.WRITE_D) and len(decks.WRITE_D) == decks.ROWS
 
 
 def test_a_cell_of_the_row_that_starts_wrong_fails():
@@ -232,7 +233,7 @@ def test_a_cell_of_the_row_that_starts_wrong_fails():
                                            (0.0011, True), (-0.0011, True), (0.05, True)])
 def test_d_changes_as_wwl_falls_within_the_tolerance(offset, fails):
     if fails:
-        with pytest.raises(MeasureError, match="D passes half the supply"):
+        with pytest.raises(MeasureError, match="D0 passes half the supply"):
             judge_row_waves(d_offset=offset)
     else:
         assert judge_row_waves(d_offset=offset).verdict == "written"
@@ -243,26 +244,83 @@ def test_a_sequence_without_the_next_rows_write_fails():
         judge_row_waves(next_rises=False)
 
 
-def test_a_sequence_whose_d_holds_still_fails():
+def test_a_sequence_whose_last_d_holds_still_fails():
+    time, wwl, w0, cells, d, wwl_next = row_waves()
+    d = d[:-1] + [np.full_like(time, SUPPLY)]
+    with pytest.raises(MeasureError, match=f"D{decks.ROWS - 1} never goes from 1 to 0"):
+        judge_row(1, 0.3, SUPPLY, time, wwl, w0, cells, write_pulse.SEQUENCE_COLUMNS, d, wwl_next, True)
+
+
+@pytest.mark.parametrize("level, fails", [(0.1 * SUPPLY - 0.002, False), (0.1 * SUPPLY + 0.002, True)])
+def test_a_d_that_stops_short_of_its_rail_just_inside_and_just_past_a_tenth(level, fails):
+    time, wwl, w0, cells, d, wwl_next = row_waves()
+    # D3 falls through half the supply with the others but stops at level
+    d = list(d)
+    d[3] = np.maximum(d[3], level)
+    judge = lambda: judge_row(1, 0.3, SUPPLY, time, wwl, w0, cells, write_pulse.SEQUENCE_COLUMNS, d, wwl_next,  # noqa: E731
+                              True)
+    if fails:
+        with pytest.raises(MeasureError, match="D3 is at 0.182 V when the latch is judged"):
+            judge()
+    else:
+        assert judge().verdict == "written"
+
+
+def test_a_sequence_trial_without_the_vectors_of_d_fails():
     time, wwl, w0, cells, _, wwl_next = row_waves()
-    with pytest.raises(MeasureError, match="D never goes from 1 to 0"):
-        judge_row(1, 0.3, SUPPLY, time, wwl, w0, cells, write_pulse.SEQUENCE_COLUMNS, np.full_like(time, SUPPLY),
-                  wwl_next, True)
+    with pytest.raises(MeasureError, match="needs the vectors of D"):
+        judge_row(1, 0.3, SUPPLY, time, wwl, w0, cells, write_pulse.SEQUENCE_COLUMNS, None, None, True)
+
+
+def test_a_trial_without_every_d_pin_fails():
+    time, wwl, w0, cells, d, wwl_next = row_waves()
+    with pytest.raises(MeasureError, match=f"vectors of {decks.ROWS - 1} D pins"):
+        judge_row(1, 0.3, SUPPLY, time, wwl, w0, cells, write_pulse.SEQUENCE_COLUMNS, d[1:], wwl_next, True)
 
 
 def test_a_quiet_trial_holds_d_and_the_next_word_line():
     assert judge_row_waves(columns=write_pulse.QUIET_COLUMNS, sequence=False).verdict == "written"
     time, wwl, w0, cells, d, wwl_next = row_waves(sequence=True)
-    with pytest.raises(MeasureError, match="D leaves"):
+    with pytest.raises(MeasureError, match="D0 leaves"):
         judge_row(1, 0.3, SUPPLY, time, wwl, w0, cells, write_pulse.QUIET_COLUMNS, d, wwl_next, False)
 
 
-def test_the_bisection_over_the_row_finds_the_worst_cell_in_both_orders():
-    for thresholds in ([0.30, 0.35], [0.35, 0.30]):
-        def writes(width):
-            return all(width >= edge for edge in thresholds)
-        found, interval = shortest_pulse(writes)
-        assert found >= 0.35 and found - interval < 0.35
+@pytest.mark.parametrize("thresholds", [{0: 0.30, 8: 0.35}, {0: 0.35, 8: 0.30}])
+def test_the_bisection_over_the_row_finds_the_worst_cell_in_both_orders(thresholds):
+    # each column writes from its own threshold on, judged by judge_row; the figure is the larger
+    # threshold and the worst column the one that has it
+    record = []
+
+    def writes(width):
+        unwritten = tuple(column for column, edge in thresholds.items() if width < edge)
+        time, wwl, w0, cells, d, wwl_next = row_waves(width=width, unwritten=unwritten)
+        record.append(judge_row(1, width, SUPPLY, time, wwl, w0, cells, write_pulse.SEQUENCE_COLUMNS, d, wwl_next, True))
+        return record[-1].verdict == "written"
+
+    found, interval = shortest_pulse(writes)
+    worst = max(thresholds, key=thresholds.get)
+    assert found >= thresholds[worst] and found - interval < thresholds[worst]
+    assert least_writing(record) == found
+    assert worst_column(record) == worst
+
+
+@pytest.mark.parametrize("order", [[0, 8], [8, 0]])
+def test_an_exact_tie_goes_to_the_lowest_column_in_both_orders(order):
+    # both held at the rails and both at the same level when WWL fell
+    columns = order + [c for c in range(decks.COLUMNS) if c not in order]
+    trial = judge_row_waves(unwritten=tuple(order), columns=columns)
+    assert (trial.verdict, trial.worst) == ("held", 0)
+
+
+@pytest.mark.parametrize("order", [[2, 6], [6, 2]])
+def test_cells_within_the_tie_are_told_apart_by_the_level_at_the_fall_in_both_orders(order):
+    # column 6 ends 0.5 mV nearer its value than column 2, within the tie, but got less far at the fall
+    columns = order + [c for c in range(decks.COLUMNS) if c not in order]
+    time, wwl, w0, cells, d, wwl_next = row_waves(unwritten=(2, 6), lean={2: 0.8, 6: 0.5})
+    q, qb = cells[6]
+    cells[6] = (q + 0.0005, qb)
+    trial = judge_row(1, 0.3, SUPPLY, time, wwl, w0, cells, columns, d, wwl_next, True)
+    assert (trial.verdict, trial.worst) == ("held", 6)
 
 
 @pytest.mark.parametrize("record", [
@@ -280,9 +338,11 @@ def test_a_record_in_which_every_trial_wrote_names_no_worst_column():
 
 def test_the_write_deck_holds_d_and_the_next_word_line_as_pulses_and_starts_the_replicas_row_0_at_stored():
     lines = decks.write_deck()
+    edge = f"{decks.WRITE_EDGE:g}n"
     for k in range(decks.ROWS):
-        assert f"Vd{k} d{k} 0 pulse({{vdd*(1-stored)}} {{vdd*(1-stored)}} 0 0.05n 0.05n 100n 200n)" in lines
-    assert f"Vwwl{decks.NEXT_ROW} wwl{decks.NEXT_ROW} 0 pulse(0 0 0 0.05n 0.05n 0.45n 100n)" in lines
+        assert f"Vd{k} d{k} 0 pulse({{vdd*(1-stored)}} {{vdd*(1-stored)}} 0 {edge} {edge} 100n 200n)" in lines
+    flat = f"{decks.NEXT_WIDTH - decks.WRITE_EDGE:g}n"
+    assert f"Vwwl{decks.NEXT_ROW} wwl{decks.NEXT_ROW} 0 pulse(0 0 0 {edge} {edge} {flat} 100n)" in lines
     text = "\n".join(lines)
     assert f"v({decks.node(decks.REPLICA, 'xr0_q')})={{vdd*stored}}" in text
     assert f"v({decks.node(decks.REPLICA, 'xr1_q')})={{vdd}}" in text

@@ -318,11 +318,11 @@ WRITE_Q = f"v({node(FAR_COLUMN, f'xr{WRITE_FAR_ROW}_q')})"
 WRITE_QB = f"v({node(FAR_COLUMN, f'xr{WRITE_FAR_ROW}_qb')})"
 WRITE_W0 = f"v(xrf.w0_{WRITE_FAR_ROW})"
 WRITE_NEXT = f"v(wwl{NEXT_ROW})"
-WRITE_D = "v(d0)"
+WRITE_D = [f"v(d{k})" for k in range(ROWS)]
 # every cell of the written row, the replica's included: column -> (Q, QB)
 WRITE_CELLS = {column: (f"v({node(column, f'xr{WRITE_FAR_ROW}_q')})", f"v({node(column, f'xr{WRITE_FAR_ROW}_qb')})")
                for column in range(COLUMNS)}
-WRITE_SAVED = ([f"v(wwl{WRITE_FAR_ROW})", WRITE_W0, WRITE_NEXT, WRITE_D]
+WRITE_SAVED = ([f"v(wwl{WRITE_FAR_ROW})", WRITE_W0, WRITE_NEXT] + WRITE_D
                + [name for column in range(COLUMNS) for name in WRITE_CELLS[column]])
 # QB's fall in a write of 1, in fractions of the supply, and the bitcell's schematic, which names
 # the access
@@ -337,11 +337,10 @@ def write_sources(stored, held_as_pulses=False):
     With held_as_pulses, every D and the next row's WWL are pulse sources that hold their level
     until the write bench sets their pulses for a trial of the back-to-back sequence."""
     pulse = (f"pulse(0 {{vdd}} {WRITE_START:g}n {WRITE_EDGE:g}n {WRITE_EDGE:g}n {1 - WRITE_EDGE:g}n 100n)")
-    level = "vdd" if stored == 0 else f"{{vdd*(1-{stored})}}"
+    level = "{vdd}" if stored == 0 else f"{{vdd*(1-{stored})}}"
     fixed = {f"d{k}": level for k in range(ROWS)}
     if held_as_pulses:
-        text = "{vdd}" if level == "vdd" else level
-        fixed = {f"d{k}": f"pulse({text} {text} 0 {WRITE_EDGE:g}n {WRITE_EDGE:g}n 100n 200n)" for k in range(ROWS)}
+        fixed = {f"d{k}": f"pulse({level} {level} 0 {WRITE_EDGE:g}n {WRITE_EDGE:g}n 100n 200n)" for k in range(ROWS)}
         fixed[f"wwl{NEXT_ROW}"] = f"pulse(0 0 0 {WRITE_EDGE:g}n {WRITE_EDGE:g}n {NEXT_WIDTH - WRITE_EDGE:g}n 100n)"
     fixed[f"wwl{WRITE_FAR_ROW}"] = pulse
     return sources(fixed, {}) + loads()

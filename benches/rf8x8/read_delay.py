@@ -65,6 +65,10 @@ def recovery(table, supply):
     q_back = crossing(time, table[Q], RECOVERED * supply, rising=True, after=pre_fall)
     rbl_up = crossing(time, table[RBL], RBL_UP * supply, rising=True, after=pre_fall)
     start = float(np.interp(rbl_up, time, table[SENSE_N]))
+    # the hand estimate (bench sense_hand) times SENSE_N's fall from the supply
+    if start < RECOVERED * supply:
+        raise MeasureError(f"SENSE_N is already at {start:.3f} V when RBL passes {RBL_UP * 100:.0f} % of the supply, so its "
+                           "discharge does not start from the supply as the hand estimate takes it")
     return (sensed - pre_fall) * 1e9, (q_back - pre_fall) * 1e9, (sensed - rbl_up) * 1e9, start
 
 

@@ -39,7 +39,7 @@ MAX_STEP = 10.0         # ps; set with --at step_ps=VALUE for a study
 # two pulse corners at the same instant stopped ngspice with "timestep too small" at tt, and an
 # earlier change leaves D a shorter hold, so the lead errs on the pessimistic side.
 LEAD = 0.5e-3
-TIE = 1e-3              # V, margins at the judging time closer than this are equal
+TIE = 1e-3              # V, cells within this of the least margin when judged count as equal
 
 
 @dataclass
@@ -85,24 +85,34 @@ def pulse_width(time, wwl, supply):
     return (fall - rise) * 1e9, fall
 
 
-def check_sequence(value, supply, time, fall, d, wwl_next, sequence):
-    """In the sequence, D goes from value to the other one and the next row's WWL rises, each
-    through half the supply as WWL falls through it, and that WWL stays high at least NEXT_WIDTH;
-    in the quiet condition D holds value and the next row's WWL stays low."""
+def check_sequence(value, supply, time, fall, judged, d, wwl_next, sequence):
+    """In the sequence, every D goes from value to the other one and the next row's WWL rises, each
+    through half the supply as WWL falls through it, every D is within LOW of the other rail by the
+    judging time, and that WWL stays high at least NEXT_WIDTH; in the quiet condition every D holds
+    value and the next row's WWL stays low. d holds one vector for each D pin."""
     half = supply / 2
+    if len(d) != ROWS:
+        raise MeasureError(f"the trial holds the vectors of {len(d)} D pins, not of all {ROWS}")
     if not sequence:
-        if np.any(np.abs(d - value * supply) > LOW * supply):
-            raise MeasureError(f"D leaves {value * supply:.3f} V in a quiet trial")
+        for k, pin in enumerate(d):
+            if np.any(np.abs(pin - value * supply) > LOW * supply):
+                raise MeasureError(f"D{k} leaves {value * supply:.3f} V in a quiet trial")
         if np.any(wwl_next > LOW * supply):
             raise MeasureError(f"WWL{NEXT_ROW} rises in a quiet trial")
         return
-    try:
-        change = crossing(time, d, half, rising=value == 0)
-    except MeasureError:
-        raise MeasureError(f"D never goes from {value} to {1 - value} in a trial of the sequence") from None
-    if abs(change - fall) * 1e9 > WIDTH_TOLERANCE:
-        raise MeasureError(f"D passes half the supply {(change - fall) * 1e9:+.4f} ns from WWL{WRITE_FAR_ROW}'s fall, "
-                           "not with it")
+    other = (1 - value) * supply
+    for k, pin in enumerate(d):
+        try:
+            change = crossing(time, pin, half, rising=value == 0)
+        except MeasureError:
+            raise MeasureError(f"D{k} never goes from {value} to {1 - value} in a trial of the sequence") from None
+        if abs(change - fall) * 1e9 > WIDTH_TOLERANCE:
+            raise MeasureError(f"D{k} passes half the supply {(change - fall) * 1e9:+.4f} ns from WWL{WRITE_FAR_ROW}'s "
+                               "fall, not with it")
+        level = float(np.interp(judged, time, pin))
+        if abs(level - other) > LOW * supply:
+            raise MeasureError(f"D{k} is at {level:.3f} V when the latch is judged, not within {LOW * 100:.0f} % of the "
+                               f"supply of {other:.3f} V")
     try:
         rise = crossing(time, wwl_next, half, rising=True)
     except MeasureError:
@@ -117,6 +127,17 @@ def check_sequence(value, supply, time, fall, d, wwl_next, sequence):
         raise MeasureError(f"WWL{NEXT_ROW} is high for {(end - rise) * 1e9:.4f} ns, under {NEXT_WIDTH:g} ns")
 
 
+def worst_cell(columns, value, judged_levels, at_fall):
+    """The column whose cell leans least towards its value when judged. Cells within TIE of the
+    least margin (all still at the old rails, say) are told apart by how far each got when WWL
+    fell, and an exact tie there goes to the lowest column, whatever the order of columns."""
+    def lean(levels, column):
+        return margin(written_value(column, value), *levels[column])
+    least = min(lean(judged_levels, column) for column in columns)
+    near = [column for column in columns if lean(judged_levels, column) <= least + TIE]
+    return min(near, key=lambda column: (lean(at_fall, column), column))
+
+
 def judge_row(value, width, supply, time, wwl, w0, cells, columns, d=None, wwl_next=None, sequence=False):
     """The trial of a pulse of width ns from the transient's vectors: cells maps each column to its
     Q and QB, and every column of columns is judged. The trial writes once every one of them holds
@@ -125,9 +146,11 @@ def judge_row(value, width, supply, time, wwl, w0, cells, columns, d=None, wwl_n
     missing = [column for column in columns if column not in cells]
     if not columns or missing:
         raise MeasureError(f"no vectors of column {', '.join(map(str, missing))}" if missing else "no column to judge")
+    if sequence and (d is None or wwl_next is None):
+        raise MeasureError("a trial of the sequence needs the vectors of D and of the next row's WWL")
     vectors = [time, wwl, w0] + [v for column in columns for v in cells[column]]
     if d is not None:
-        vectors += [d, wwl_next]
+        vectors += list(d) + [wwl_next]
     vectors = [np.asarray(v, dtype=float) for v in vectors]
     time, wwl, w0 = vectors[:3]
     if len(time) < 2 or any(len(v) != len(time) for v in vectors):
@@ -142,9 +165,9 @@ def judge_row(value, width, supply, time, wwl, w0, cells, columns, d=None, wwl_n
     simulated, fall = pulse_width(time, wwl, supply)
     if abs(simulated - width) > WIDTH_TOLERANCE:
         raise MeasureError(f"WWL is {simulated:.4f} ns wide at half the supply, not the {width:.4f} ns asked for")
-    if d is not None:
-        check_sequence(value, supply, time, fall, vectors[-2], vectors[-1], sequence)
     judged = fall + JUDGE * 1e-9
+    if d is not None:
+        check_sequence(value, supply, time, fall, judged, vectors[3 + 2 * len(columns):-1], vectors[-1], sequence)
     if time[-1] < judged * (1 - 1e-9):
         raise MeasureError(f"the transient stopped at {time[-1] * 1e9:.3f} ns, before the judging time "
                            f"{judged * 1e9:.3f} ns")
@@ -156,16 +179,9 @@ def judge_row(value, width, supply, time, wwl, w0, cells, columns, d=None, wwl_n
                      for column, (q, qb) in levels.items()}
     verdicts = {column: judge_latch(written_value(column, value), q, qb, supply)
                 for column, (q, qb) in judged_levels.items()}
-    # the worst cell leans least towards its value when judged; cells that are equal there within
-    # TIE (all still at the old rails, say) are told apart by how far each got when WWL fell
     at_fall = {column: (float(np.interp(fall, time, q)), float(np.interp(fall, time, qb)))
                for column, (q, qb) in levels.items()}
-
-    def lean(column):
-        written = written_value(column, value)
-        return round(margin(written, *judged_levels[column]) / TIE), margin(written, *at_fall[column])
-
-    worst = min(columns, key=lean)
+    worst = worst_cell(columns, value, judged_levels, at_fall)
     if all(verdict == "written" for verdict in verdicts.values()):
         verdict = "written"
     elif "between" in verdicts.values():
@@ -290,13 +306,13 @@ class WriteBench:
         self.set_pulse(NEXT_SOURCE, 0, self.supply if sequence else 0, turn, (NEXT_WIDTH - WRITE_EDGE) * 1e-9, 1e-7)
         stop = (WRITE_START + WRITE_EDGE + width + JUDGE) * 1e-9 + 10 * self.step
         self.session.command(f"tran {self.step:.6g} {stop:.9g} 0 {self.step:.6g}")
-        names = ["time", WWL, WRITE_W0, WRITE_D, WRITE_NEXT] + [name for cell in WRITE_CELLS.values() for name in cell]
+        names = ["time", WWL, WRITE_W0, WRITE_NEXT] + WRITE_D + [name for cell in WRITE_CELLS.values() for name in cell]
         self.waves = {name: self.session.vector(name) for name in names}
         self.session.command("destroy all")
         cells = {column: (self.waves[q], self.waves[qb]) for column, (q, qb) in WRITE_CELLS.items()}
         return judge_row(value, width, self.supply, self.waves["time"], self.waves[WWL], self.waves[WRITE_W0], cells,
-                         SEQUENCE_COLUMNS if sequence else QUIET_COLUMNS, self.waves[WRITE_D], self.waves[WRITE_NEXT],
-                         sequence)
+                         SEQUENCE_COLUMNS if sequence else QUIET_COLUMNS, [self.waves[name] for name in WRITE_D],
+                         self.waves[WRITE_NEXT], sequence)
 
     def search(self, value, sequence=True):
         """The shortest pulse that writes value, the bisection's last interval and the worst column."""

@@ -397,7 +397,8 @@ col_sense fails lvs, the macro drawn without its ring fails `tools/guard_ring_ch
 passes on the clean macro in the tests, and col_wdrv drawn without the psdm over its top p-tap
 fails `tools/implant_check.py`, which finds every tap and diffusion shape inside nsdm or psdm and
 passes on every drawn cell in the tests. That last case is a fault of its own for drc too
-(deleted_tap_implant), and signoff's drc and lvs both pass the bare tap, so it stands open in
+(deleted_tap_implant). A `signoff run --only drc,lvs` on a patched copy passed both drc and lvs,
+and in the sign-off drc does not catch the fault, so it stands open in
 `signoff/pending` with a reason that starts with 'tool:' and the implant check stands in. `doc/budget.rst` gives the time and core-minutes of
 these checks on 2 cores.
 
@@ -405,7 +406,7 @@ these checks on 2 cores.
 
 The macro has no clock. A read and a write are each a sequence of levels on its pins, and a
 controller is designed to the times below. They come from the benches on the extracted macro at
-1.8 V and 27 degC, run rf8x8-2026-12-25c, and where the five corners differ the slowest is given
+1.8 V and 27 degC, run rf8x8-2026-12-25d, and where the five corners differ the slowest is given
 with its corner. One read and one write may run in
 the same cycle on two different rows, never on the same row, and at most one RWL and one WWL are
 high at a time.
@@ -413,12 +414,12 @@ high at a time.
 | step | what the pins do | time | bench and corner |
 |---|---|---|---|
 | precharge | PRE_N low, every RWL low. RBL rises to the supply, and Q rises with it. | RBL of a column of eight cells at 90 % of the supply 0.19 ns after PRE_N falls | pre, ss |
-| precharge after a read of 0 | as above, but SENSE_N must first fall through the sense nfet before Q rises and the keeper's legs turn on again | Q above 90 % of the supply 1.76 ns and SENSE_N below 10 % of it 3.08 ns after PRE_N falls (ss). The shortest precharge after a read of 0 is the SENSE_N time: 2.61 ns at tt, 3.08 ns at ss, 2.27 ns at ff, 2.46 ns at sf and 2.78 ns at fs | read (rows sense_recovery and q_recovery), every corner, code 3 |
+| precharge after a read of 0 | as above, but SENSE_N must first fall through the sense nfet before Q rises and the keeper's legs turn on again | Q above 90 % of the supply 1.76 ns and SENSE_N below 10 % of it 3.08 ns after PRE_N falls (ss). The shortest precharge after a read of 0 is the SENSE_N time, by the plan's rule that SENSE_N be below 10 % when PRE_N rises: 2.61 ns at tt, 3.08 ns at ss, 2.27 ns at ff, 2.46 ns at sf and 2.78 ns at fs | read (rows sense_recovery and q_recovery), every corner, code 3 |
 | read | PRE_N rises, then one RWL rises. RWL must fall again before PRE_N falls. The read bench raises RWL 0.5 ns after PRE_N, each edge in 100 ps, and lets RWL fall 0.2 ns before PRE_N. | Q valid from the read delay after RWL's 50 % point until PRE_N next falls: 0.994 ns with 10 fF on Q and 1.286 ns with 50 fF at ss, code 3 (0.974 ns at code 0) | read, ss |
 | held read | PRE_N and RWL stay high for as long as you like | a read of 1 holds Q at the supply without a time limit | long_hold, every corner, code 0 |
 | write | hold D at the value and raise one WWL. That row's W0 falls with it. | WWL high for at least 0.414 ns (write_pulse, fs), judged in the back-to-back sequence below on every cell of the row (0.391 ns with D and the other word lines held still). Use at least 0.83 ns, twice the worst, as the calibration fill and the pattern test will. | write, fs |
 | D setup and hold | D at its new value when WWL starts to rise (the bench sets D 0.1 ns before). D may change as WWL falls through half the supply, with 50 ps edges, and the next row's WWL may rise at that moment: a hold of 0 ns at the 50 % points. | the sequence that write_pulse is judged in: as WWL0 falls, every D goes to the other value and WWL1 rises for a 0.5 ns write of row 1 | write, every corner |
-| W0 release | after WWL falls, row_w0 keeps that row's W0 low | W0 back above 90 % of the supply 0.78 to 1.10 ns after WWL falls (1.096 ns at sf). Until then the written cell's Q pull-down is off. | write (row w0_release), every corner |
+| W0 release | after WWL falls, row_w0 keeps that row's W0 low | W0 back through half the supply 0.78 to 1.10 ns after WWL falls (1.096 ns at sf). Until then the written cell's Q pull-down is off. | write (row w0_release), every corner |
 | keeper code | KT1 and KT0 | tie both high (code 3) until the calibration exists. The read delay is bounded at code 3, and the code-3 keeper current is at most 0.173 of the read-stack current (fs). long_hold and read_disturb are judged at code 0, the weakest, and are not run at code 3. | read and keeper, every corner |
 
 ### Read path
@@ -454,7 +455,7 @@ so a design that loads Q more heavily must allow for it.
 
 ![rf8x8 read at ss](doc/img/rf8x8_read_ss.png)
 
-The picture is made by `make read-plot RUN=rf8x8-2026-12-25c` from the run's waveforms at ss,
+The picture is made by `make read-plot RUN=rf8x8-2026-12-25d` from the run's waveforms at ss,
 after it checks that they give the run's delay. It shows the recovery that follows the read too.
 
 The same session gives a hand estimate. RBL has 28.9 fF at 1 GHz in the read state (the imaginary
@@ -474,9 +475,10 @@ After a read of 0 the column is not ready at once. In the code-3 transient RWL7 
 and PRE_N at 3.7 ns, once RBL has reached 0. The precharge brings RBL back within about 0.4 ns,
 but SENSE_N must then be discharged through the sense inverter's nfet, and only as it falls do Q
 rise and the keeper's legs turn on again. The bench times, from PRE_N falling through half the
-supply, SENSE_N falling below 10 % of the supply (row sense_recovery, the shortest precharge after
-a read of 0) and Q rising above 90 % (row q_recovery), both printed at every corner (run
-rf8x8-2026-12-25c):
+supply, SENSE_N falling below 10 % of the supply (row sense_recovery) and Q rising above 90 % (row
+q_recovery), both printed at every corner (run rf8x8-2026-12-25d). By the plan's rule that SENSE_N
+be below 10 % of the supply when PRE_N rises, sense_recovery is the shortest precharge after a read
+of 0; no bench reads again after a precharge that short.
 
 | corner | SENSE_N below 10 % (ns) | Q above 90 % (ns) | RBL at 90 % to SENSE_N at 10 % (ns) |
 |---|---|---|---|
@@ -490,8 +492,9 @@ The discharge is most of it, and a hand estimate checks it at ss (bench sense_ha
 `benches/rf8x8/sense_hand.sp`, row sense_discharge_estimate). An extracted col_sense with RBL at
 the supply, a code-3 col_keeper on SENSE_N and 10 fF on Q, with SENSE_N held by a source at 10 % to
 100 % of the supply in 5 % steps, gives at each level the current that the sense nfet sinks
-(9.4 uA at 10 % to 30.7 uA at the supply, ss) and SENSE_N's capacitance at 10 MHz (about 19 fF
-with SENSE_N high, 57 fF with it low, where the keeper's long-channel legs are on). The integral
+(9.4 uA at 10 % to 30.7 uA at the supply, ss) and SENSE_N's capacitance at 10 MHz (19 to 24 fF
+with SENSE_N at 70 % of the supply or more, 57 fF at 10 %, where the keeper's long-channel legs
+are on). The integral
 of C dV over that current, from the supply, where SENSE_N stands when RBL passes 90 % of the supply
 (1.80 V at ss), down to 10 % is 2.737 ns against 2.689 ns from the bench, and a test holds the two
 within a third of each other. The capacitance must be taken at a low frequency: the same copy at
@@ -584,29 +587,32 @@ The figures after the change are from run rf8x8-2026-12-24e and those before fro
 write-before-2026-12-24 (`doc/runs/`), the same bench in the quiet condition on the build with the
 earlier row_w0 (pfet 0.84/0.15 um, nfet 0.42/0.15 um).
 
-The sequence then lengthens the write of 1 (run rf8x8-2026-12-25c). The quiet figures of that run
+The sequence then lengthens the write of 1 (run rf8x8-2026-12-25d). The quiet figures of that run
 are those of run rf8x8-2026-12-24e at every corner but fs, where the write of 1 is one last
 interval (3.7 ps) shorter. The quiet condition's deck differs from the earlier one in two ways: D
 comes from pulse sources, whose corners add time steps, and the replica's cell in row 0 flips in a
 write of 1 too. Which of the two moves the figure at fs was not traced.
 
-| corner | write of 1, quiet (ns) | write of 1, sequence (ns) | write of 0, quiet, sequence (ns) | write_pulse (ns) | worst column, write of 1 |
+| corner | write of 1, quiet (ns) | write of 1, sequence (ns) | write of 0, quiet, sequence (ns) | write_pulse (ns) | worst column, write of 1, of 0 |
 |---|---|---|---|---|---|
-| tt | 0.154 | 0.172 | 0.080, 0.080 | 0.172 | 8 |
-| ss | 0.284 | 0.325 | 0.098, 0.098 | 0.325 | 0 |
-| ff | 0.109 | 0.113 | 0.065, 0.069 | 0.113 | 8 |
-| sf | 0.106 | 0.109 | 0.072, 0.076 | 0.109 | 8 |
-| fs | 0.391 | 0.414 | 0.087, 0.087 | 0.414 | 8 |
+| tt | 0.154 | 0.172 | 0.080, 0.080 | 0.172 | 8, 5 |
+| ss | 0.284 | 0.325 | 0.098, 0.098 | 0.325 | 0, 5 |
+| ff | 0.109 | 0.113 | 0.065, 0.069 | 0.113 | 8, 5 |
+| sf | 0.106 | 0.109 | 0.072, 0.076 | 0.109 | 8, 5 |
+| fs | 0.391 | 0.414 | 0.087, 0.087 | 0.414 | 8, 5 |
 
-At the shortest pulse the latch is nearly balanced when WWL0 falls, and nothing pulls Q down until
-W0 rises, so WBL's falling edge kicks it back and WWL1's rise couples into W0 of row 0 (design
-review S1). The limit is met at every corner, with 0.414 ns at fs. The worst column is that of the
-cell furthest from its value in the longest pulse that did not write, 3.7 ps under the figure; in
-that trial most of the data columns are still unwritten (at fs all eight, at ss columns 0, 1, 2, 6
-and 7), so their shortest pulses lie within one last interval of each other and the bench does not
-tell them apart further. The replica, whose WBL never moves, is always written first. The
-calibration's fill and the pattern test must use a WWL pulse of at least twice the worst figure,
-0.83 ns.
+The design review's probe (S1) found the latch nearly balanced when WWL0 falls at the shortest
+pulse, with nothing pulling Q down until W0 rises, so that WBL's falling edge kicks it back and
+WWL1's rise couples into W0 of row 0; this bench did not separate the two. The limit is met at every corner, with 0.414 ns at fs.
+
+The worst column (rows write1_worst_column and write0_worst_column) is that of the cell furthest
+from its value in the longest pulse that did not write, 3.7 ps under the figure. Cells within 1 mV
+of each other there, such as cells still at the old rails, are told apart by how far each got when
+WWL0 fell, and an exact tie goes to the lower column. In that trial five to eight of the data
+columns are still unwritten in the write of 1 at every corner, and three to eight in the write of 0
+(the write bench's log of run rf8x8-2026-12-25d lists them), so their shortest pulses lie within
+one last interval of each other, and the bench does not tell them apart further. The calibration's fill and the pattern test must use a WWL pulse of
+at least twice the worst figure, 0.83 ns.
 
 A hand estimate checks the bench's QB fall at ss (bench write_hand, row write_estimate). QB has
 3.84 fF at 1 GHz in the extracted macro. With Q held at the supply less the access's threshold
@@ -630,7 +636,7 @@ CI extracts the macro with capacitance only (`parasitics = "c"`, set through the
 `[vars]`). `make rc-margin RUN=rc-margin-NAME` (`design/rc_margin.py`) runs the read at ss and the
 write at ss and fs on one build twice, with C as CI does and with wire and contact resistance too
 (`signoff sim ... -D parasitics=rc`), and writes both to `doc/runs/RUN.csv`. Run
-rc-margin-2026-12-25, on the build of run rf8x8-2026-12-25c:
+rc-margin-2026-12-25, on the build of run rf8x8-2026-12-25d:
 
 | bench, corner | row | C (ns) | RC (ns) | RC over C |
 |---|---|---|---|---|
@@ -655,7 +661,8 @@ because RC costs several times as much: in this run, six at a time on the machin
 read at ss took 570 s with RC against 84 s with C, and the write 1675 s and 1622 s against 263 s
 and 261 s, extraction included (the run's file gives each), where the whole rf8x8 sign-off in CI
 takes about 7 minutes on 2 cores. The write bench allows 60 minutes a corner (`minutes = 60` in
-`signoff/rf8x8.toml`), because its RC run at ss took over signoff's default of 30.
+`signoff/rf8x8.toml`), because a first RC run of it at ss stopped at signoff's default of 30
+minutes; the next, in this run, took 28.
 
 `make bench` prints the time to write rf8x8 (GDS and SPICE) and a 64x64 mirrored tiling of sram8t,
 each as a whole process, with the cell counts and the ratio to an 8x8 tiling. The plan asks for
