@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 # Guard ring check
 
-import argparse
 import sys
 
 import klayout.db as db
 
+import layout_read
 from layout_read import CheckError, read, region, texts, um
 
 TAP, PSDM = (65, 44), (94, 20)
@@ -97,16 +97,7 @@ def check(path, name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check that a closed p+ ring on VSS surrounds every gate of a cell.")
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    args = parser.parse_args(argv)
-    try:
-        print(check(args.gds, args.cell))
-    except CheckError as error:
-        print(f"guard ring FAIL: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return layout_read.main(check, "Check that a closed p+ ring on VSS surrounds every gate of a cell.", "guard ring", argv)
 
 
 if __name__ == "__main__":

@@ -4,9 +4,9 @@
 # It stands in for the sign-off's decks, which passed a col_wdrv whose p-tap had lost its psdm
 # (the pending row rf8x8:faults:deleted_tap_implant says what was seen).
 
-import argparse
 import sys
 
+import layout_read
 from layout_read import CheckError, read, region, um
 
 DIFF, TAP = (65, 20), (65, 44)
@@ -34,16 +34,7 @@ def check(path, name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check that every tap and diffusion shape of a cell lies inside nsdm or psdm.")
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    args = parser.parse_args(argv)
-    try:
-        print(check(args.gds, args.cell))
-    except CheckError as error:
-        print(f"implant FAIL: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return layout_read.main(check, "Check that every tap and diffusion shape of a cell lies inside nsdm or psdm.", "implant", argv)
 
 
 if __name__ == "__main__":

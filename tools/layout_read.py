@@ -1,6 +1,7 @@
 # GDS reading shared by the project's own layout checks (tools/guard_ring_check.py and
 # tools/implant_check.py)
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -52,3 +53,18 @@ def read(path, name):
         names = sorted(c.name for c in layout.each_cell())
         raise CheckError(f"{path}: no cell {name} (cells: {', '.join(names) or 'none'})")
     return layout, cell
+
+
+def main(check, description, label, argv=None):
+    """The command line of a check(gds, cell) that returns a line or raises CheckError: the line on
+    standard output and exit 0, or 'LABEL FAIL: reason' on standard error and exit 1."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    args = parser.parse_args(argv)
+    try:
+        print(check(args.gds, args.cell))
+    except CheckError as error:
+        print(f"{label} FAIL: {error}", file=sys.stderr)
+        return 1
+    return 0
