@@ -609,4 +609,5 @@ so S1 to S4 here are other cases than the second review's S1 to S4 above.
      - Run rf8x8-2026-12-25d (the fault open as listed, its stand-in caught);
        ``tests/test_implant_check.py`` (a tap whose implant ends at its edge and one grid step
        short of it, a tap covered by both implants together, a bare tap and a bare diffusion, a
-       cell with neither, a missing, a garbled and a wrong-cell input, every drawn cell).
+       cell with neither, every drawn cell); ``tests/test_layout_read.py`` (a missing, a garbled
+       and a wrong-cell input, for both layout checks).

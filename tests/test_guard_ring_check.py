@@ -99,18 +99,3 @@ def test_no_devices(tmp_path):
     cell = Cell("ringed")
     guard_ring(cell, (1000, 1000, 2000, 2000), mark=None)
     fails(run_check(write(cell, tmp_path)), "ringed: no devices")
-
-
-def test_missing_file(tmp_path):
-    fails(run_check(tmp_path / "none.gds"), "none.gds: no such GDS file")
-
-
-def test_garbled_file(tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"\xff" * 40)
-    fails(run_check(path), "garbled.gds: can't be read as GDS")
-
-
-def test_cell_not_in_the_gds(tmp_path):
-    cell, _, _ = ringed()
-    fails(run_check(write(cell, tmp_path), "nokit_cell"), "no cell nokit_cell (cells: ringed)")

@@ -99,21 +99,6 @@ def test_a_cell_with_no_tap_or_diffusion_fails(tmp_path):
     fails(run_check(write(cell, tmp_path)), "implanted: no tap 65/44 and no diff 65/20, so nothing to check")
 
 
-def test_missing_file(tmp_path):
-    fails(run_check(tmp_path / "none.gds"), "none.gds: no such GDS file")
-
-
-def test_garbled_file(tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"\xff" * 40)
-    fails(run_check(path), "garbled.gds: can't be read as GDS")
-
-
-def test_cell_not_in_the_gds(tmp_path):
-    cell, _ = drawn()
-    fails(run_check(write(cell, tmp_path), "nokit_cell"), "no cell nokit_cell (cells: implanted)")
-
-
 @pytest.mark.parametrize("name", CELLS)
 def test_every_drawn_cell_passes(name):
     # make gds draws them before pytest runs
