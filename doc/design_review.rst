@@ -496,7 +496,8 @@ S1 to S3 and S7 come from probes of the extracted macro in the sequences that a 
 the macro extracted with wire and contact resistance, and from single shapes deleted at random.
 S4 to S6 come from following the README on a clean clone with an empty HOME, its own size change
 (XRA at 0.50 um) included. They keep the labels of the sixth round of the plan's design review,
-so S1 to S4 here are other cases than the second review's S1 to S4 above.
+so S1 to S4 here are other cases than the second review's S1 to S4 above. R1 comes from a later
+report on the documents.
 
 .. list-table::
    :header-rows: 1
@@ -611,3 +612,9 @@ so S1 to S4 here are other cases than the second review's S1 to S4 above.
        short of it, a tap covered by both implants together, a bare tap and a bare diffusion, a
        cell with neither, every drawn cell); ``tests/test_layout_read.py`` (a missing, a garbled
        and a wrong-cell input, for both layout checks).
+   * - R1
+     - The README gave the write pulses without their 50 ps WWL edges and did not say that the
+       write of 1 also fails at ss, -40 degC, 1.62 V.
+     - low
+     - The README and ``signoff/pending`` say both.
+     - None (documents only).
