@@ -417,7 +417,7 @@ high at a time.
 | precharge after a read of 0 | as above, but SENSE_N must first fall through the sense nfet before Q rises and the keeper's legs turn on again | Q above 90 % of the supply 1.76 ns and SENSE_N below 10 % of it 3.08 ns after PRE_N falls (ss). The shortest precharge after a read of 0 is the SENSE_N time, by the plan's rule that SENSE_N be below 10 % when PRE_N rises: 2.61 ns at tt, 3.08 ns at ss, 2.27 ns at ff, 2.46 ns at sf and 2.78 ns at fs | read (rows sense_recovery and q_recovery), every corner, code 3 |
 | read | PRE_N rises, then one RWL rises. RWL must fall again before PRE_N falls. The read bench raises RWL 0.5 ns after PRE_N, each edge in 100 ps, and lets RWL fall 0.2 ns before PRE_N. | Q valid from the read delay after RWL's 50 % point until PRE_N next falls: 0.994 ns with 10 fF on Q and 1.286 ns with 50 fF at ss, code 3 (0.974 ns at code 0) | read, ss |
 | held read | PRE_N and RWL stay high for as long as you like | a read of 1 holds Q at the supply without a time limit | long_hold, every corner, code 0 |
-| write | hold D at the value and raise one WWL. That row's W0 falls with it. | WWL high for at least 0.414 ns (write_pulse, fs) with 50 ps edges at the WWL pin, judged in the back-to-back sequence below on every cell of the row (0.391 ns with D and the other word lines held still). A slower edge, such as a small standard-cell buffer's, needs a longer pulse. Use at least 0.83 ns at 1.8 V, twice the worst with those edges, as the calibration fill and the pattern test will (at -40 degC and 1.62 V it fails to write a 1 at ss and fs). | write, fs |
+| write | hold D at the value and raise one WWL. That row's W0 falls with it. | WWL high for at least 0.414 ns (write_pulse, fs) with 50 ps edges at the WWL pin, judged in the back-to-back sequence below on every cell of the row (0.391 ns with D and the other word lines held still). A slower edge, such as a small standard-cell buffer's, needs a longer pulse. Use at least 0.83 ns at 1.8 V (at -40 degC and 1.62 V it fails to write a 1 at ss and fs). That is twice the worst with those edges, and the calibration fill and the pattern test will use it. | write, fs |
 | D setup and hold | D at its new value when WWL starts to rise (the bench sets D 0.1 ns before). D may change as WWL falls through half the supply, with 50 ps edges, and the next row's WWL may rise at that moment: a hold of 0 ns at the 50 % points. | the sequence that write_pulse is judged in: as WWL0 falls, every D goes to the other value and WWL1 rises for a 0.5 ns write of row 1 | write, every corner |
 | W0 release | after WWL falls, row_w0 keeps that row's W0 low | W0 back through half the supply 0.78 to 1.10 ns after WWL falls (1.096 ns at sf). Until then the written cell's Q pull-down is off. | write (row w0_release), every corner |
 | keeper code | KT1 and KT0 | tie both high (code 3) until the calibration exists. The read delay is bounded at code 3, and the code-3 keeper current is at most 0.173 of the read-stack current (fs). long_hold and read_disturb are judged at code 0, the weakest, and are not run at code 3. | read and keeper, every corner |
