@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from agotile import netlist, tech
-from agotile.taps import TAP_HEIGHT, tap_row
+from agotile.taps import EDGE_GAP, EDGE_TAP_CENTRE, edge_tap_row
 from agotile.tech import rule, snap  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,8 +34,9 @@ class Frame:
 
     @property
     def well_edge(self):
-        """Least x at which a column cell's nwell may meet its top or bottom edge: difftap.11
-        from the bitcell's tap, which meets it there."""
+        """Least x at which a column cell's nwell meets its top or bottom edge: difftap.11 right
+        of the end of the bitcell's tap. The tap stands EDGE_GAP inside the edge, more than
+        difftap.11, so this keeps the well further from the tap than the rule asks."""
         return self.tap[1] + rule("difftap.11")
 
     @property
@@ -72,7 +73,7 @@ def bitcell_frame(sizes=BITCELL_SIZES, cell=None):
     cell = cell or bitcell(sizes)
     tracks = {pin.net: (pin.box[0], pin.box[2]) for pin in cell.pins if pin.layer == "met2"}
     lines = {pin.net: (pin.box[1], pin.box[3]) for pin in cell.pins if pin.layer == "met3"}
-    taps = [box for box in cell.shapes["tap"] if box[1] <= 0 < box[3]]
+    taps = [box for box in cell.shapes["tap"] if box[1] == EDGE_GAP]
     implants = [box for box in cell.shapes["psdm"] if box[1] <= 0 < box[3]]
     if not taps or not implants:
         raise ValueError("the bitcell has no substrate tap along its bottom edge")
@@ -129,23 +130,14 @@ def poly_contact(cell, x, y, poly="y", li="y"):
 def edge_tap(cell, x1, x2, edge):
     """A substrate tap along the bottom edge (edge 0) or the top edge (edge = the cell's height).
 
-    The tap runs into the edge, where a mirrored neighbour's tap meets it, and its licons keep half
-    the licon spacing from the edge, as in the bitcell. Returns the y of its contacts."""
-    centre = TAP_HEIGHT // 2 + rule("licon.2") // 2 - rule("licon.5c")
-    if edge == 0:
-        tap_row(cell, "p", x1, x2, centre)
-        cell.rect("tap", x1, 0, x2, centre)
-        return centre
-    tap_row(cell, "p", x1, x2, edge - centre)
-    cell.rect("tap", x1, edge - centre, x2, edge)
-    return edge - centre
+    The tap stands EDGE_GAP inside the edge, as the bitcell's does, so that a neighbour's edge tap
+    faces it across the seam at difftap.3. Returns the y of its contacts."""
+    return edge_tap_row(cell, "p", x1, x2, edge, "bottom" if edge == 0 else "top")
 
 
 def edge_tap_span(frame, limit):
-    """x span of an edge tap that ends at or left of limit and whose licons fall on the bitcell's.
-
-    A shorter copy of the bitcell's tap, less whole contact pitches at its right end, so that where
-    the two meet across an edge their contacts line up, as Magic's contact rules want."""
+    """x span of an edge tap that ends at or left of limit: the bitcell's tap span, less whole
+    contact pitches at its right end."""
     pitch = LICON + rule("licon.2")
     x1, x2 = frame.tap
     while x2 > limit:
@@ -158,9 +150,8 @@ def edge_tap_span(frame, limit):
 def edge_tap_stack(cell, x, edge, top="met2"):
     """A via stack from an edge tap's li up to top, lifted off the edge like the bitcell's, so
     that it keeps ct.2 and m1.2 from the mirrored neighbour's; each pad is long along the edge."""
-    centre = TAP_HEIGHT // 2 + rule("licon.2") // 2 - rule("licon.5c")
     lift = max(rule("ct.2") // 2 + rule("ct.1") // 2, rule("m1.2") // 2 + rule("via.1a") // 2 + rule("via.4a"))
-    tap_y, stack_y = (centre, lift) if edge == 0 else (edge - centre, edge - lift)
+    tap_y, stack_y = (EDGE_TAP_CENTRE, lift) if edge == 0 else (edge - EDGE_TAP_CENTRE, edge - lift)
     cell.rect("li", x - LI // 2, min(tap_y, stack_y) - LI // 2, x + LI // 2, max(tap_y, stack_y) + LI // 2)
     cell.via_stack("li", top, x, stack_y, long="x")
 

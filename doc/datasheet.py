@@ -23,6 +23,7 @@ from agotile.command import quiet_interrupt  # noqa: E402
 
 quiet_interrupt(__name__, "datasheet")
 
+from agotile.taps import EDGE_GAP  # noqa: E402
 from benches.curves import MeasureError, lobes, write_trip  # noqa: E402
 from benches.report import read_table  # noqa: E402
 from doc.record import RecordError, check_build, signoff_file  # noqa: E402
@@ -576,7 +577,8 @@ def write_document(path, run, verdict, config, figures, devices, layout, butterf
         "by W0, weakens the latch while a 1 is written."))
     out.append(paragraph(
         f"The tile measures {width:g} um by {height:g} um, including its share of the well and substrate taps. "
-        "An array repeats it mirrored, so contacts, taps and bit lines are shared on its edges."))
+        "An array repeats it mirrored, so word-line contacts and bit lines are shared on its edges, and the "
+        "substrate taps of two mirrored rows face each other across their shared edge."))
 
     out.append(heading("Ports", "-"))
     out.append(paragraph("Q and QB are labelled on met1, so that a testbench can reach them after extraction."))
@@ -664,7 +666,7 @@ def write_document(path, run, verdict, config, figures, devices, layout, butterf
     out.append(paragraph(
         "The tile holds three vertical diffusions: the write port with the Q pull-down and its write assist, "
         "the read port with the QB pull-down, and the two pull-ups in the nwell on the right. A substrate tap "
-        "runs along the bottom edge and a well tap sits above the pull-ups. The word lines run on met3 and the "
+        f"runs along the bottom edge, {EDGE_GAP / 1000:g} um inside it, and a well tap sits above the pull-ups. The word lines run on met3 and the "
         "bit lines and supplies on met2."))
     signed = "signed off in" if verdict[0] == "PASS" else "of"
     out.append(f".. figure:: {IMAGES['layout']}\n\n"

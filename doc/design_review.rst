@@ -496,8 +496,8 @@ S1 to S3 and S7 come from probes of the extracted macro in the sequences that a 
 the macro extracted with wire and contact resistance, and from single shapes deleted at random.
 S4 to S6 come from following the README on a clean clone with an empty HOME, its own size change
 (XRA at 0.50 um) included. They keep the labels of the sixth round of the plan's design review,
-so S1 to S4 here are other cases than the second review's S1 to S4 above. R1 comes from a later
-report on the documents.
+so S1 to S4 here are other cases than the second review's S1 to S4 above. R1 and R2 come from
+later reports, on the documents and on the implant around the edge taps.
 
 .. list-table::
    :header-rows: 1
@@ -618,3 +618,18 @@ report on the documents.
      - low
      - The README and ``signoff/pending`` say both.
      - None (documents only).
+   * - R2
+     - Every edge tap, in sram8t, col_sense, col_keeper, col_wdrv and row_w0, ran on to its cell's
+       edge, where the cell clips its psdm, so psdm enclosed it by nothing there against psd.5b:
+       in each cell alone, and in the column and the macro wherever no tap continued it across
+       the seam (47 places in rf8x8). signoff's drc passed them.
+     - high
+     - Each edge tap stands 0.135 um, half of difftap.3, inside its cell's edge, with its psdm
+       carried on to the edge (``edge_tap_row`` in ``agotile/taps.py``). ``tools/implant_check.py``
+       checks that the implant encloses every diffusion and tap by 0.125 um away from a butting
+       edge, and the fault edge_tap_on_edge_check plants the taps on the edge again.
+     - Run rf8x8-2026-12-26 (the fault caught); ``tests/test_implant_check.py`` (an implant that
+       ends 0.125 um and 0.120 um past a tap, at it and short of it, a diffusion one grid step
+       short, an n-tap short at its top, a tap butting a diffusion of the other implant, an
+       implant edge with no diffusion across it, every drawn cell); ``tests/test_mos.py``
+       (``edge_tap_row`` at a bottom and a top edge).

@@ -1,4 +1,5 @@
-# Implant check: every tap and diffusion shape lies inside nsdm or psdm
+# Implant check: every tap and diffusion shape lies inside nsdm or psdm, which encloses it by
+# 0.125 um away from a butting edge
 
 import subprocess
 import sys
@@ -57,17 +58,61 @@ def test_a_drawn_tap_and_device_pass(tmp_path):
     passes(run_check(write(cell, tmp_path)))
 
 
-@pytest.mark.parametrize("short, ok", [(0, True), (5, False)])
-def test_an_implant_ending_at_the_tap_edge_and_one_grid_step_short_of_it(tmp_path, short, ok):
+@pytest.mark.parametrize("past, message", [
+    (125, None),
+    (120, "implanted: psd.5b: psdm encloses tap by less than 0.125 um away from a butting edge at "
+          "(3.000, 0.855 to 3.000, 1.145) um"),
+    (0, "implanted: psd.5b: psdm encloses tap by less than 0.125 um"),
+    (-5, "implanted: tap outside nsdm and psdm at (2.995,")])
+def test_an_implant_past_the_tap_by_the_rule_just_under_it_at_it_and_short_of_it(tmp_path, past, message):
     cell, box = drawn()
     implant = tap_implant(cell, box)
     cell.shapes["psdm"].remove(implant)
-    cell.rect("psdm", implant[0], implant[1], box[2] - short, implant[3])
+    cell.rect("psdm", implant[0], implant[1], box[2] + past, implant[3])
     result = run_check(write(cell, tmp_path))
-    if ok:
+    if message is None:
         passes(result)
     else:
-        fails(result, "implanted: tap outside nsdm and psdm at (2.995,")
+        fails(result, message)
+
+
+def test_a_diffusion_whose_implant_falls_one_grid_step_short_of_the_rule_fails(tmp_path):
+    cell, _ = drawn(tap=False)
+    (implant,) = cell.shapes["nsdm"]
+    cell.shapes["nsdm"].remove(implant)
+    cell.rect("nsdm", implant[0] + 5, implant[1], implant[2], implant[3])
+    fails(run_check(write(cell, tmp_path)), "implanted: nsd.5a: nsdm encloses diff by less than 0.125 um "
+          "away from a butting edge at (1.790,")
+
+
+def test_an_n_tap_whose_implant_falls_short_at_its_top_fails(tmp_path):
+    cell = Cell("implanted")
+    box = tap_row(cell, "n", 1000, 3000, 1000)
+    (implant,) = cell.shapes["nsdm"]
+    cell.shapes["nsdm"].remove(implant)
+    cell.rect("nsdm", implant[0], implant[1], implant[2], box[3] + 120)
+    fails(run_check(write(cell, tmp_path)), "implanted: nsd.5b: nsdm encloses tap by less than 0.125 um away "
+          "from a butting edge at (1.000, 1.145 to 3.000, 1.145) um")
+
+
+def test_a_tap_butting_a_diffusion_of_the_other_implant_passes(tmp_path):
+    cell, box = drawn(device=False)
+    implant = tap_implant(cell, box)
+    cell.shapes["psdm"].remove(implant)
+    cell.rect("psdm", implant[0], implant[1], box[2], implant[3])
+    cell.rect("diff", box[2], box[1], box[2] + 500, box[3])
+    cell.rect("nsdm", box[2], implant[1], box[2] + 500 + 125, implant[3])
+    passes(run_check(write(cell, tmp_path)))
+
+
+def test_an_implant_edge_with_no_diffusion_across_it_is_no_butting_edge(tmp_path):
+    cell, box = drawn(device=False)
+    implant = tap_implant(cell, box)
+    cell.shapes["psdm"].remove(implant)
+    cell.rect("psdm", implant[0], implant[1], box[2], implant[3])
+    cell.rect("nsdm", box[2], implant[1], box[2] + 500, implant[3])
+    fails(run_check(write(cell, tmp_path)), "implanted: psd.5b: psdm encloses tap by less than 0.125 um away "
+          "from a butting edge at (3.000, 0.855 to 3.000, 1.145) um")
 
 
 def test_a_tap_covered_by_both_implants_together_passes(tmp_path):

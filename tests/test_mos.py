@@ -1,10 +1,11 @@
-# MOS stack, cross-coupled pair and tap row
+# MOS stack, cross-coupled pair, tap row and edge tap row
 
 import pytest
 
 from agotile.cell import Cell
 from agotile.mos import Gate, Node, cross_pair, stack
-from agotile.taps import tap_row
+from agotile.taps import EDGE_GAP, edge_tap_row, tap_row
+from agotile.tech import rule
 
 
 def two_high(model_top="nfet_01v8", model_bottom="nfet_01v8", middle=None, w=420):
@@ -98,6 +99,31 @@ def test_tap_row_too_short_names_the_rule():
 def test_tap_row_of_unknown_kind():
     with pytest.raises(ValueError, match="neither"):
         tap_row(Cell("c"), "x", 0, 1000, 500)
+
+
+@pytest.mark.parametrize("side", ["bottom", "top"])
+def test_edge_tap_row_stands_inside_the_edge_with_its_implant_on_to_it(side):
+    cell = Cell("c")
+    edge = 3000
+    cy = edge_tap_row(cell, "p", 500, 1500, edge, side)
+    (tap,) = cell.shapes["tap"]
+    assert (tap[1] + tap[3]) // 2 == cy
+    gap = tap[1] - edge if side == "bottom" else edge - tap[3]
+    assert gap == EDGE_GAP
+    # two cells' edge taps facing each other across the seam keep difftap.3, and the implant
+    # that the cell clips at the edge still encloses the tap by nsd.5a
+    assert 2 * gap >= rule("difftap.3") and gap >= rule("nsd.5a")
+    grow = rule("nsd.5a")
+    low, high = (edge, tap[3] + grow) if side == "bottom" else (tap[1] - grow, edge)
+    covered = [box for box in cell.shapes["psdm"] if box[0] <= tap[0] - grow and box[2] >= tap[2] + grow]
+    spans = sorted((box[1], box[3]) for box in covered)
+    assert spans[0][0] == low and max(top for _, top in spans) == high
+    assert all(top >= bottom for (_, top), (bottom, _) in zip(spans, spans[1:])), "the implant has a gap"
+
+
+def test_edge_tap_row_of_unknown_side():
+    with pytest.raises(ValueError, match="neither 'bottom' nor 'top'"):
+        edge_tap_row(Cell("c"), "p", 0, 1000, 0, "left")
 
 
 def test_change_of_width_needs_poly_7_and_poly_4():

@@ -10,7 +10,7 @@ quiet_interrupt(__name__, "col_keeper")
 
 from agotile.cell import Cell
 from agotile.mos import Gate, Node, stack
-from agotile.taps import TAP_HEIGHT, tap_row
+from agotile.taps import EDGE_TAP_CENTRE, TAP_HEIGHT, tap_row
 from agotile.tech import rule
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -68,7 +68,7 @@ def draw(sizes, frame):
     kt1_stack_x = snap((frame.tracks["RBL"][1] + frame.tracks["VDD"][0]) // 2)
 
     # stack the trim nfets over the substrate tap along the bottom edge
-    tap_y = TAP_HEIGHT // 2 + rule("licon.2") // 2 - rule("licon.5c")
+    tap_y = EDGE_TAP_CENTRE
     n_low = tap_y + TAP_HEIGHT // 2 + rule("difftap.3")
     n_top = n_low + 2 * end + max(l["XI0N"], l["XI1N"])
     p_low = n_top + rule("difftap.9") + rule("difftap.8")

@@ -9,7 +9,7 @@ quiet_interrupt(__name__, "col_sense")
 
 from agotile.cell import Cell
 from agotile.mos import Gate, Node, stack
-from agotile.taps import TAP_HEIGHT, tap_row
+from agotile.taps import EDGE_TAP_CENTRE, TAP_HEIGHT, tap_row
 from agotile.tech import rule
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -61,7 +61,7 @@ def draw(sizes, frame):
     well_wide = sp_left - rule("difftap.8")
 
     # stack the lower part on the substrate tap along the bottom edge
-    tap_edge = TAP_HEIGHT // 2 + rule("licon.2") // 2 - rule("licon.5c")
+    tap_edge = EDGE_TAP_CENTRE
     low = tap_edge + TAP_HEIGHT // 2 + rule("difftap.3")
     top_out = low + 2 * end + max(lon, lop)
     top_sn = low + 2 * end + lsn

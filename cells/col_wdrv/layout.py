@@ -9,7 +9,7 @@ quiet_interrupt(__name__, "col_wdrv")
 
 from agotile.cell import Cell
 from agotile.mos import Gate, Node, stack
-from agotile.taps import TAP_HEIGHT, tap_row
+from agotile.taps import EDGE_TAP_CENTRE, TAP_HEIGHT, tap_row
 from agotile.tech import rule
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -54,7 +54,7 @@ def draw(sizes, frame):
     # stack the rows on the substrate tap along the bottom edge
     end = rule("licon.11") + LICON + rule("licon.5a")
     contact_gap = LI + rule("li.3")                      # li centre to centre
-    bottom = TAP_HEIGHT // 2 + rule("licon.2") // 2 - rule("licon.5c") + TAP_HEIGHT // 2 + rule("difftap.3")
+    bottom = EDGE_TAP_CENTRE + TAP_HEIGHT // 2 + rule("difftap.3")
     top2 = bottom + 2 * end + max(l2n, l2p)
     # lengthen the D_N node so that its li clears the D contact above it
     dn_length = snap(contact_gap + rule("licon.5a") + LICON // 2 - max(l1n, l1p) // 2)

@@ -11,7 +11,7 @@ quiet_interrupt(__name__, "sram8t")
 from agotile import netlist, tech
 from agotile.cell import Cell
 from agotile.mos import Gate, Node, cross_pair, stack
-from agotile.taps import TAP_HEIGHT, tap_row
+from agotile.taps import EDGE_TAP_CENTRE, TAP_HEIGHT, edge_tap_row, tap_row
 from agotile.tech import rule
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -32,8 +32,8 @@ def draw(sizes):
     write assist), B (read port and the QB pull-down) and C (the two hvt pull-ups). The QB gates
     of all three share one poly bar, with its contact between A and B, and the Q gates of B and
     C another, with its contact between B and C. The word lines run on met3, the bit lines and
-    supplies on met2. The substrate tap runs along the bottom edge and is shared with the
-    mirrored neighbour below."""
+    supplies on met2. The substrate tap runs along the bottom edge, EDGE_GAP inside it, where the
+    mirrored neighbour's tap faces it across the seam."""
     cell = Cell("sram8t", PORTS)
     w = {name: size[0] for name, size in sizes.items()}
     l = {name: size[1] for name, size in sizes.items()}
@@ -92,19 +92,18 @@ def draw(sizes):
                    bulk="VDD", common_length=node)
     nodes = {(col, net): y for col, s in (("a", a), ("b", b), ("c", c)) for net, y, _ in s.nodes}
 
-    # taps: substrate under A, shared with the mirrored row below, and well above C
-    tap_edge = TAP_HEIGHT // 2 + rule("licon.2") // 2 - rule("licon.5c")   # tap centre to the bottom edge
+    # taps: substrate under A along the bottom edge, and well above C
+    tap_edge = EDGE_TAP_CENTRE                            # tap centre to the bottom edge
     # lift the tap's stack off the edge, clear of the mirrored neighbour's mcon and met1
     lift = max(rule("ct.2") // 2 + rule("ct.1") // 2, rule("m1.2") // 2 + rule("via.1a") // 2 + rule("via.4a"))
     qb_low = nodes[("b", "QB")]
     ptap_y = min(a.diff[1] - rule("difftap.3") - TAP_HEIGHT // 2,
-                 qb_low - li // 2 - rule("li.3") - li // 2 - (lift - tap_edge))
+                 qb_low - li // 2 - rule("li.3") - li // 2 - max(0, lift - tap_edge))
     ptap_y -= ptap_y % tech.GRID
     bottom = ptap_y - tap_edge
     ptap_right = xb - wb // 2 - rule("difftap.3")
     tap_margin = rule("difftap.3") // 2 + tech.GRID
-    tap_row(cell, "p", tap_margin, ptap_right, ptap_y)
-    cell.rect("tap", tap_margin, bottom, ptap_right, ptap_y)
+    edge_tap_row(cell, "p", tap_margin, ptap_right, bottom)
     ntap_y = tech.snap(c.diff[3] + rule("difftap.3") + TAP_HEIGHT // 2)
     ntap = tap_row(cell, "n", xc - wc // 2, xc + wc // 2, ntap_y)
     top = max(ntap[3] + rule("difftap.10"), a.diff[3] + tap_margin, b.diff[3] + tap_margin)
@@ -197,7 +196,8 @@ def draw(sizes):
     cell.via_stack("li", "met2", xa, nodes[("a", "WBL")])
     cell.via_stack("li", "met2", xb, nodes[("b", "RBL")])
     tap_stack_y = bottom + lift
-    cell.rect("li", vss_x - li // 2, ptap_y - li // 2, vss_x + li // 2, tap_stack_y + li // 2)
+    low, high = sorted((ptap_y, tap_stack_y))
+    cell.rect("li", vss_x - li // 2, low - li // 2, vss_x + li // 2, high + li // 2)
     cell.via_stack("li", "met2", vss_x, tap_stack_y, long="x")
     cell.via_stack("li", "met2", xc, nodes[("c", "VDD")], long="x")
     cell.via_stack("li", "met2", xc, ntap_y)

@@ -144,9 +144,9 @@ because the WWL and W0 li at the left edge then come under li.3. So the fault we
 
 | path | contents |
 |---|---|
-| `agotile/` | technology table, cell, MOS stack and pair, tap rows, netlister, netgen comparison |
+| `agotile/` | technology table, cell, MOS stack and pair, tap rows and edge tap rows, netlister, netgen comparison |
 | `cells/NAME/` | the schematic `NAME.spice` and the generator `layout.py`; the schematics of sram8t, rf8x8 and rf8x8_col are typed out by `schematic.py` beside them, the others are hand-written; `cells/periphery.py` holds what the periphery generators share |
-| `tools/` | the project's guard-ring check, its implant check (every tap and diffusion shape inside nsdm or psdm, standing in for signoff's drc there), the generation benchmark with its tiling of sram8t, and `signoff_all.sh`, which `make test` uses to run every configuration |
+| `tools/` | the project's guard-ring check, its implant check (every tap and diffusion shape inside nsdm or psdm, which encloses it by 0.125 um away from a butting edge, standing in for signoff's drc there), the generation benchmark with its tiling of sram8t, and `signoff_all.sh`, which `make test` uses to run every configuration |
 | `design/sizes.json` | the bitcell's device sizes, which the generators and the bitcell's schematic writer read |
 | `design/periphery.json` | the periphery's device sizes, set by hand |
 | `design/sizing.py` | the hand equations that write `design/sizes.json` when you run `make sizing` |
@@ -247,17 +247,23 @@ assist, the read port with the QB pull-down, and the two hvt pull-ups in the nwe
 The QB gate contact stands between the first two diffusions, and the Q and RWL gate contacts
 between the second and the pull-ups. The WWL and W0 contacts stand at the left edge, where the
 mirrored neighbour's contacts on the same word lines meet them. The substrate tap runs along the
-bottom edge under the write port and merges with the tap of the mirrored row below, and a well
-tap stands above the pull-ups. The tile is 3.220 um by 2.365 um (7.62 um2).
+bottom edge under the write port, 0.135 um (half of difftap.3) inside it, so that the tap of the
+mirrored row below faces it at difftap.3 and its psdm, which stops at the edge, still encloses it
+by the 0.125 um of psd.5b. A well tap stands above the pull-ups. The tile is 3.220 um by
+2.475 um (7.97 um2).
 
 ### Figures
 
-The table gives the figures of the run sram8t-2026-12-25 (`doc/runs/sram8t-2026-12-25.csv`),
+The table gives the figures of the run sram8t-2026-12-26 (`doc/runs/sram8t-2026-12-26.csv`),
 made by `signoff run signoff/sram8t.toml` on the extracted cell at 1.8 V and 27 degC, which ended
 SIGNOFF PASS. The leakage rows are judged at tt only, and the retention voltage over 40 mismatch
-samples at tt. The figures equal those of runs sram8t-2026-12-24d and sram8t-2026-12-24e, which
-were recorded before runs kept a digest of their build and their verdict, and the run adds the
-row read_current_hand (1.272 at ss, the goal at least 0.9).
+samples at tt. The figures equal those of run sram8t-2026-12-25, made before the substrate tap
+moved 0.135 um inside the tile's edge, but for the area and the 40 mismatch samples. Magic's
+extraction lists the same eight devices with the same sizes in another order, and the samples of
+the fixed seed fall differently: 0.255 V at worst and 0.142 V at least, against 0.279 V and
+0.149 V. Those of run sram8t-2026-12-25 equal those of runs sram8t-2026-12-24d and
+sram8t-2026-12-24e, which were recorded before runs kept a digest of their build and their
+verdict, and the row read_current_hand is 1.272 at ss (the goal at least 0.9).
 
 | row | limit | stretch goal | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|
@@ -265,10 +271,10 @@ row read_current_hand (1.272 at ss, the goal at least 0.9).
 | read noise margin (V) | at least 0.25 |  | 0.721 | 0.745 | 0.683 | 0.624 | 0.756 |
 | write margin (V) | at least 0.25 | at least 0.65 | 0.663 | 0.643 | 0.683 | 0.618 | 0.618 |
 | retention voltage (V) | at most 0.6 |  | 0.194 | 0.238 | 0.153 | 0.412 | 0.272 |
-| retention voltage, 40 samples at tt (V) | at most 0.6 | at most 0.35 | 0.279 (least 0.149) | | | | |
+| retention voltage, 40 samples at tt (V) | at most 0.6 | at most 0.35 | 0.255 (least 0.142) | | | | |
 | hold leakage, stored 0 (nA) | at most 1 | at most 0.01 | 0.0037 | | | | |
 | hold leakage, stored 1 (nA) | at most 1 | at most 0.01 | 0.0037 | | | | |
-| area (um2) | at most 20 | at most 7.0 | 7.62 | | | | |
+| area (um2) | at most 20 | at most 7.0 | 7.97 | | | | |
 | read current (uA) | none |  | 88.0 | 69.2 | 109.5 | 102.7 | 74.0 |
 | write margin at -40 degC (V) | at least 0.25 (own row) | | | 0.653 | | | |
 | write margin, sweep against butterfly (mV) | at most 10 (own row) |  | 1.5 | 3.9 | 2.7 | 4.2 | 1.0 |
@@ -317,7 +323,7 @@ the periphery. The sizes are set by hand in `design/periphery.json` and checked 
 | col_keeper | pfet legs from VDD to RBL gated by SENSE_N: a weak leg on at every code, and legs of weight 1 and 2 enabled by KT0 and KT1 | 3.220 x 8.165 | KT0, KT1 (met3), SENSE_N, RBL, VDD, VSS |
 | col_sense | sense inverter from RBL to SENSE_N with a high trip point, and an output inverter to Q | 3.220 x 4.630 | RBL, SENSE_N, Q, VDD, VSS |
 | col_wdrv | two inverters from D to WBL | 3.220 x 3.080 | D, WBL, VDD, VSS |
-| row_w0 | W0 = not WWL for its row: a wide nfet pulls W0 down as WWL rises, and a weak long pfet lets it rise about 0.9 ns after WWL falls | 2.885 x 2.365 | WWL, W0 (met3), VDD, VSS |
+| row_w0 | W0 = not WWL for its row: a wide nfet pulls W0 down as WWL rises, and a weak long pfet lets it rise about 0.9 ns after WWL falls | 2.885 x 2.475 | WWL, W0 (met3), VDD, VSS |
 
 The column cells are exactly one bitcell wide, and row_w0 exactly one bitcell high. Bit lines,
 supplies, SENSE_N, Q and D run on met2 at the bitcell's track positions, and the shared controls
@@ -325,8 +331,9 @@ on met3 from edge to edge. col_pre's gate contact stands under the bitcell's WBL
 col_pre does not carry, so that the column can run its VSS strip through it.
 
 The benches run on the extracted cells at every corner. The figures are from run
-rf8x8-2026-12-24e (`doc/runs/rf8x8-2026-12-24e.csv`), and the keeper currents from the keeper
-bench of run rf8x8-2026-12-24.
+rf8x8-2026-12-26 (`doc/runs/rf8x8-2026-12-26.csv`), and the keeper currents from the keeper
+bench's log of that run; runs rf8x8-2026-12-24e and rf8x8-2026-12-24, made before the edge taps
+moved, give the same figures at the precision shown.
 
 | row | bound | worst | where |
 |---|---|---|---|
@@ -369,7 +376,7 @@ only one such neighbour.
 | PRE_N | met3, left | precharge while low |
 | KT0, KT1 | met3, left | keeper trim code, shared by all nine keepers |
 | D0 to D7 | met2, top | write data |
-| Q0 to Q7 | met2, bottom | read data: valid from the read delay after RWL rises until PRE_N falls; after a read of 0, Q is back above 90 % of the supply up to 1.76 ns after PRE_N falls (ss), so it is not high at once in the precharge that follows |
+| Q0 to Q7 | met2, bottom | read data: valid from the read delay after RWL rises until PRE_N falls; after a read of 0, Q is back above 90 % of the supply up to 1.77 ns after PRE_N falls (ss), so it is not high at once in the precharge that follows |
 | REP | met2, bottom | the replica column's output |
 | VDD | met3 bus along the top edge | 1.8 V |
 | VSS | met3 bus along the bottom edge | ground, and the guard ring |
@@ -378,11 +385,11 @@ The column's ports carry no brackets: RWL0 to RWL7, WWL0 to WWL7, W0_0 to W0_7 (
 assist gate, driven by its row_w0), PRE_N, KT0, KT1, D, Q, VDD and VSS. The macro keeps the W0
 lines inside. Bus names for the pins are the views' business.
 
-The macro is 33.705 um by 38.235 um, 1288.7 um2 or 20.1 um2 per bit, and the column 3.220 um by
-36.395 um (run rf8x8-2026-12-24e). The stretch goal of 1024 um2 is missed. The 72 bitcells take
-548 um2 and the periphery of the nine columns 506 um2, of which the keeper takes 237 um2. The
+The macro is 33.705 um by 39.445 um, 1329.5 um2 or 20.8 um2 per bit, and the column 3.220 um by
+37.605 um (run rf8x8-2026-12-26). The stretch goal of 1024 um2 is missed. The 72 bitcells take
+574 um2 and the periphery of the nine columns 516 um2, of which the keeper takes 240 um2. The
 row_w0 column is 2.885 um wide, 0.42 um wider than before the write repair (see Write), which
-costs 16.1 um2.
+costs 16.6 um2.
 
 ![rf8x8 layout](doc/img/rf8x8_layout.png)
 
@@ -392,21 +399,26 @@ Both schematics are typed out by `schematic.py` beside them. A test writes each 
 it unchanged, and another compares the netlister's output with each in netgen. In
 `signoff/rf8x8.toml` the column and the macro pass drc on the full deck, lvs against their
 schematics with every pin and device size, flattened through sram8t and the periphery cells, and
-pex with `parasitics = "c"`. Three planted faults are caught: a read-bitline via left out of
-col_sense fails lvs, the macro drawn without its ring fails `tools/guard_ring_check.py`, which
-passes on the clean macro in the tests, and col_wdrv drawn without the psdm over its top p-tap
-fails `tools/implant_check.py`, which finds every tap and diffusion shape inside nsdm or psdm and
-passes on every drawn cell in the tests. That last case is a fault of its own for drc too
-(deleted_tap_implant). A `signoff run --only drc,lvs` on a patched copy passed both drc and lvs,
-and in the sign-off drc does not catch the fault, so it stands open in
-`signoff/pending` with a reason that starts with 'tool:' and the implant check stands in. `doc/budget.rst` gives the time and core-minutes of
-these checks on 2 cores.
+pex with `parasitics = "c"`. Four planted faults of the layout are caught. A read-bitline via left
+out of col_sense fails lvs. The macro drawn without its ring fails `tools/guard_ring_check.py`,
+which passes on the clean macro in the tests. col_wdrv drawn without the psdm over its top p-tap
+fails drc (deleted_tap_implant) and `tools/implant_check.py` (deleted_tap_implant_check). The
+edge taps carried on to their cells' bottom edges fail `tools/implant_check.py`
+(edge_tap_on_edge_check). drc fails the copy without the psdm only on psdm.2, the width of the
+strip of psdm left between the tap and the edge, and flags nothing for the bare tap itself. A
+`signoff run --only drc` passed the copy whose edge taps run on to the edge, where each cell clips
+their psdm, against psd.5b. So the implant check stands beside drc. It finds every tap and
+diffusion shape inside nsdm or psdm, enclosed by it by 0.125 um away from a butting edge (psd.5a,
+psd.5b, nsd.5a, nsd.5b), and passes on every drawn cell in the tests. Every edge tap, in sram8t,
+col_sense, col_keeper, col_wdrv and row_w0, stands 0.135 um inside its cell's edge, so that each
+cell meets psd.5b alone and two edge taps face each other across a seam at difftap.3.
+`doc/budget.rst` gives the time and core-minutes of these checks on 2 cores.
 
 ### Operation
 
 The macro has no clock. A read and a write are each a sequence of levels on its pins, and a
 controller is designed to the times below. They come from the benches on the extracted macro at
-1.8 V and 27 degC, run rf8x8-2026-12-25d, and where the five corners differ the slowest is given
+1.8 V and 27 degC, run rf8x8-2026-12-26, and where the five corners differ the slowest is given
 with its corner. One read and one write may run in
 the same cycle on two different rows, never on the same row, and at most one RWL and one WWL are
 high at a time.
@@ -414,12 +426,12 @@ high at a time.
 | step | what the pins do | time | bench and corner |
 |---|---|---|---|
 | precharge | PRE_N low, every RWL low. RBL rises to the supply, and Q rises with it. | RBL of a column of eight cells at 90 % of the supply 0.19 ns after PRE_N falls | pre, ss |
-| precharge after a read of 0 | as above, but SENSE_N must first fall through the sense nfet before Q rises and the keeper's legs turn on again | Q above 90 % of the supply 1.76 ns and SENSE_N below 10 % of it 3.08 ns after PRE_N falls (ss). The shortest precharge after a read of 0 is the SENSE_N time, by the plan's rule that SENSE_N be below 10 % when PRE_N rises: 2.61 ns at tt, 3.08 ns at ss, 2.27 ns at ff, 2.46 ns at sf and 2.78 ns at fs | read (rows sense_recovery and q_recovery), every corner, code 3 |
-| read | PRE_N rises, then one RWL rises. RWL must fall again before PRE_N falls. The read bench raises RWL 0.5 ns after PRE_N, each edge in 100 ps, and lets RWL fall 0.2 ns before PRE_N. | Q valid from the read delay after RWL's 50 % point until PRE_N next falls: 0.994 ns with 10 fF on Q and 1.286 ns with 50 fF at ss, code 3 (0.974 ns at code 0) | read, ss |
+| precharge after a read of 0 | as above, but SENSE_N must first fall through the sense nfet before Q rises and the keeper's legs turn on again | Q above 90 % of the supply 1.77 ns and SENSE_N below 10 % of it 3.08 ns after PRE_N falls (ss). The shortest precharge after a read of 0 is the SENSE_N time, by the plan's rule that SENSE_N be below 10 % when PRE_N rises: 2.61 ns at tt, 3.08 ns at ss, 2.27 ns at ff, 2.46 ns at sf and 2.79 ns at fs | read (rows sense_recovery and q_recovery), every corner, code 3 |
+| read | PRE_N rises, then one RWL rises. RWL must fall again before PRE_N falls. The read bench raises RWL 0.5 ns after PRE_N, each edge in 100 ps, and lets RWL fall 0.2 ns before PRE_N. | Q valid from the read delay after RWL's 50 % point until PRE_N next falls: 0.999 ns with 10 fF on Q and 1.291 ns with 50 fF at ss, code 3 (0.979 ns at code 0) | read, ss |
 | held read | PRE_N and RWL stay high for as long as you like | a read of 1 holds Q at the supply without a time limit | long_hold, every corner, code 0 |
 | write | hold D at the value and raise one WWL. That row's W0 falls with it. | WWL high for at least 0.414 ns (write_pulse, fs) with 50 ps edges at the WWL pin, judged in the back-to-back sequence below on every cell of the row (0.391 ns with D and the other word lines held still). A slower edge, such as a small standard-cell buffer's, needs a longer pulse. Use at least 0.83 ns at 1.8 V (at -40 degC and 1.62 V it fails to write a 1 at ss and fs). That is twice the worst with those edges, and the calibration fill and the pattern test will use it. | write, fs |
 | D setup and hold | D at its new value when WWL starts to rise (the bench sets D 0.1 ns before). D may change as WWL falls through half the supply, with 50 ps edges, and the next row's WWL may rise at that moment: a hold of 0 ns at the 50 % points. | the sequence that write_pulse is judged in: as WWL0 falls, every D goes to the other value and WWL1 rises for a 0.5 ns write of row 1 | write, every corner |
-| W0 release | after WWL falls, row_w0 keeps that row's W0 low | W0 back through half the supply 0.78 to 1.10 ns after WWL falls (1.096 ns at sf). Until then the written cell's Q pull-down is off. | write (row w0_release), every corner |
+| W0 release | after WWL falls, row_w0 keeps that row's W0 low | W0 back through half the supply 0.77 to 1.09 ns after WWL falls (1.091 ns at sf). Until then the written cell's Q pull-down is off. | write (row w0_release), every corner |
 | keeper code | KT1 and KT0 | tie both high (code 3) until the calibration exists. The read delay is bounded at code 3, and the code-3 keeper current is at most 0.173 of the read-stack current (fs). long_hold and read_disturb are judged at code 0, the weakest, and are not run at code 3. | read and keeper, every corner |
 
 ### Read path
@@ -440,35 +452,35 @@ three delays at ss is the same to 0.01 ps (run readpath-aids-2026-12-24, `doc/ru
 
 | corner | code 3, 10 fF (ns) | code 0, 10 fF (ns) | code 3, 50 fF (ns) | RBL when SENSE_N crosses 0.9 V, code 3 (V) |
 |---|---|---|---|---|
-| tt | 0.759 | 0.745 | 0.991 | 0.359 |
-| ss | 0.994 | 0.974 | 1.286 | 0.351 |
-| ff | 0.602 | 0.590 | 0.791 | 0.366 |
-| sf | 0.671 | 0.659 | 0.878 | 0.276 |
-| fs | 0.890 | 0.871 | 1.157 | 0.461 |
+| tt | 0.763 | 0.748 | 0.995 | 0.360 |
+| ss | 0.999 | 0.979 | 1.291 | 0.352 |
+| ff | 0.604 | 0.593 | 0.794 | 0.367 |
+| sf | 0.674 | 0.662 | 0.881 | 0.277 |
+| fs | 0.893 | 0.875 | 1.161 | 0.463 |
 
-The figures are from run rf8x8-2026-12-24e (`doc/runs/rf8x8-2026-12-24e.csv`), and differ from those
-of run rf8x8-2026-12-24c, made before the write repair, by at most 0.1 ps. The specification's
-limit of 1.5 ns at ss holds for the 10 fF load of the rows read_delay and read_delay_all, with
-0.994 ns, and the stretch goal of 0.5 ns at ss is missed. The 50 fF column is the printed row
+The figures are from run rf8x8-2026-12-26 (`doc/runs/rf8x8-2026-12-26.csv`), 2.6 to 4.6 ps above
+those of run rf8x8-2026-12-25d, made before the edge taps moved inside the cells' edges and each
+bitcell grew 0.11 um taller. The specification's limit of 1.5 ns at ss holds for the 10 fF load of
+the rows read_delay and read_delay_all, with 0.999 ns, and the stretch goal of 0.5 ns at ss is missed. The 50 fF column is the printed row
 read_delay_q50. The 40 fF more on Q adds 0.29 ns at ss, through the output inverter that drives Q,
 so a design that loads Q more heavily must allow for it.
 
 ![rf8x8 read at ss](doc/img/rf8x8_read_ss.png)
 
-The picture is made by `make read-plot RUN=rf8x8-2026-12-25d` from the run's waveforms at ss,
+The picture is made by `make read-plot RUN=rf8x8-2026-12-26` from the run's waveforms at ss,
 after it checks that they give the run's delay. It shows the recovery that follows the read too.
 
-The same session gives a hand estimate. RBL has 28.9 fF at 1 GHz in the read state (the imaginary
+The same session gives a hand estimate. RBL has 29.1 fF at 1 GHz in the read state (the imaginary
 part of its admittance in the extracted macro). The read stack draws 63.2 uA and the code-3 keeper
 delivers 9.2 uA, both with RBL at half the supply, and the sense trip is 0.987 V, so RBL reaches the
-trip after 28.9 fF x 0.813 V / 54.0 uA = 0.436 ns. The sense inverter then takes 0.386 ns and the
-output inverter 0.167 ns, both measured on an extracted col_sense with a code-3 col_keeper on
-SENSE_N, 10 fF on Q and RBL falling 1.8 V in 1 ns. The estimate of 0.989 ns at ss is within 1 % of
+trip after 29.1 fF x 0.813 V / 54.0 uA = 0.438 ns. The sense inverter then takes 0.386 ns and the
+output inverter 0.168 ns, both measured on an extracted col_sense with a code-3 col_keeper on
+SENSE_N, 10 fF on Q and RBL falling 1.8 V in 1 ns. The estimate of 0.992 ns at ss is within 1 % of
 the bench, and a test holds the two within a third of each other.
 
 The sense stage is about 40 % of the delay, and it is why the 0.5 ns goal is missed. SENSE_N
 carries the gates of the keeper's long-channel legs (31.2 fF at 1 GHz), and as RBL falls it pulls
-SENSE_N down to -0.22 V through the wide sense pfet's gate-drain capacitance, so RBL is at 0.35 V,
+SENSE_N down to -0.23 V through the wide sense pfet's gate-drain capacitance, so RBL is at 0.35 V,
 well below the trip, when SENSE_N reaches half the supply.
 
 After a read of 0 the column is not ready at once. In the code-3 transient RWL7 falls at 3.5 ns
@@ -476,17 +488,17 @@ and PRE_N at 3.7 ns, once RBL has reached 0. The precharge brings RBL back withi
 but SENSE_N must then be discharged through the sense inverter's nfet, and only as it falls do Q
 rise and the keeper's legs turn on again. The bench times, from PRE_N falling through half the
 supply, SENSE_N falling below 10 % of the supply (row sense_recovery) and Q rising above 90 % (row
-q_recovery), both printed at every corner (run rf8x8-2026-12-25d). By the plan's rule that SENSE_N
+q_recovery), both printed at every corner (run rf8x8-2026-12-26). By the plan's rule that SENSE_N
 be below 10 % of the supply when PRE_N rises, sense_recovery is the shortest precharge after a read
 of 0; no bench reads again after a precharge that short.
 
 | corner | SENSE_N below 10 % (ns) | Q above 90 % (ns) | RBL at 90 % to SENSE_N at 10 % (ns) |
 |---|---|---|---|
 | tt | 2.61 | 1.43 | 2.28 |
-| ss | 3.08 | 1.76 | 2.69 |
-| ff | 2.27 | 1.20 | 1.98 |
+| ss | 3.08 | 1.77 | 2.69 |
+| ff | 2.27 | 1.21 | 1.98 |
 | sf | 2.46 | 1.53 | 2.08 |
-| fs | 2.78 | 1.36 | 2.49 |
+| fs | 2.79 | 1.36 | 2.49 |
 
 The discharge is most of it, and a hand estimate checks it at ss (bench sense_hand, deck
 `benches/rf8x8/sense_hand.sp`, row sense_discharge_estimate). An extracted col_sense with RBL at
@@ -496,7 +508,7 @@ the supply, a code-3 col_keeper on SENSE_N and 10 fF on Q, with SENSE_N held by 
 with SENSE_N at 70 % of the supply or more, 57 fF at 10 %, where the keeper's long-channel legs
 are on). The integral
 of C dV over that current, from the supply, where SENSE_N stands when RBL passes 90 % of the supply
-(1.80 V at ss), down to 10 % is 2.737 ns against 2.689 ns from the bench, and a test holds the two
+(1.80 V at ss), down to 10 % is 2.742 ns against 2.688 ns from the bench, and a test holds the two
 within a third of each other. The capacitance must be taken at a low frequency: the same copy at
 1 GHz gives 34 fF with SENSE_N at 10 % of the supply against 57 fF at 10 MHz, so the capacitance
 with the keeper's long-channel legs on does not follow 1 GHz, and the estimate on the 1 GHz
@@ -571,7 +583,7 @@ as WWL rises and a weak long pfet (0.42/0.50 um) that lets it rise slowly, so QB
 falling before the Q pull-down returns. This was chosen over a lower QB trip (a wider XPD2), which
 would change the bitcell and its write margin, retention and area rows, and over a NOR of WWL and
 a delayed WWL, which would need eight devices a row for the same delay. The cost is 0.42 um of
-width in the row_w0 column, 16.1 um2 of the macro (1.3 %), and nothing in the bitcell, whose rows
+width in the row_w0 column, 16.6 um2 of the macro (1.2 %), and nothing in the bitcell, whose rows
 are unchanged. Note that for the W0 delay after a write the written cell's Q pull-down stays off,
 so a stored 0 is held on Q's own capacitance until W0 rises.
 
@@ -587,7 +599,8 @@ The figures after the change are from run rf8x8-2026-12-24e and those before fro
 write-before-2026-12-24 (`doc/runs/`), the same bench in the quiet condition on the build with the
 earlier row_w0 (pfet 0.84/0.15 um, nfet 0.42/0.15 um).
 
-The sequence then lengthens the write of 1 (run rf8x8-2026-12-25d). The quiet figures of that run
+The sequence then lengthens the write of 1 (run rf8x8-2026-12-25d, and run rf8x8-2026-12-26 gives
+the same figures and worst columns on the current layout). The quiet figures of run rf8x8-2026-12-25d
 are those of run rf8x8-2026-12-24e at every corner but fs, where the write of 1 is one last
 interval (3.7 ps) shorter. The quiet condition's deck differs from the earlier one in two ways: D
 comes from pulse sources, whose corners add time steps, and the replica's cell in row 0 flips in a
@@ -609,22 +622,22 @@ every corner with 50 ps WWL edges at the pin (0.414 ns at fs).
 The worst column (rows write1_worst_column and write0_worst_column) is that of the cell furthest
 from its value in the longest pulse that did not write, 3.7 ps under the figure. Cells within 1 mV
 of each other there, such as cells still at the old rails, are told apart by how far each got when
-WWL0 fell, and an exact tie goes to the lower column. In that trial five to eight of the data
-columns are still unwritten in the write of 1 at every corner, and three to eight in the write of 0
-(the write bench's log of run rf8x8-2026-12-25d lists them), so their shortest pulses lie within
+WWL0 fell, and an exact tie goes to the lower column. In that trial two to eight of the data
+columns are still unwritten in the write of 1, and two to eight in the write of 0 (the write
+bench's log of run rf8x8-2026-12-26 lists them), so their shortest pulses lie within
 one last interval of each other, and the bench does not tell them apart further. The calibration's fill and the pattern test must use a WWL pulse of
 at least twice the worst figure, 0.83 ns.
 
 A hand estimate checks the bench's QB fall at ss (bench write_hand, row write_estimate). QB has
-3.84 fF at 1 GHz in the extracted macro. With Q held at the supply less the access's threshold
+3.83 fF at 1 GHz in the extracted macro. With Q held at the supply less the access's threshold
 (the model's vth of a copy of XAX at its own source level, 1.024 V at ss), a copy of the bitcell
 draws 18.9 uA from QB held at 70 % of the supply, so QB falls from 90 % to 50 % in
-3.84 fF x 0.72 V / 18.9 uA = 0.146 ns, against 0.164 ns from the bench. A test holds the two
+3.83 fF x 0.72 V / 18.9 uA = 0.146 ns, against 0.164 ns from the bench. A test holds the two
 within a third of each other.
 
-At the crossings (`make crossings`, run crossings-2026-12-25 in `doc/crossings.rst`) the write in
-the sequence takes 0.469 ns at ss, -40 degC, 1.8 V (0.417 ns quiet, and 0.544 ns quiet before the
-row_w0 change), 0.143 ns at ff, 125 degC, 1.62 V (0.135 ns quiet), 0.455 ns at ss, 125 degC,
+At the crossings (`make crossings`, run crossings-2026-12-25 in `doc/crossings.rst`, made before the
+edge taps moved inside the cells' edges) the write in the sequence takes 0.469 ns at ss, -40 degC,
+1.8 V (0.417 ns quiet, and 0.544 ns quiet before the row_w0 change), 0.143 ns at ff, 125 degC, 1.62 V (0.135 ns quiet), 0.455 ns at ss, 125 degC,
 1.62 V (0.406 ns quiet), and 3.75 ns at fs, -40 degC, 1.62 V (3.66 ns quiet). The last is the
 cell's own limit. There Q reaches only 0.776 V, the supply less a threshold of 0.844 V, and at that
 level the QB inverter's pfet still outruns XPD2, so QB falls only as Q creeps up below threshold. A
@@ -675,9 +688,9 @@ under 2 s and under 10 s, growing linearly. It is a benchmark and fails nothing.
 The sign-off of sram8t ends SIGNOFF PASS: drc, lvs, pex, every row of the specification at every
 corner, the project's own rows, the read-current goal and the four planted faults. The stretch
 goals of the hold noise margin (0.65 V, 0.624 V at sf), the write margin (0.65 V, 0.618 V at sf and
-fs) and the area (7.0 um2, 7.62 um2) are missed, and they stand in `signoff/pending`, which holds
+fs) and the area (7.0 um2, 7.97 um2) are missed, and they stand in `signoff/pending`, which holds
 every row, cell, view and fault that is not built or not met yet. `doc/datasheet.rst` is the user's
-datasheet of run sram8t-2026-12-25. `doc/crossings.rst` gives the bitcell's figures at -40 degC and
+datasheet of run sram8t-2026-12-26. `doc/crossings.rst` gives the bitcell's figures at -40 degC and
 at 125 degC with 1.62 V, and the retention voltage at every process at both, whose worst case is
 0.464 V at sf and -40 degC. At -40 degC the DC figure moves with gmin at tt, ss and fs, so a hold
 transient (bench drv_hold, 10,000 s at the reduced supply, gmin 1e-18 S, run crossings-2026-12-24d)
@@ -685,11 +698,13 @@ is the second method there. It gives 0.241 V at tt and 0.276 V at ss, below the 
 0.265 V and 0.351 V, which therefore stand. At fs it gives 0.211 V, 13.7 mV above the DC figure of
 0.197 V, and that case stays in `signoff/pending` with both figures, as do the continuation sweep's
 differences from the bisection at -40 degC at tt (13.1 mV) and fs (67.0 mV), above the 10 mV that
-the row drv_methods allows at 27 degC. The sign-off of rf8x8 passes
+the row drv_methods allows at 27 degC. These crossing runs were made before the edge taps moved
+inside the cells' edges. On the current layout `make crossings` (run crossings-2026-12-26) stopped
+at the retention bench at sf, -40 degC, 1.8 V, whose continuation sweep restarted a point from
+scratch, and wrote no report; that case stands in `signoff/pending` too. The sign-off of rf8x8 passes
 drc, lvs and pex of every cell including the column and the macro, every periphery row, the read
 delay at ss, long_hold, read_disturb and write_pulse (in the back-to-back sequence) at every corner
-and three of the four array faults, and ends SIGNOFF OPEN, because the calibration and the pattern
-test are not written yet and because signoff's drc passes a p-tap without its implant (a 'tool:'
-row, with `tools/implant_check.py` standing in). The write at fs, -40 degC, 1.62 V takes 3.75 ns in
+and the five planted faults of the array, and ends SIGNOFF OPEN, because the calibration and the
+pattern test are not written yet. The write at fs, -40 degC, 1.62 V takes 3.75 ns in
 the sequence, over the 0.5 ns of write_pulse, and stands in `signoff/pending`.
 `doc/design_review.rst` lists the review findings with the test or run that covers each.
