@@ -38,30 +38,24 @@ def tap_row(cell, kind, x1, x2, cy, pitch=None):
 
 # A tap along a cell's edge stands EDGE_GAP inside it: half of difftap.3, rounded up to the grid,
 # so that the edge taps of two cells that abut there keep difftap.3 from each other. That is more
-# than nsd.5a, so the tap's implant, which the cell clips at its edge, still encloses it by psd.5b
-# (nsd.5b) on that side.
+# than nsd.5a, so the tap's psdm, which the cell clips at its edge, still encloses it by psd.5b on
+# that side.
 EDGE_GAP = tech.snap(-(-rule("difftap.3") // 2))
 EDGE_TAP_CENTRE = EDGE_GAP + TAP_HEIGHT // 2
 tech.at_least(EDGE_GAP, "nsd.5a", "edge tap's implant on the edge side")
 
 
 def edge_tap_row(cell, kind, x1, x2, edge, side="bottom"):
-    """A tap_row from x1 to x2 that runs along a cell's bottom edge (side "bottom", the tap above
+    """A substrate tap_row from x1 to x2 along a cell's bottom edge (side "bottom", the tap above
     the edge at y = edge) or its top edge (side "top", the tap below it), EDGE_GAP inside the edge.
 
-    Its implant is carried on to the edge, where it meets a neighbour's. Returns the y of the tap's
-    contacts."""
+    Its psdm stops short of the edge by less than half of nsd.1, and the cell carries it on to the
+    edge when it is built. Only a p-tap may stand at an edge, because an n-tap's well would have
+    to pass the edge by difftap.10. Returns the y of the tap's contacts."""
+    if kind != "p":
+        raise ValueError(f"an edge tap of kind {kind!r}: only a p-tap stands at a cell edge")
     if side not in ("bottom", "top"):
         raise ValueError(f"edge side {side!r} is neither 'bottom' nor 'top'")
     cy = edge + EDGE_TAP_CENTRE if side == "bottom" else edge - EDGE_TAP_CENTRE
-    low, high = cy - TAP_HEIGHT // 2, cy + TAP_HEIGHT // 2
-    # the implant from the tap's side to the edge first, so that tap_row's implant, which covers
-    # the tap, is the cell's last shape on that layer
-    grow = rule("nsd.5a")
-    implant = "psdm" if kind == "p" else "nsdm"
-    if side == "bottom":
-        cell.rect(implant, x1 - grow, edge, x2 + grow, low)
-    else:
-        cell.rect(implant, x1 - grow, high, x2 + grow, edge)
     tap_row(cell, kind, x1, x2, cy)
     return cy

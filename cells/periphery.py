@@ -74,7 +74,9 @@ def bitcell_frame(sizes=BITCELL_SIZES, cell=None):
     tracks = {pin.net: (pin.box[0], pin.box[2]) for pin in cell.pins if pin.layer == "met2"}
     lines = {pin.net: (pin.box[1], pin.box[3]) for pin in cell.pins if pin.layer == "met3"}
     taps = [box for box in cell.shapes["tap"] if box[1] == EDGE_GAP]
-    implants = [box for box in cell.shapes["psdm"] if box[1] <= 0 < box[3]]
+    # the psdm around those taps, which the tile carries on to its edge when it is built
+    implants = [box for box in cell.shapes["psdm"] if box[1] <= EDGE_GAP < box[3]
+                and any(box[0] <= tap[0] and box[2] >= tap[2] for tap in taps)]
     if not taps or not implants:
         raise ValueError("the bitcell has no substrate tap along its bottom edge")
     tap = (min(box[0] for box in taps), max(box[2] for box in taps))
@@ -148,8 +150,9 @@ def edge_tap_span(frame, limit):
 
 
 def edge_tap_stack(cell, x, edge, top="met2"):
-    """A via stack from an edge tap's li up to top, lifted off the edge like the bitcell's, so
-    that it keeps ct.2 and m1.2 from the mirrored neighbour's; each pad is long along the edge."""
+    """A via stack from an edge tap's li up to top, between the tap and the edge, as far off the
+    edge as the bitcell's, so that it keeps ct.2 and m1.2 from a mirrored neighbour's; each pad is
+    long along the edge."""
     lift = max(rule("ct.2") // 2 + rule("ct.1") // 2, rule("m1.2") // 2 + rule("via.1a") // 2 + rule("via.4a"))
     tap_y, stack_y = (EDGE_TAP_CENTRE, lift) if edge == 0 else (edge - EDGE_TAP_CENTRE, edge - lift)
     cell.rect("li", x - LI // 2, min(tap_y, stack_y) - LI // 2, x + LI // 2, max(tap_y, stack_y) + LI // 2)

@@ -576,7 +576,7 @@ def write_document(path, run, verdict, config, figures, devices, layout, butterf
         "is QB, so a read never loads the storage nodes. A third device in series with the Q pull-down, gated "
         "by W0, weakens the latch while a 1 is written."))
     out.append(paragraph(
-        f"The tile measures {width:g} um by {height:g} um, including its share of the well and substrate taps. "
+        f"The tile measures {width:g} um by {height:g} um, including its well and substrate taps. "
         "An array repeats it mirrored, so word-line contacts and bit lines are shared on its edges, and the "
         "substrate taps of two mirrored rows face each other across their shared edge."))
 

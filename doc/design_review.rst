@@ -608,9 +608,9 @@ later reports, on the documents and on the implant around the edge taps.
        ``tools/implant_check.py`` (every tap and diff shape inside nsdm or psdm) stands in as the
        fault deleted_tap_implant_check and passes on every drawn cell.
      - Run rf8x8-2026-12-25d (the fault open as listed, its stand-in caught);
-       ``tests/test_implant_check.py`` (a tap whose implant ends at its edge and one grid step
-       short of it, a tap covered by both implants together, a bare tap and a bare diffusion, a
-       cell with neither, every drawn cell); ``tests/test_layout_read.py`` (a missing, a garbled
+       ``tests/test_implant_check.py`` (a tap whose implant ends one grid step short of its edge,
+       a tap covered by both implants together, a bare tap and a bare diffusion, a cell with
+       neither, every drawn cell); ``tests/test_layout_read.py`` (a missing, a garbled
        and a wrong-cell input, for both layout checks).
    * - R1
      - The README gave the write pulses without their 50 ps WWL edges and did not say that the
@@ -625,10 +625,11 @@ later reports, on the documents and on the implant around the edge taps.
        the seam (47 places in rf8x8). signoff's drc passed them.
      - high
      - Each edge tap stands 0.135 um, half of difftap.3, inside its cell's edge, with its psdm
-       carried on to the edge (``edge_tap_row`` in ``agotile/taps.py``). ``tools/implant_check.py``
+       carried on to the edge when the cell is built (``edge_tap_row`` in ``agotile/taps.py``).
+       ``tools/implant_check.py``
        checks that the implant encloses every diffusion and tap by 0.125 um away from a butting
        edge, and the fault edge_tap_on_edge_check plants the taps on the edge again.
-     - Run rf8x8-2026-12-26 (the fault caught); ``tests/test_implant_check.py`` (an implant that
+     - Run rf8x8-2026-12-26b (the fault caught); ``tests/test_implant_check.py`` (an implant that
        ends 0.125 um and 0.120 um past a tap, at it and short of it, a diffusion one grid step
        short, an n-tap short at its top, a tap butting a diffusion of the other implant, an
        implant edge with no diffusion across it, every drawn cell); ``tests/test_mos.py``

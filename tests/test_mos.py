@@ -1,7 +1,9 @@
 # MOS stack, cross-coupled pair, tap row and edge tap row
 
+import klayout.db as db
 import pytest
 
+from agotile import tech
 from agotile.cell import Cell
 from agotile.mos import Gate, Node, cross_pair, stack
 from agotile.taps import EDGE_GAP, edge_tap_row, tap_row
@@ -102,28 +104,35 @@ def test_tap_row_of_unknown_kind():
 
 
 @pytest.mark.parametrize("side", ["bottom", "top"])
-def test_edge_tap_row_stands_inside_the_edge_with_its_implant_on_to_it(side):
+def test_edge_tap_row_stands_inside_the_edge_and_its_implant_reaches_it(side):
     cell = Cell("c")
-    edge = 3000
+    height = 3000
+    edge = 0 if side == "bottom" else height
     cy = edge_tap_row(cell, "p", 500, 1500, edge, side)
     (tap,) = cell.shapes["tap"]
     assert (tap[1] + tap[3]) // 2 == cy
     gap = tap[1] - edge if side == "bottom" else edge - tap[3]
     assert gap == EDGE_GAP
-    # two cells' edge taps facing each other across the seam keep difftap.3, and the implant
-    # that the cell clips at the edge still encloses the tap by nsd.5a
+    # two cells' edge taps face each other across the seam at difftap.3, and the psdm that the
+    # built cell carries on to its edge encloses the tap by nsd.5a there
     assert 2 * gap >= rule("difftap.3") and gap >= rule("nsd.5a")
+    cell.set_size(2000, height)
+    layout = db.Layout()
+    built = cell.build(layout)
+    psdm = db.Region(built.begin_shapes_rec(layout.layer(*tech.layer("psdm"))))
     grow = rule("nsd.5a")
     low, high = (edge, tap[3] + grow) if side == "bottom" else (tap[1] - grow, edge)
-    covered = [box for box in cell.shapes["psdm"] if box[0] <= tap[0] - grow and box[2] >= tap[2] + grow]
-    spans = sorted((box[1], box[3]) for box in covered)
-    assert spans[0][0] == low and max(top for _, top in spans) == high
-    assert all(top >= bottom for (_, top), (bottom, _) in zip(spans, spans[1:])), "the implant has a gap"
+    assert (psdm ^ db.Region(db.Box(tap[0] - grow, low, tap[2] + grow, high))).is_empty()
 
 
 def test_edge_tap_row_of_unknown_side():
     with pytest.raises(ValueError, match="neither 'bottom' nor 'top'"):
         edge_tap_row(Cell("c"), "p", 0, 1000, 0, "left")
+
+
+def test_edge_tap_row_refuses_an_n_tap_whose_well_would_pass_the_edge():
+    with pytest.raises(ValueError, match="only a p-tap stands at a cell edge"):
+        edge_tap_row(Cell("c"), "n", 0, 1000, 0)
 
 
 def test_change_of_width_needs_poly_7_and_poly_4():

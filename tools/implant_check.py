@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 # Implant check
 #
-# Every tap and diffusion shape of a cell lies inside nsdm or psdm (n/psd.9), and the implant that
-# covers it encloses it by 0.125 um except along a butting edge (n/psd.5a for diffusion, n/psd.5b
-# for tap). It stands beside the sign-off's drc, which flags neither a tap without its implant
-# (with the psdm over col_wdrv's top p-tap deleted, drc fails only on psdm.2, the width of the
-# strip of psdm left between the tap and the edge) nor an implant that ends at a tap's edge.
+# Every tap and diffusion shape lies inside nsdm or psdm (n/psd.9), and its implant encloses it by
+# 0.125 um away from a butting edge (n/psd.5a, n/psd.5b). signoff's drc flags neither a bare tap
+# nor a tap whose psdm ends at its edge.
 
 import sys
 

@@ -320,9 +320,9 @@ the periphery. The sizes are set by hand in `design/periphery.json` and checked 
 | cell | function | width x height (um) | ports |
 |---|---|---|---|
 | col_pre | pfet from VDD to RBL, on while PRE_N is low | 3.220 x 1.600 | PRE_N (met3), RBL, VDD |
-| col_keeper | pfet legs from VDD to RBL gated by SENSE_N: a weak leg on at every code, and legs of weight 1 and 2 enabled by KT0 and KT1 | 3.220 x 8.165 | KT0, KT1 (met3), SENSE_N, RBL, VDD, VSS |
-| col_sense | sense inverter from RBL to SENSE_N with a high trip point, and an output inverter to Q | 3.220 x 4.630 | RBL, SENSE_N, Q, VDD, VSS |
-| col_wdrv | two inverters from D to WBL | 3.220 x 3.080 | D, WBL, VDD, VSS |
+| col_keeper | pfet legs from VDD to RBL gated by SENSE_N: a weak leg on at every code, and legs of weight 1 and 2 enabled by KT0 and KT1 | 3.220 x 8.275 | KT0, KT1 (met3), SENSE_N, RBL, VDD, VSS |
+| col_sense | sense inverter from RBL to SENSE_N with a high trip point, and an output inverter to Q | 3.220 x 4.740 | RBL, SENSE_N, Q, VDD, VSS |
+| col_wdrv | two inverters from D to WBL | 3.220 x 3.190 | D, WBL, VDD, VSS |
 | row_w0 | W0 = not WWL for its row: a wide nfet pulls W0 down as WWL rises, and a weak long pfet lets it rise about 0.9 ns after WWL falls | 2.885 x 2.475 | WWL, W0 (met3), VDD, VSS |
 
 The column cells are exactly one bitcell wide, and row_w0 exactly one bitcell high. Bit lines,
@@ -331,7 +331,7 @@ on met3 from edge to edge. col_pre's gate contact stands under the bitcell's WBL
 col_pre does not carry, so that the column can run its VSS strip through it.
 
 The benches run on the extracted cells at every corner. The figures are from run
-rf8x8-2026-12-26 (`doc/runs/rf8x8-2026-12-26.csv`), and the keeper currents from the keeper
+rf8x8-2026-12-26b (`doc/runs/rf8x8-2026-12-26b.csv`), and the keeper currents from the keeper
 bench's log of that run; runs rf8x8-2026-12-24e and rf8x8-2026-12-24, made before the edge taps
 moved, give the same figures at the precision shown.
 
@@ -386,7 +386,7 @@ assist gate, driven by its row_w0), PRE_N, KT0, KT1, D, Q, VDD and VSS. The macr
 lines inside. Bus names for the pins are the views' business.
 
 The macro is 33.705 um by 39.445 um, 1329.5 um2 or 20.8 um2 per bit, and the column 3.220 um by
-37.605 um (run rf8x8-2026-12-26). The stretch goal of 1024 um2 is missed. The 72 bitcells take
+37.605 um (run rf8x8-2026-12-26b). The stretch goal of 1024 um2 is missed. The 72 bitcells take
 574 um2 and the periphery of the nine columns 516 um2, of which the keeper takes 240 um2. The
 row_w0 column is 2.885 um wide, 0.42 um wider than before the write repair (see Write), which
 costs 16.6 um2.
@@ -402,23 +402,23 @@ schematics with every pin and device size, flattened through sram8t and the peri
 pex with `parasitics = "c"`. Four planted faults of the layout are caught. A read-bitline via left
 out of col_sense fails lvs. The macro drawn without its ring fails `tools/guard_ring_check.py`,
 which passes on the clean macro in the tests. col_wdrv drawn without the psdm over its top p-tap
-fails drc (deleted_tap_implant) and `tools/implant_check.py` (deleted_tap_implant_check). The
-edge taps carried on to their cells' bottom edges fail `tools/implant_check.py`
-(edge_tap_on_edge_check). drc fails the copy without the psdm only on psdm.2, the width of the
-strip of psdm left between the tap and the edge, and flags nothing for the bare tap itself. A
-`signoff run --only drc` passed the copy whose edge taps run on to the edge, where each cell clips
-their psdm, against psd.5b. So the implant check stands beside drc. It finds every tap and
+fails `tools/implant_check.py` (deleted_tap_implant_check), and so do the edge taps carried on to
+their cells' bottom edges (edge_tap_on_edge_check). The implant check finds every tap and
 diffusion shape inside nsdm or psdm, enclosed by it by 0.125 um away from a butting edge (psd.5a,
-psd.5b, nsd.5a, nsd.5b), and passes on every drawn cell in the tests. Every edge tap, in sram8t,
-col_sense, col_keeper, col_wdrv and row_w0, stands 0.135 um inside its cell's edge, so that each
-cell meets psd.5b alone and two edge taps face each other across a seam at difftap.3.
+psd.5b, nsd.5a, nsd.5b), and passes on every drawn cell in the tests. The copy without the psdm is
+a fault of its own for drc too (deleted_tap_implant). A `signoff run --only drc,lvs` on a patched
+copy passed both drc and lvs, and in the sign-off drc does not catch the fault, so it stands open
+in `signoff/pending` with a reason that starts with 'tool:' and the implant check stands in. A
+`signoff run --only drc` passed the copy whose edge taps run on to the edge too. Every edge tap, in
+sram8t, col_sense, col_keeper, col_wdrv and row_w0, stands 0.135 um inside its cell's edge, so that
+each cell meets psd.5b alone and two edge taps face each other across a seam at difftap.3.
 `doc/budget.rst` gives the time and core-minutes of these checks on 2 cores.
 
 ### Operation
 
 The macro has no clock. A read and a write are each a sequence of levels on its pins, and a
 controller is designed to the times below. They come from the benches on the extracted macro at
-1.8 V and 27 degC, run rf8x8-2026-12-26, and where the five corners differ the slowest is given
+1.8 V and 27 degC, run rf8x8-2026-12-26b, and where the five corners differ the slowest is given
 with its corner. One read and one write may run in
 the same cycle on two different rows, never on the same row, and at most one RWL and one WWL are
 high at a time.
@@ -458,7 +458,7 @@ three delays at ss is the same to 0.01 ps (run readpath-aids-2026-12-24, `doc/ru
 | sf | 0.674 | 0.662 | 0.881 | 0.277 |
 | fs | 0.893 | 0.875 | 1.161 | 0.463 |
 
-The figures are from run rf8x8-2026-12-26 (`doc/runs/rf8x8-2026-12-26.csv`), 2.6 to 4.6 ps above
+The figures are from run rf8x8-2026-12-26b (`doc/runs/rf8x8-2026-12-26b.csv`), 2.6 to 4.6 ps above
 those of run rf8x8-2026-12-25d, made before the edge taps moved inside the cells' edges and each
 bitcell grew 0.11 um taller. The specification's limit of 1.5 ns at ss holds for the 10 fF load of
 the rows read_delay and read_delay_all, with 0.999 ns, and the stretch goal of 0.5 ns at ss is missed. The 50 fF column is the printed row
@@ -467,7 +467,7 @@ so a design that loads Q more heavily must allow for it.
 
 ![rf8x8 read at ss](doc/img/rf8x8_read_ss.png)
 
-The picture is made by `make read-plot RUN=rf8x8-2026-12-26` from the run's waveforms at ss,
+The picture is made by `make read-plot RUN=rf8x8-2026-12-26b` from the run's waveforms at ss,
 after it checks that they give the run's delay. It shows the recovery that follows the read too.
 
 The same session gives a hand estimate. RBL has 29.1 fF at 1 GHz in the read state (the imaginary
@@ -488,7 +488,7 @@ and PRE_N at 3.7 ns, once RBL has reached 0. The precharge brings RBL back withi
 but SENSE_N must then be discharged through the sense inverter's nfet, and only as it falls do Q
 rise and the keeper's legs turn on again. The bench times, from PRE_N falling through half the
 supply, SENSE_N falling below 10 % of the supply (row sense_recovery) and Q rising above 90 % (row
-q_recovery), both printed at every corner (run rf8x8-2026-12-26). By the plan's rule that SENSE_N
+q_recovery), both printed at every corner (run rf8x8-2026-12-26b). By the plan's rule that SENSE_N
 be below 10 % of the supply when PRE_N rises, sense_recovery is the shortest precharge after a read
 of 0; no bench reads again after a precharge that short.
 
@@ -599,7 +599,7 @@ The figures after the change are from run rf8x8-2026-12-24e and those before fro
 write-before-2026-12-24 (`doc/runs/`), the same bench in the quiet condition on the build with the
 earlier row_w0 (pfet 0.84/0.15 um, nfet 0.42/0.15 um).
 
-The sequence then lengthens the write of 1 (run rf8x8-2026-12-25d, and run rf8x8-2026-12-26 gives
+The sequence then lengthens the write of 1 (run rf8x8-2026-12-25d, and run rf8x8-2026-12-26b gives
 the same figures and worst columns on the current layout). The quiet figures of run rf8x8-2026-12-25d
 are those of run rf8x8-2026-12-24e at every corner but fs, where the write of 1 is one last
 interval (3.7 ps) shorter. The quiet condition's deck differs from the earlier one in two ways: D
@@ -624,7 +624,7 @@ from its value in the longest pulse that did not write, 3.7 ps under the figure.
 of each other there, such as cells still at the old rails, are told apart by how far each got when
 WWL0 fell, and an exact tie goes to the lower column. In that trial two to eight of the data
 columns are still unwritten in the write of 1, and two to eight in the write of 0 (the write
-bench's log of run rf8x8-2026-12-26 lists them), so their shortest pulses lie within
+bench's log of run rf8x8-2026-12-26b lists them), so their shortest pulses lie within
 one last interval of each other, and the bench does not tell them apart further. The calibration's fill and the pattern test must use a WWL pulse of
 at least twice the worst figure, 0.83 ns.
 
@@ -704,7 +704,8 @@ at the retention bench at sf, -40 degC, 1.8 V, whose continuation sweep restarte
 scratch, and wrote no report; that case stands in `signoff/pending` too. The sign-off of rf8x8 passes
 drc, lvs and pex of every cell including the column and the macro, every periphery row, the read
 delay at ss, long_hold, read_disturb and write_pulse (in the back-to-back sequence) at every corner
-and the five planted faults of the array, and ends SIGNOFF OPEN, because the calibration and the
-pattern test are not written yet. The write at fs, -40 degC, 1.62 V takes 3.75 ns in
+and four of the five planted faults of the array, and ends SIGNOFF OPEN, because the calibration
+and the pattern test are not written yet and because signoff's drc passes a p-tap without its
+implant (a 'tool:' row, with `tools/implant_check.py` standing in). The write at fs, -40 degC, 1.62 V takes 3.75 ns in
 the sequence, over the 0.5 ns of write_pulse, and stands in `signoff/pending`.
 `doc/design_review.rst` lists the review findings with the test or run that covers each.
