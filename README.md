@@ -651,15 +651,15 @@ CI extracts the macro with capacitance only (`parasitics = "c"`, set through the
 `[vars]`). `make rc-margin RUN=rc-margin-NAME` (`design/rc_margin.py`) runs the read at ss and the
 write at ss and fs on one build twice, with C as CI does and with wire and contact resistance too
 (`signoff sim ... -D parasitics=rc`), and writes both to `doc/runs/RUN.csv`. Run
-rc-margin-2026-12-25, on the build of run rf8x8-2026-12-25d:
+rc-margin-2026-12-26, on the build of run rf8x8-2026-12-26b:
 
 | bench, corner | row | C (ns) | RC (ns) | RC over C |
 |---|---|---|---|---|
-| read, ss | read_delay | 0.994 | 1.051 | 1.057 |
-| read, ss | read_delay_code0 | 0.974 | 1.028 | 1.055 |
-| read, ss | read_delay_q50 (50 fF on Q) | 1.286 | 1.364 | 1.061 |
-| read, ss | sense_recovery | 3.077 | 3.221 | 1.047 |
-| read, ss | q_recovery | 1.763 | 1.868 | 1.059 |
+| read, ss | read_delay | 0.999 | 1.056 | 1.057 |
+| read, ss | read_delay_code0 | 0.979 | 1.032 | 1.055 |
+| read, ss | read_delay_q50 (50 fF on Q) | 1.291 | 1.369 | 1.061 |
+| read, ss | sense_recovery | 3.080 | 3.223 | 1.047 |
+| read, ss | q_recovery | 1.767 | 1.870 | 1.058 |
 | write, ss | write_pulse (write of 1) | 0.325 | 0.332 | 1.023 |
 | write, ss | write0_pulse | 0.098 | 0.121 | 1.227 |
 | write, ss | write_pulse_quiet | 0.284 | 0.291 | 1.026 |
@@ -667,17 +667,17 @@ rc-margin-2026-12-25, on the build of run rf8x8-2026-12-25d:
 | write, fs | write0_pulse | 0.087 | 0.106 | 1.213 |
 | write, fs | write_pulse_quiet | 0.391 | 0.406 | 1.038 |
 
-Every limit still holds with RC: the read delay at ss is 1.051 ns against 1.5 ns, and write_pulse
+Every limit still holds with RC: the read delay at ss is 1.056 ns against 1.5 ns, and write_pulse
 at fs 0.429 ns against 0.5 ns, so 71 ps are left there instead of 86 ps. The write of 0 grows the
 most, by about a fifth, but it stays the shorter write. The design review (S3) found the long
 lines on met2 and met3 with under 0.4 ps of trunk RC, and the cost in the diffusion contacts
 (185 and 585 ohm) and the local li and poly; this run did not split the cost further. CI keeps C
-because RC costs several times as much: in this run, six at a time on the machine's cores, the
-read at ss took 570 s with RC against 84 s with C, and the write 1675 s and 1622 s against 263 s
-and 261 s, extraction included (the run's file gives each), where the whole rf8x8 sign-off in CI
-takes about 7 minutes on 2 cores. The write bench allows 60 minutes a corner (`minutes = 60` in
-`signoff/rf8x8.toml`), because a first RC run of it at ss stopped at signoff's default of 30
-minutes; the next, in this run, took 28.
+because RC costs several times as much: in this run, six at a time on the machine's cores while
+other runs shared them, the read at ss took 660 s with RC against 89 s with C, and the write
+2305 s and 2218 s against 278 s and 274 s, extraction included (the run's file gives each), where
+the whole rf8x8 sign-off in CI takes about 7 minutes on 2 cores. The write bench allows 60 minutes
+a corner (`minutes = 60` in `signoff/rf8x8.toml`), because a first RC run of it at ss stopped at
+signoff's default of 30 minutes; in this run it took 38.
 
 `make bench` prints the time to write rf8x8 (GDS and SPICE) and a 64x64 mirrored tiling of sram8t,
 each as a whole process, with the cell counts and the ratio to an 8x8 tiling. The plan asks for
