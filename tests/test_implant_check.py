@@ -95,24 +95,23 @@ def test_an_n_tap_whose_implant_falls_short_at_its_top_fails(tmp_path):
           "from a butting edge at (1.000, 1.145 to 3.000, 1.145) um")
 
 
-def test_a_tap_butting_a_diffusion_of_the_other_implant_passes(tmp_path):
+@pytest.mark.parametrize("across, message", [
+    (True, None),
+    (False, "implanted: psd.5b: psdm encloses tap by less than 0.125 um away from a butting edge at "
+            "(3.000, 0.855 to 3.000, 1.145) um")])
+def test_a_psdm_that_ends_at_the_tap_against_nsdm_passes_only_with_a_diffusion_butting_there(tmp_path, across, message):
     cell, box = drawn(device=False)
     implant = tap_implant(cell, box)
     cell.shapes["psdm"].remove(implant)
     cell.rect("psdm", implant[0], implant[1], box[2], implant[3])
-    cell.rect("diff", box[2], box[1], box[2] + 500, box[3])
     cell.rect("nsdm", box[2], implant[1], box[2] + 500 + 125, implant[3])
-    passes(run_check(write(cell, tmp_path)))
-
-
-def test_an_implant_edge_with_no_diffusion_across_it_is_no_butting_edge(tmp_path):
-    cell, box = drawn(device=False)
-    implant = tap_implant(cell, box)
-    cell.shapes["psdm"].remove(implant)
-    cell.rect("psdm", implant[0], implant[1], box[2], implant[3])
-    cell.rect("nsdm", box[2], implant[1], box[2] + 500, implant[3])
-    fails(run_check(write(cell, tmp_path)), "implanted: psd.5b: psdm encloses tap by less than 0.125 um away "
-          "from a butting edge at (3.000, 0.855 to 3.000, 1.145) um")
+    if across:
+        cell.rect("diff", box[2], box[1], box[2] + 500, box[3])
+    result = run_check(write(cell, tmp_path))
+    if message is None:
+        passes(result)
+    else:
+        fails(result, message)
 
 
 def test_a_tap_covered_by_both_implants_together_passes(tmp_path):
